@@ -3,11 +3,14 @@ BENCH ?= rw
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all build netlist synth test bench signoff characterise strike2-corners clean
+.PHONY: all build netlist synth stimulus test bench signoff characterise strike2-corners clean
 
 all: build
 
-build: netlist synth
+build: netlist synth stimulus
+
+stimulus:
+	$(PYTHON) scripts/stimulus.py
 
 netlist:
 	bash scripts/netlist.sh

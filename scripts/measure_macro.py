@@ -1,6 +1,7 @@
 """Figures of the macro benches from their raw files."""
 
 import os
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -102,8 +103,8 @@ def access_times(data, schedule, vdd):
 def overlap_time(data, vdd):
     """Time with precharge and write driver both on."""
     time = data["time"]
-    precharge_on = data["v(pre_n)"] < 0.9 * vdd
-    write_on = data["v(wen)"] > 0.1 * vdd
+    precharge_on = data["pre_n"] < 0.9 * vdd
+    write_on = data["wen"] > 0.1 * vdd
     both = precharge_on & write_on
     steps = np.diff(time)
     return float(np.sum(steps * both[1:]))
@@ -127,17 +128,17 @@ def disturb_rise(data, schedule, node, stored, word, vdd):
 def wordline_pulses(data, vdd):
     total = 0
     for name, values in data.items():
-        if name.startswith("v(wl") and name[4:-1].isdigit():
+        if re.fullmatch(r"wl\d+", name):
             total += len(crossings(data["time"], values, vdd / 2, "rise"))
     return total
 
 
 def average_current(data, source, start, stop):
     time = data["time"]
-    current = data[f"i({source})"]
+    current = data[source]
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 2:
-        raise MeasureError(f"no samples of i({source}) between {start:g} and {stop:g}")
+        raise MeasureError(f"no samples of {source} between {start:g} and {stop:g}")
     return float(np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
@@ -153,8 +154,8 @@ def report(bench, folder, vdd):
         figures["read_errors"] = errors
         figures["overlap_ns"] = overlap * 1e9
         figures["errors"] = errors + (1 if overlap > 0 else 0)
-        figures["disturb_db_v"] = disturb_rise(data, schedule, "v(db15)", 1, 15, vdd)
-        figures["disturb_d_v"] = disturb_rise(data, schedule, "v(d15)", 0, 15, vdd)
+        figures["disturb_db_v"] = disturb_rise(data, schedule, "db15", 1, 15, vdd)
+        figures["disturb_d_v"] = disturb_rise(data, schedule, "d15", 0, 15, vdd)
     elif bench == "access":
         errors, lines = read_results(data, schedule, vdd)
         for line in lines:
@@ -168,7 +169,7 @@ def report(bench, folder, vdd):
         errors, lines = read_results(data, schedule, vdd)
         for line in lines:
             print(line)
-        current = -average_current(data, "vvdd", start_of(0), start_of(len(schedule)))
+        current = -average_current(data, "ivdd", start_of(0), start_of(len(schedule)))
         figures["read_errors"] = errors
         figures["wl_pulses"] = wordline_pulses(data, vdd)
         figures["uw"] = current * vdd * 1e6

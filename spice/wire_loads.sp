@@ -30,11 +30,10 @@ crfb rfb vss {90 * cwire_per_um}
 .ends
 
 * phase lines along the 16 columns, 80 um plus 50 um from the sequencer
-.subckt phase_wire pre_n wen se din vss
+.subckt phase_wire pre_n wen se vss
 cpre pre_n vss {130 * cwire_per_um}
 cwen wen vss {130 * cwire_per_um}
 cse se vss {130 * cwire_per_um}
-cdin din vss {30 * cwire_per_um}
 .ends
 
 * decoder lines along the 16 row drivers, 64 um plus 20 um

@@ -136,15 +136,22 @@ def test_read_errors_count_wrong_bits():
 def test_overlap_of_precharge_and_write():
     time = np.linspace(0, 10e-9, 1001)
     data = {"time": time,
-            "v(pre_n)": np.where((time > 2e-9) & (time < 6e-9), VDD, 0.0),
-            "v(wen)": np.where((time > 3e-9) & (time < 5e-9), VDD, 0.0)}
+            "pre_n": np.where((time > 2e-9) & (time < 6e-9), VDD, 0.0),
+            "wen": np.where((time > 3e-9) & (time < 5e-9), VDD, 0.0)}
     assert macro.overlap_time(data, VDD) == pytest.approx(0.0, abs=1e-11)
-    data["v(wen)"] = np.where((time > 5e-9) & (time < 7e-9), VDD, 0.0)
+    data["wen"] = np.where((time > 5e-9) & (time < 7e-9), VDD, 0.0)
     assert macro.overlap_time(data, VDD) == pytest.approx(1e-9, abs=2e-11)
 
 
 def test_average_current_of_a_step():
     time = np.linspace(0, 4e-9, 401)
-    data = {"time": time, "i(vvdd)": np.where(time < 2e-9, -1e-6, -3e-6)}
-    assert macro.average_current(data, "vvdd", 0, 4e-9) == pytest.approx(-2e-6, rel=0.01)
-    assert macro.average_current(data, "vvdd", 2.5e-9, 4e-9) == pytest.approx(-3e-6, rel=0.001)
+    data = {"time": time, "ivdd": np.where(time < 2e-9, -1e-6, -3e-6)}
+    assert macro.average_current(data, "ivdd", 0, 4e-9) == pytest.approx(-2e-6, rel=0.01)
+    assert macro.average_current(data, "ivdd", 2.5e-9, 4e-9) == pytest.approx(-3e-6, rel=0.001)
+
+
+def test_wordline_pulses_counted():
+    time = np.linspace(0, 100e-9, 10001)
+    pulse = np.where((time % 40e-9 > 10e-9) & (time % 40e-9 < 20e-9), VDD, 0.0)
+    data = {"time": time, "wl15": pulse, "wl14": np.zeros_like(time), "wlb15": VDD - pulse}
+    assert macro.wordline_pulses(data, VDD) == 3

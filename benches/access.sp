@@ -1,0 +1,33 @@
+loftra access: each timed read follows a read of the other value
+
+.include $ROOT/spice/wire_loads.sp
+.include $ROOT/spice/cell_loads.sp
+.include $ROOT/spice/column.sp
+.include $ROOT/spice/decoder.sp
+.include $ROOT/spice/phase_buffers.sp
+.include $ROOT/build/rtl/sequencer.spice
+.include $ROOT/spice/macro_critical.sp
+.include $ROOT/build/stimulus/access.sp
+
+* supplies
+vvdd vdd 0 {vdd}
+vvddl vddl 0 {vddl}
+
+xmacro clk rst_n req we a0 a1 a2 a3
++ din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
++ busy vdd vddl 0 macro_critical
+cbusy busy 0 5f
+
+.save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+.save v(xmacro.pre_n) v(xmacro.wen)
+
+.control
+set filetype=ascii
+tran 20p 250n
+let pre_n = v(xmacro.pre_n)
+let wen = v(xmacro.wen)
+write access.raw v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) pre_n wen 
+.endc
+
+.end

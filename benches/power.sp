@@ -1,0 +1,52 @@
+loftra power: alternating reads and writes of changing data, 40 ns apart
+
+.include $ROOT/spice/wire_loads.sp
+.include $ROOT/spice/cell_loads.sp
+.include $ROOT/spice/column.sp
+.include $ROOT/spice/decoder.sp
+.include $ROOT/spice/phase_buffers.sp
+.include $ROOT/build/rtl/sequencer.spice
+.include $ROOT/spice/macro_critical.sp
+.include $ROOT/build/stimulus/power.sp
+
+* supplies
+vvdd vdd 0 {vdd}
+vvddl vddl 0 {vddl}
+
+xmacro clk rst_n req we a0 a1 a2 a3
++ din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
++ busy vdd vddl 0 macro_critical
+cbusy busy 0 5f
+
+.save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+.save v(xmacro.pre_n) v(xmacro.wen)
+.save v(xmacro.wl0) v(xmacro.wl1) v(xmacro.wl2) v(xmacro.wl3) v(xmacro.wl4) v(xmacro.wl5) v(xmacro.wl6) v(xmacro.wl7) v(xmacro.wl8) v(xmacro.wl9) v(xmacro.wl10) v(xmacro.wl11) v(xmacro.wl12) v(xmacro.wl13) v(xmacro.wl14) v(xmacro.wl15)
+.save i(vvdd)
+
+.control
+set filetype=ascii
+tran 20p 330n
+let pre_n = v(xmacro.pre_n)
+let wen = v(xmacro.wen)
+let wl0 = v(xmacro.wl0)
+let wl1 = v(xmacro.wl1)
+let wl2 = v(xmacro.wl2)
+let wl3 = v(xmacro.wl3)
+let wl4 = v(xmacro.wl4)
+let wl5 = v(xmacro.wl5)
+let wl6 = v(xmacro.wl6)
+let wl7 = v(xmacro.wl7)
+let wl8 = v(xmacro.wl8)
+let wl9 = v(xmacro.wl9)
+let wl10 = v(xmacro.wl10)
+let wl11 = v(xmacro.wl11)
+let wl12 = v(xmacro.wl12)
+let wl13 = v(xmacro.wl13)
+let wl14 = v(xmacro.wl14)
+let wl15 = v(xmacro.wl15)
+let ivdd = i(vvdd)
+write power.raw v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) pre_n wen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 ivdd
+.endc
+
+.end

@@ -1,0 +1,80 @@
+"""Bench stimulus of the macro decks, written from the access schedules of measure_macro."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from measure_macro import ACCESS, BITS, FIRST_START, SCHEDULES, TICK, bit  # noqa: E402
+
+EDGE = 50e-12
+RESET_RELEASE = 5e-9
+
+
+def pwl(name, node, changes):
+    """PWL source in units of vdd from (time, level) pairs, holding each level until the next."""
+    points = []
+    level = changes[0][1]
+    points.append(f"0 {{vdd*{level}}}")
+    for moment, new in changes[1:]:
+        if new == level:
+            continue
+        points.append(f"{moment * 1e9:.3f}n {{vdd*{level}}}")
+        points.append(f"{(moment + EDGE) * 1e9:.3f}n {{vdd*{new}}}")
+        level = new
+    text = f"v{name} {node} 0 pwl("
+    lines = []
+    for point in points:
+        if len(text) + len(point) > 95:
+            lines.append(text)
+            text = "+"
+        text += " " + point
+    lines.append(text + " )")
+    return "\n".join(lines)
+
+
+def stimulus(bench):
+    schedule = SCHEDULES[bench]
+    count = len(schedule)
+    setup = [FIRST_START + index * ACCESS - 2 * TICK for index in range(count)]
+    setup[0] = 0.0
+    stop_request = FIRST_START + (count - 1) * ACCESS + 4 * TICK
+
+    out = [f"* stimulus of the {bench} bench, written by scripts/stimulus.py from its access schedule",
+           "vbench vbench 0 {vdd}",
+           f"vclk_src clk_src 0 pulse(0 {{vdd}} {FIRST_START * 1e9:g}n 50p 50p {TICK / 2 * 1e9 - 0.05:g}n "
+           f"{TICK * 1e9:g}n)",
+           pwl("rst_n", "rst_n_src", [(0, 0), (RESET_RELEASE, 1)]),
+           pwl("req", "req_src", [(0, 1), (stop_request, 0)]),
+           pwl("we", "we_src", [(moment, int(access.write)) for moment, access in zip(setup, schedule)])]
+    for position in range(4):
+        out.append(pwl(f"a{position}", f"a{position}_src",
+                       [(moment, bit(access.word, position)) for moment, access in zip(setup, schedule)]))
+    for position in range(BITS):
+        changes = []
+        level = 0
+        for moment, access in zip(setup, schedule):
+            if access.write:
+                level = bit(access.data, position)
+            changes.append((moment, level))
+        out.append(pwl(f"din{position}", f"din{position}_src", changes))
+
+    out.append("* inputs through kit buffers, outputs into their next stage")
+    for name in ["clk", "rst_n", "req", "we"] + [f"a{position}" for position in range(4)]:
+        out.append(f"xdrive_{name} {name} {name}_src vbench 0 sg13g2_buf_4")
+    for position in range(BITS):
+        out.append(f"xdrive_din{position} din{position} din{position}_src vbench 0 sg13g2_buf_2")
+        out.append(f"xload_dout{position} dout_load{position} dout{position} vbench 0 sg13g2_buf_1")
+        out.append(f"cdout_wire{position} dout{position} 0 7f")
+    return "\n".join(out) + "\n"
+
+
+def main():
+    root = Path(__file__).resolve().parent.parent
+    folder = root / "build" / "stimulus"
+    folder.mkdir(parents=True, exist_ok=True)
+    for bench in SCHEDULES:
+        (folder / f"{bench}.sp").write_text(stimulus(bench))
+
+
+if __name__ == "__main__":
+    main()
