@@ -9,6 +9,9 @@ from measure_macro import ACCESS, BITS, FIRST_START, SCHEDULES, TICK, bit  # noq
 EDGE = 50e-12
 RESET_RELEASE = 5e-9
 
+# stored value with the larger cell leakage at ff 85 C, from the standby bench's lone cells
+LEAKIER_VALUE = 1
+
 
 def pwl(name, node, changes):
     """PWL source in units of vdd from (time, level) pairs, holding each level until the next."""
@@ -68,12 +71,41 @@ def stimulus(bench):
     return "\n".join(out) + "\n"
 
 
+def standby(value):
+    """Idle inputs, a reset at power-up and every cell of the array at one stored value."""
+    out = ["* stimulus of the standby bench, written by scripts/stimulus.py",
+           "vbench vbench 0 {vdd}",
+           "vclk_src clk_src 0 0",
+           pwl("rst_n", "rst_n_src", [(0, 0), (RESET_RELEASE, 1)]),
+           "vreq req_src 0 0",
+           "vwe we_src 0 0"]
+    for name in ["clk", "rst_n", "req", "we"] + [f"a{position}" for position in range(4)]:
+        if name.startswith("a"):
+            out.append(f"v{name} {name}_src 0 0")
+        out.append(f"xdrive_{name} {name} {name}_src vbench 0 sg13g2_buf_4")
+    for position in range(BITS):
+        out.append(f"vdin{position} din{position}_src 0 0")
+        out.append(f"xdrive_din{position} din{position} din{position}_src vbench 0 sg13g2_buf_2")
+        out.append(f"xload_dout{position} dout_load{position} dout{position} vbench 0 sg13g2_buf_1")
+        out.append(f"cdout_wire{position} dout{position} 0 7f")
+    high, low = "{vdd}", "0"
+    levels = {"d": high if value else low, "db": low if value else high}
+    levels["a1"] = levels["db"]
+    levels["a2"] = levels["db"]
+    for column in range(BITS):
+        for row in range(16):
+            cell = f"xmacro.xcolumn{column}.xcell{row}"
+            out.append(".ic " + " ".join(f"v({cell}.{node})={level}" for node, level in levels.items()))
+    return "\n".join(out) + "\n"
+
+
 def main():
     root = Path(__file__).resolve().parent.parent
     folder = root / "build" / "stimulus"
     folder.mkdir(parents=True, exist_ok=True)
     for bench in SCHEDULES:
         (folder / f"{bench}.sp").write_text(stimulus(bench))
+    (folder / "standby.sp").write_text(standby(LEAKIER_VALUE))
 
 
 if __name__ == "__main__":
