@@ -1,0 +1,33 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -20 60 -20 {}
+L 4 -60 100 60 100 {}
+L 4 -60 -20 -60 100 {}
+L 4 60 -20 60 100 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=se dir=in}
+L 4 -80 0 -60 0 {}
+T {se} -55 -6 0 0 0.15 0.15 {}
+B 5 -82.5 17.5 -77.5 22.5 {name=bl dir=in}
+L 4 -80 20 -60 20 {}
+T {bl} -55 14 0 0 0.15 0.15 {}
+B 5 -82.5 37.5 -77.5 42.5 {name=blb dir=in}
+L 4 -80 40 -60 40 {}
+T {blb} -55 34 0 0 0.15 0.15 {}
+B 5 77.5 -2.5 82.5 2.5 {name=dout dir=out}
+L 4 60 0 80 0 {}
+T {dout} 55 -6 0 1 0.15 0.15 {}
+B 5 -82.5 57.5 -77.5 62.5 {name=vdd dir=inout}
+L 4 -80 60 -60 60 {}
+T {vdd} -55 54 0 0 0.15 0.15 {}
+B 5 -82.5 77.5 -77.5 82.5 {name=vss dir=inout}
+L 4 -80 80 -60 80 {}
+T {vss} -55 74 0 0 0.15 0.15 {}
+T {@symname} -50 105 0 0 0.2 0.2 {}
+T {@name} -50 -40 0 0 0.2 0.2 {}
