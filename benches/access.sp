@@ -24,7 +24,7 @@ cbusy busy 0 5f
 
 .control
 set filetype=ascii
-tran 20p 250n
+tran 100p 250n
 let pre_n = v(xmacro.pre_n)
 let wen = v(xmacro.wen)
 write access.raw v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) pre_n wen 

@@ -26,7 +26,7 @@ cbusy busy 0 5f
 
 .control
 set filetype=ascii
-tran 20p 330n
+tran 100p 330n
 let pre_n = v(xmacro.pre_n)
 let wen = v(xmacro.wen)
 let wl0 = v(xmacro.wl0)

@@ -25,7 +25,7 @@ cbusy busy 0 5f
 
 .control
 set filetype=ascii
-tran 20p 330n
+tran 100p 330n
 let pre_n = v(xmacro.pre_n)
 let wen = v(xmacro.wen)
 let d15 = v(xmacro.xcolumn15.xcell15.d)

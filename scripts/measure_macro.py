@@ -144,6 +144,9 @@ def average_current(data, source, start, stop):
 
 def report(bench, folder, vdd):
     data = read_raw(folder / f"{bench}.raw")
+    # ngspice writes vectors made by let under v(...) as well
+    data.update({name[2:-1]: values for name, values in list(data.items())
+                 if name.startswith("v(") and name[2:-1] not in data})
     schedule = SCHEDULES[bench]
     figures = {}
     if bench == "rw":
