@@ -35,6 +35,32 @@ def pwl(name, node, changes):
     return "\n".join(lines)
 
 
+def cell_levels(value):
+    """Node levels of a holding cell just after a write of value."""
+    if value:
+        return {"d": "{vdd}", "db": "0", "a1": "{0.35*vdd}", "a2": "0", "x": "0"}
+    return {"d": "0", "db": "{vdd}", "a1": "{vdd}", "a2": "{0.6*vdd}", "x": "{0.6*vdd}"}
+
+
+def cell_ic(cell, value):
+    return ".ic " + " ".join(f"v({cell}.{node})={level}" for node, level in cell_levels(value).items())
+
+
+def initial_state(critical):
+    """Every cell, and every sense amplifier's output latch, starts from .ic.
+
+    The operating point at -40 C fails with floating a1 and a2, so each holding cell is given its
+    levels; unwritten cells start as a checkerboard, and every dout starts low.
+    """
+    out = []
+    for column in range(BITS):
+        rows = (14, 15) if critical and column < BITS - 1 else range(16)
+        for row in rows:
+            out.append(cell_ic(f"xmacro.xcolumn{column}.xcell{row}", (row + column) % 2))
+        out.append(f".ic v(xmacro.xcolumn{column}.xsense.q)=0 v(xmacro.xcolumn{column}.xsense.q_n)={{vdd}}")
+    return out
+
+
 def stimulus(bench):
     schedule = SCHEDULES[bench]
     count = len(schedule)
@@ -68,6 +94,7 @@ def stimulus(bench):
         out.append(f"xdrive_din{position} din{position} din{position}_src vbench 0 sg13g2_buf_2")
         out.append(f"xload_dout{position} dout_load{position} dout{position} vbench 0 sg13g2_buf_1")
         out.append(f"cdout_wire{position} dout{position} 0 7f")
+    out += initial_state(critical=True)
     return "\n".join(out) + "\n"
 
 
@@ -88,14 +115,10 @@ def standby(value):
         out.append(f"xdrive_din{position} din{position} din{position}_src vbench 0 sg13g2_buf_2")
         out.append(f"xload_dout{position} dout_load{position} dout{position} vbench 0 sg13g2_buf_1")
         out.append(f"cdout_wire{position} dout{position} 0 7f")
-    high, low = "{vdd}", "0"
-    levels = {"d": high if value else low, "db": low if value else high}
-    levels["a1"] = levels["db"]
-    levels["a2"] = levels["db"]
     for column in range(BITS):
         for row in range(16):
-            cell = f"xmacro.xcolumn{column}.xcell{row}"
-            out.append(".ic " + " ".join(f"v({cell}.{node})={level}" for node, level in levels.items()))
+            out.append(cell_ic(f"xmacro.xcolumn{column}.xcell{row}", value))
+        out.append(f".ic v(xmacro.xcolumn{column}.xsense.q)=0 v(xmacro.xcolumn{column}.xsense.q_n)={{vdd}}")
     return "\n".join(out) + "\n"
 
 
