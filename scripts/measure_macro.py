@@ -144,9 +144,9 @@ def average_current(data, source, start, stop):
 
 def report(bench, folder, vdd):
     data = read_raw(folder / f"{bench}.raw")
-    # ngspice writes vectors made by let under v(...) as well
+    # ngspice writes vectors made by let under v(...) or i(...)
     data.update({name[2:-1]: values for name, values in list(data.items())
-                 if name.startswith("v(") and name[2:-1] not in data})
+                 if name[:2] in ("v(", "i(") and name[2:-1] not in data})
     schedule = SCHEDULES[bench]
     figures = {}
     if bench == "rw":
