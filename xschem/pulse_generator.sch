@@ -16,10 +16,10 @@ C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
 T {M1 w=0.3u l=1u: long channel sets the pulse width} -60 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=M2 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 280 -30 0 0 {name=l5 lab=delay1}
-C {devices/lab_pin.sym} 280 30 0 0 {name=l6 lab=vss}
+C {devices/lab_pin.sym} 280 30 0 0 {name=l6 lab=delay1_s}
 C {devices/lab_pin.sym} 240 0 0 1 {name=l7 lab=rs}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l8 lab=vss}
-T {M2 w=0.3u l=1u: long channel sets the pulse width} 200 50 0 0 0.15 0.15 {}
+T {M2 w=0.3u l=1u: long channel sets the pulse width. Stacked with M17 because long NMOS leak most} 200 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=M3 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 -30 0 0 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 540 30 0 0 {name=l10 lab=delay2}
@@ -40,16 +40,16 @@ C {devices/lab_pin.sym} 20 160 0 0 {name=l20 lab=vdd}
 T {M5 w=0.3u l=1u: long channel sets the pulse width} -60 210 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 160 0 0 {name=M6 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 280 130 0 0 {name=l21 lab=delay3}
-C {devices/lab_pin.sym} 280 190 0 0 {name=l22 lab=vss}
+C {devices/lab_pin.sym} 280 190 0 0 {name=l22 lab=delay3_s}
 C {devices/lab_pin.sym} 240 160 0 1 {name=l23 lab=delay2}
 C {devices/lab_pin.sym} 280 160 0 0 {name=l24 lab=vss}
-T {M6 w=0.3u l=1u: long channel sets the pulse width} 200 210 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 160 0 0 {name=M7 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M6 w=0.3u l=1u: long channel sets the pulse width. Stacked with M18 because long NMOS leak most} 200 210 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 160 0 0 {name=M7 l=0.18u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 130 0 0 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 540 190 0 0 {name=l26 lab=late}
 C {devices/lab_pin.sym} 500 160 0 1 {name=l27 lab=delay3}
 C {devices/lab_pin.sym} 540 160 0 0 {name=l28 lab=vdd}
-T {M7 w=0.6u l=0.13u: squares the slow delayed edge} 460 210 0 0 0.15 0.15 {}
+T {M7 w=0.6u l=0.18u: squares the slow delayed edge, 0.18 um because it is off in standby} 460 210 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 160 0 0 {name=M8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 800 130 0 0 {name=l29 lab=late}
 C {devices/lab_pin.sym} 800 190 0 0 {name=l30 lab=vss}
@@ -92,15 +92,27 @@ C {devices/lab_pin.sym} 280 510 0 0 {name=l54 lab=vss}
 C {devices/lab_pin.sym} 240 480 0 1 {name=l55 lab=late_b}
 C {devices/lab_pin.sym} 280 480 0 0 {name=l56 lab=vss}
 T {M14 w=0.6u l=0.13u: nand2 stack} 200 530 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 480 0 0 {name=M15 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 480 0 0 {name=M15 l=0.18u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 450 0 0 {name=l57 lab=vdd}
 C {devices/lab_pin.sym} 540 510 0 0 {name=l58 lab=rfp}
 C {devices/lab_pin.sym} 500 480 0 1 {name=l59 lab=pulse_b}
 C {devices/lab_pin.sym} 540 480 0 0 {name=l60 lab=vdd}
-T {M15 w=3u l=0.13u: drives 16 row driver gates and 84 um of line} 460 530 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 480 0 0 {name=M16 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M15 w=6u l=0.18u: drives 16 row driver gates, 84 um of line and the selected rf line through M19. 0.18 um because it is off in standby} 460 530 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 480 0 0 {name=M16 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 800 450 0 0 {name=l61 lab=rfp}
 C {devices/lab_pin.sym} 800 510 0 0 {name=l62 lab=vss}
 C {devices/lab_pin.sym} 760 480 0 1 {name=l63 lab=pulse_b}
 C {devices/lab_pin.sym} 800 480 0 0 {name=l64 lab=vss}
-T {M16 w=1.5u l=0.13u: drives 16 row driver gates and 84 um of line} 720 530 0 0 0.15 0.15 {}
+T {M16 w=2u l=0.13u: pulls rfp and the selected rf line down through M19} 720 530 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 640 0 0 {name=M17 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 610 0 0 {name=l65 lab=delay1_s}
+C {devices/lab_pin.sym} 20 670 0 0 {name=l66 lab=vss}
+C {devices/lab_pin.sym} -20 640 0 1 {name=l67 lab=rs}
+C {devices/lab_pin.sym} 20 640 0 0 {name=l68 lab=vss}
+T {M17 w=0.3u l=0.13u: stacked under M2 against standby leakage} -60 690 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 640 0 0 {name=M18 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 280 610 0 0 {name=l69 lab=delay3_s}
+C {devices/lab_pin.sym} 280 670 0 0 {name=l70 lab=vss}
+C {devices/lab_pin.sym} 240 640 0 1 {name=l71 lab=delay2}
+C {devices/lab_pin.sym} 280 640 0 0 {name=l72 lab=vss}
+T {M18 w=0.3u l=0.13u: stacked under M6 against standby leakage} 200 690 0 0 0.15 0.15 {}
