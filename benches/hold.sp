@@ -27,18 +27,18 @@ xhold1 bl blb wl wlb rf rfb wcb vdd 0 cell13t
 .ic v(xhold1.d)={vdd} v(xhold1.db)=0 v(xhold1.a1)={vdd} v(xhold1.a2)=0 v(xhold1.x)=0 v(xhold1.n9)=0
 
 * threshold references, sizes of M10 and M11 in cell13t, 100 nA x W/L at 50 mV
-xref11 dref11 gref11 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+xref11 dref11 gref11 0 0 sg13_lv_nmos w=0.3u l=0.18u ng=1 m=1
 vdref11 dref11 0 0.05
 vgref11 gref11 0 0
-xref10 dref10 gref10 vdd vdd sg13_lv_pmos w=1u l=1u ng=1 m=1
+xref10 dref10 gref10 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1
 vdref10 dref10 vdd -0.05
 vgref10 gref10 vdd 0
 
 .control
 dc vgref11 0 1 1m
-meas dc vth11 find v(gref11) when i(vdref11)=-230.8n
+meas dc vth11 find v(gref11) when i(vdref11)=-166.7n
 dc vgref10 0 -1 -1m
-meas dc gate10 find v(gref10) when i(vdref10)=100n
+meas dc gate10 find v(gref10) when i(vdref10)=200n
 
 tran 10p 40n
 meas tran hold_a2_v find v(xhold0.a2) at=40n
