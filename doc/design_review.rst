@@ -104,3 +104,35 @@ The Schmitt-trigger feedback in the pull-down path of node d is read as the Schm
 inverter whose input is d (M4, M12 and the feedback device M13 driven by db), as in Section IV of
 "Analysis and Design of Nanoscale CMOS Storage Elements for Single Event Hardening with Multiple Node Upset" (Lin, Kim and Lombardi). That path raises the threshold that d must cross
 when it is the secondary node.
+
+Second review
+-------------
+
+A second reading of the plan raised two cases about words that are not accessed for a long time.
+Both were checked with the shortest simulation that shows them, a cell holding at sf, -40 C, with
+no access (hold runs recorded in the design notes, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - Case
+     - Failing case
+     - Severity
+     - Finding
+     - Status
+   * - S1
+     - An unread word loses the levels of a1 and a2 by leakage, and with them M10 and M11 and the
+       strike hardness, because only accessed rows are refreshed.
+     - serious
+     - Holds. a2 of a stored 0 drifts by -51 mV/ms and a1 of a stored 1 by +224 mV/ms, so M10 has
+       lost most of its drive after about 1 ms.
+     - open: a longest refresh interval, with every row refreshed within it and strikes started from
+       the aged levels, is on the pending list
+   * - S2
+     - The 100 us hold after a strike on a2 ends before leakage decides the outcome at cold, and a
+       strike on db gets no long hold at all.
+     - serious
+     - Holds. After 60 fC on a2, a2 stays below the threshold of M11 for 3 ms while d rises to
+       0.23 V at 100 us, 0.60 V at 1 ms and 0.70 V at 3 ms, near its threshold.
+     - open: a hold until d, a1 and a2 settle, db strikes included, is on the pending list
