@@ -91,4 +91,37 @@ nodes, held only by their capacitance.
 Measured figures
 ----------------
 
-FIGURES_TABLE
+.. list-table:: Figures from CI run ci-b2f737e, schematic with estimated wire loads
+   :header-rows: 1
+
+   * - Figure
+     - Condition
+     - Limit
+     - Measured
+   * - read access
+     - ss, 1.08 V, -40 C and 85 C
+     - 10 ns
+     - 6.25 ns, 6.27 ns
+   * - supply power, vdd only
+     - tt, alternating reads and writes every 40 ns
+     - 100 uW
+     - 91.3 uW
+   * - standby leakage, vdd and vddl
+     - ff, 1.32 V, 85 C, every cell holding 1
+     - 1 uA
+     - 1.53 uA (not met)
+   * - single-node strike of 60 fC
+     - every node, both values, every corner
+     - no upset
+     - no upset in 37 runs a corner
+   * - two-node charge ratio against DICE
+     - ss, 85 C, secondary 0.15 of primary
+     - 1.3
+     - 1.00 (not met)
+   * - write and read
+     - every corner, and 40 mismatch samples at ss, -40 C and 85 C
+     - no error
+     - no error
+
+The total gate width of the 13T cell is 6.35 um, and the DICE reference has the same. The cell is
+not drawn yet, so it has no area and no extracted figures.

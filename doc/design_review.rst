@@ -24,7 +24,7 @@ estimated wire loads and name the run that made them.
      - rf and rfb are row lines, gated by the row select in the row driver, made from one rfp pulse.
      - strike1, strike time swept across the neighbouring word's rf pulse; the planted fault that
        removes the gating must fail single_node_60fc
-     - STATUS_R1
+     - strike1 upsets 0 at every corner; the planted fault gave 6 upsets at tt and was caught in CI run ci-b2f737e
    * - R2
      - a1 falls only to about \|Vtp\| and a2 rises only to vdd - Vtn, so with short devices M10 and M11 are
        near threshold at sf and fs, -40 C, recovery takes microseconds and the stored-0 read current is tens
@@ -33,7 +33,7 @@ estimated wire loads and name the run that made them.
      - Long pass and restore devices; a hold check prints the overdrive of M10 and M11.
      - hold bench at every corner; strike1 at sf and fs with the refresh 10 ns after the strike; access at
        ss -40 C
-     - STATUS_R2
+     - hold overdrive of M11 0.10 V and of M10 0.25 V at sf, M10 0.16 V at fs (hold bench, design notes); strike1 recovery 41.8 ns at fs; read access 6.25 ns at ss -40 C
    * - R3
      - With the primary charge on d and a small secondary on a2 (stored 0) or a1 (stored 1), M11 or M10
        turns off and d floats to the Schmitt threshold with a few fC, a ratio of about 0.1 to an equal-width
@@ -42,7 +42,7 @@ estimated wire loads and name the run that made them.
      - Gate area on d, the Schmitt threshold, and the level and capacitance of a1 and a2 are sized for it;
        every ordered pair is estimated by hand before the search.
      - strike2 at ss printing every ordered pair of both cells; design notes record each attempt
-     - STATUS_R3
+     - open: ratio 1.00 at ss (ci-b2f737e), five sizings recorded; pending
    * - R4
      - With busy high through tick 7 a request at the end of tick 7 was refused, so a 25 MHz stream lost
        every second access.
@@ -50,21 +50,21 @@ estimated wire loads and name the run that made them.
      - An access starts when req is high and the sequencer is idle or in tick 7; busy is high in ticks 0 to 6.
      - rw and power with accesses 40 ns apart from a held req; power counts wordline pulses; the logic
        bench is not built yet
-     - STATUS_R4
+     - 8 wordline pulses in 8 accesses 40 ns apart (power, ci-b2f737e); logic bench pending
    * - R5
      - A running 200 MHz clock draws tens of uA in the sequencer at ff, against the 1 uA standby limit.
      - serious
      - Standby is defined with clk held low, req low and rst_n high.
      - standby at ff with clk stopped, vdd and vddl printed apart; the run with the clock running is not
        built yet
-     - STATUS_R5
+     - clk stopped; vdd 1.22 uA and vddl 0.31 uA printed apart at ff (ci-b2f737e); run with the clock running pending
    * - R6
      - After a strike on a1 or a2 of an unread word, d floats until leakage restores the node, and leakage can
        carry d to the Schmitt threshold before the next read.
      - serious
      - The strike evaluation holds the cell for 100 us after an a1 or a2 strike before the refresh.
      - strike1 at every corner
-     - STATUS_R6
+     - no upset after the 100 us hold at any corner (strike1, ci-b2f737e); see case S2 below
    * - R7
      - A strike run that stops with a simulator error scored as never flipping, and a read of the value dout
        already held gives no edge to time.
@@ -72,33 +72,33 @@ estimated wire loads and name the run that made them.
      - Every strike run ends as upset, held or failed, and a failed run fails the bench. Every timed read
        follows a read of the other value, and a missing dout edge fails.
      - tests/test_strike.py (stub failing at 500 fC), tests/test_measure.py (read without a dout edge)
-     - STATUS_R7
+     - tests pass; every strike run classified, 0 failed runs in ci-b2f737e
    * - R8
      - At ff 85 C cell, periphery and sequencer leakage together can reach the 1 uA limit.
      - minor
      - Budget split into array, periphery and sequencer parts; leaking devices kept narrow.
      - standby at ff printing the array, periphery and vddl parts
-     - STATUS_R8
+     - open: 1.53 uA at ff, array 0.75, periphery 0.47, sequencer 0.31 uA (ci-b2f737e); pending
    * - R9
      - Precharge and write driver switched on the same edge, so the precharge fought the low bitline in
        every column.
      - minor
      - wen rises with wl_en in tick 2 and falls with it in tick 4; precharge is off from tick 1 to tick 5.
      - rw at every corner checks that precharge and write driver are never on together
-     - STATUS_R9
+     - overlap 0 ns at every corner (rw, ci-b2f737e)
    * - R10
      - A reset during a write can freeze db mid-swing into a1 and a2, leaving M10 and M11 both on.
      - minor
      - Reset only while busy is low or at power-up; a word cut by reset must be rewritten.
      - the reset run at each tick is not built yet
-     - STATUS_R10
+     - not built; pending
    * - R11
      - The CI time recounted with corners, samples and faults is 45 to 60 minutes on 8 cores.
      - minor
      - cellrw runs from seeded sources, faults aim at short benches, the strike search runs on parallel
        workers.
      - the recorded wall time of a clean CI run, in the README
-     - STATUS_R11
+     - 41 min wall, 258 CPU min on 8 cores (ci-b2f737e)
 
 The Schmitt-trigger feedback in the pull-down path of node d is read as the Schmitt pull-down of the
 inverter whose input is d (M4, M12 and the feedback device M13 driven by db), as in Section IV of

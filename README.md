@@ -18,7 +18,31 @@ din[15:0] --> [ per column: precharge, write driver, sense amplifier with SR lat
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic with estimated wire loads; no block is drawn yet. All come
+from one run, `.ci/run` on a clean clone of commit b2f737e (`signoff run signoff/loftra.toml`, run
+ci-b2f737e below), at the corners that each row names.
+
+| row | limit | measured | where | status |
+|---|---|---|---|---|
+| rw_typical: read and write errors, critical row and column | 0 | 0 | tt | met |
+| rw_corners | 0 | 0 at each corner | tt, ss, ff, sf, fs | met |
+| rw_mismatch: cellrw errors, 40 fixed-seed samples | 0 | 0 in all 80 runs | ss, -40 and 85 C | met |
+| read_access: wordline clock edge to valid dout | at most 10 ns | 6.25 ns, 6.27 ns | ss, -40 C, 85 C | met |
+| standby_leakage | at most 1 uA | 1.53 uA (array 0.75, periphery 0.47, sequencer on vddl 0.31) | ff | missed, pending |
+| standby_leakage_stretch | at most 0.5 uA | 1.53 uA | ff | missed (stretch) |
+| single_node_60fc: upsets in 37 strike runs | 0 | 0 at each corner | tt, ss, ff, sf, fs | met |
+| charge_ratio: 13T over equal-width DICE | at least 1.3 | 1.00 (14.65 fC over 14.65 fC) | ss | missed, pending |
+| charge_ratio_stretch | at least 1.6 | 1.00 | ss | missed (stretch) |
+| supply_power: vdd, alternating reads and writes | at most 100 uW | 91.3 uW, 8 wordline pulses in 8 accesses | tt | met |
+| model_access | at most 15 % | not built | | pending |
+| logic_bench, logic_reset, flow rows | as locked | not built | | pending |
+
+Other figures of the same run: the read-disturb rise of db on a stored 1 is 0.18 to 0.36 V and
+of d on a stored 0 0.21 to 0.30 V (ff the largest), with precharge and write driver never on
+together at any corner (rw). The worst recovery of d and db after a 60 fC strike is 2.8 ns at tt
+and 41.8 ns at fs (strike1). The most sensitive pair is d then a2 on a stored 0 for the 13T and x1
+then x4 for the DICE (strike2). The DC hold check (benches/hold.sp) is not run by `signoff run`,
+because no row names it; its figures are in the design notes.
 
 ## Use
 
@@ -38,7 +62,8 @@ python3 with numpy and pytest, the IHP SG13G2 kit under PDK_ROOT, and `signoff`,
 sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN
 means that every failed item is on the list in signoff/pending.
 
-CI_TIME
+The last full CI run (`.ci/run` on a clean clone of commit b2f737e, with an empty HOME) took 41
+minutes of wall time and 258 CPU minutes on 8 cores, and ended with SIGNOFF OPEN.
 
 ## Documents
 
