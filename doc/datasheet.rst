@@ -123,5 +123,6 @@ Measured figures
      - no error
      - no error
 
-The total gate width of the 13T cell is 6.35 um, and the DICE reference has the same. The cell is
+The 13T cell has 5.85 um of total gate width and 5.14 um2 of gate area; the DICE reference has 5.84 um
+and 0.76 um2 (netlists of the schematics). The cell is
 not drawn yet, so it has no area and no extracted figures.
