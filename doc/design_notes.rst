@@ -1093,7 +1093,8 @@ The macro benches (rw, access, power) simulate spice/macro_critical.sp: rows 14 
 columns, column 15 with all 16 cells, the decoder with its 16 row drivers, the pulse generator, the
 phase buffers and the synthesised sequencer on vddl. The other cells appear as lumped load devices
 on the bitlines (spice/cell_loads.sp, bitline_load) and on the lines of rows 0 to 13
-(wordline_load). The netlist holds 2411 transistors. The standby bench simulates the whole array,
+(wordline_load). The critical-path subcircuit holds 2301 transistors, counted in the netlist of CI
+run ci-b2f737e. The standby bench simulates the whole array,
 spice/macro.sp. Inputs come from PWL sources through kit buffers on a bench supply, so their
 current is not counted, and every dout drives a kit buffer and 7 fF of wire.
 
