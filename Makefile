@@ -2,15 +2,36 @@ CONFIG ?= signoff/loftra.toml
 BENCH ?= rw
 CORNER ?= tt
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 
-.PHONY: all build netlist synth stimulus test bench signoff characterise strike2-corners clean
+.PHONY: all build packages netlist synth stimulus layout layout-report layout-plot test bench signoff characterise strike2-corners sense-offset crossings clean
 
 all: build
 
-build: netlist synth stimulus
+build: packages netlist synth stimulus layout
+
+# the python packages that the scripts and tests import, installed only where one is missing
+packages:
+	$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet -r requirements.txt
 
 stimulus:
 	$(PYTHON) scripts/stimulus.py
+
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+# the drawn cell and its mirrored tile, GDS and .mag into build/layout
+layout:
+	rm -rf build/layout
+	$(MAGIC) layout/cell13t.tcl > /dev/null
+	$(MAGIC) layout/tile.tcl > /dev/null
+	test -s build/layout/cell13t.gds && test -s build/layout/cell13t_tile.gds
+
+# d to a2 spacing of the drawn cell beside the DICE pair spacing
+layout-report: layout
+	$(PYTHON_EXE) scripts/layout_report.py build/layout/cell13t.gds cell13t
+
+layout-plot: layout
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/cell13t.gds doc/cell13t_layout.png
 
 netlist:
 	bash scripts/netlist.sh
@@ -18,7 +39,7 @@ netlist:
 synth:
 	bash scripts/synth.sh
 
-test:
+test: packages
 	$(PYTHON) -m pytest -q tests
 
 # one bench at one corner, e.g. make bench BENCH=access CORNER=ss
@@ -37,3 +58,19 @@ strike2-corners: build
 
 clean:
 	rm -rf build
+
+# sense-amplifier offset, 20 mismatch samples at each corner and both temperature ends
+sense-offset: build
+	for corner in tt ss ff sf fs; do for temp in -40 85; do \
+	    signoff sim $(CONFIG) sense --corner $$corner --samples 20 --at temp=$$temp || exit 1; done; done
+
+# the shortest bench of each block once at the corner crossings outside the signoff corners,
+# each into build/crossings/BENCH-CROSSING
+CROSSING_BENCHES ?= pulse hold refresh sense timer
+crossings: build
+	mkdir -p build/crossings && rm -f build/crossings/failures.txt
+	for bench in $(CROSSING_BENCHES); do \
+	    signoff sim $(CONFIG) $$bench --corner ss --at temp=-40 --out build/crossings/$$bench-ss-m40 || echo "$$bench ss -40 C failed" >> build/crossings/failures.txt; \
+	    signoff sim $(CONFIG) $$bench --corner ff --at temp=85 --at vdd=1.08 --out build/crossings/$$bench-ff-85-1v08 || echo "$$bench ff 85 C 1.08 V failed" >> build/crossings/failures.txt; \
+	    signoff sim $(CONFIG) $$bench --corner ff --at temp=-40 --out build/crossings/$$bench-ff-m40 || echo "$$bench ff -40 C failed" >> build/crossings/failures.txt; \
+	done

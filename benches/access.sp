@@ -9,6 +9,18 @@ loftra access: each timed read follows a read of the other value
 .include $ROOT/spice/macro_critical.sp
 .include $ROOT/build/stimulus/access.sp
 
+* a 1e13 ohm shunt on every node (0.13 pA at 1.32 V) gives a1 and a2 a DC path; without it the
+* operating point failed at ss -40 C in two mismatch samples of cellrw and in access
+.option rshunt=1e13
+
+* the simulator's default tolerance halves the run time of the macro benches; at tt it moved the
+* read-disturb levels of rw by under 5 mV against reltol=1e-4
+.option reltol=1e-3
+
+* with the drawn cell the direct operating point failed at fs (rw) and at ss -40 C (access), and
+* gmin and source stepping after it did not recover; gmin stepping from the start converges
+.option noopiter
+
 * supplies
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}
@@ -20,14 +32,15 @@ xmacro clk rst_n req we a0 a1 a2 a3
 cbusy busy 0 5f
 
 .save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-.save v(xmacro.pre_n) v(xmacro.wen)
+.save v(xmacro.xcore.pre_n) v(xmacro.xcore.wen)
 
 .control
 set filetype=ascii
 tran 100p 250n
-let pre_n = v(xmacro.pre_n)
-let wen = v(xmacro.wen)
+let pre_n = v(xmacro.xcore.pre_n)
+let wen = v(xmacro.xcore.wen)
 write access.raw v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) pre_n wen 
+rusage all
 .endc
 
 .end

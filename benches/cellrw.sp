@@ -11,22 +11,29 @@ Vss vss 0 0
 Vpre pre_n_source 0 PULSE(0 {vdd} 15n 100p 100p 19.9n 40n)
 Vwl_en wl_en_source 0 PULSE(0 {vdd} 20n 100p 100p 9.9n 40n)
 Vwen wen_source 0 PULSE(0 {vdd} 20n 100p 100p 9.9n 80n)
-Vrfp rfp_source 0 PULSE(0 {vdd} 55.5n 100p 100p 1.9n 80n)
+* rs in ticks 5 and 6 of every write and ticks 1 to 4 of every read, into the pulse generator
+Vrs rs_source 0 PWL(0 0 34.95n 0 35.05n {vdd} 44.95n {vdd} 45.05n 0 54.95n 0 55.05n {vdd}
++ 74.95n {vdd} 75.05n 0 80n 0) r=0
 Vse se_source 0 PULSE(0 {vdd} 65n 100p 100p 9.9n 80n)
 Vdin din_source 0 PULSE(0 {vdd} 8n 100p 100p 79.9n 160n)
+Vrfa rfa_source 0 0
 
 Xbuffer_pre pre_n pre_n_source vdd vss sg13g2_buf_4
 Xbuffer_wl_en wl_en wl_en_source vdd vss sg13g2_buf_4
 Xbuffer_wen wen wen_source vdd vss sg13g2_buf_4
-Xbuffer_rfp rfp rfp_source vdd vss sg13g2_buf_4
+Xbuffer_rs rs rs_source vdd vss sg13g2_buf_4
+Xpulse rs rfp vdd vss pulse_generator
+Xrfp_wire rfp vss decoder_wire
 Xbuffer_se se se_source vdd vss sg13g2_buf_4
 Xbuffer_din din din_source vdd vss sg13g2_buf_1
+Xbuffer_rfa rfa rfa_source vdd vss sg13g2_buf_1
 Xphase_wire pre_n wen se vss phase_wire
 
 * row 15 selected, row 14 idle
-Xrow vdd vdd wl_en rfp wl15 wlb15 rf15 rfb15 vdd vss row_driver
+Xrow vdd vdd wl_en rfp rfa wl15 wlb15 rf15 rfb15 vdd vss row_driver
 Xrow_load wl15 wlb15 rf15 rfb15 vdd vss wordline_load
 Xrow_wire wl15 wlb15 rf15 rfb15 vss wordline_wire
+Xrow_load_wire wl15 wlb15 rf15 rfb15 vss wordline_cells cells=15
 
 Xcolumn vss vdd vss vdd wl15 wlb15 rf15 rfb15 pre_n wen se din dout vdd vss column_edge
 Cdout dout vss 10f
@@ -37,7 +44,14 @@ Cdout dout vss 10f
 .ic v(xcolumn.xcell14.d)=0 v(xcolumn.xcell14.db)={vdd} v(xcolumn.xcell14.a1)={vdd} v(xcolumn.xcell14.a2)={vdd}
 .ic v(xcolumn.xsense.q)=0 v(xcolumn.xsense.q_n)={vdd} v(dout)=0
 
-.tran 20p 330n
+* a 1e13 ohm shunt on every node (0.13 pA at 1.32 V) gives a1 and a2 a DC path; without it the
+* operating point failed at ss -40 C in two mismatch samples of cellrw and in access
+.option rshunt=1e13
+
+* a 200 ps step limit and the default tolerance cut the run from 23 s to 6 s at ss; the splits moved
+* by 1 mV and se_dout_ns by 0.02 ns
+.option reltol=1e-3
+.tran 20p 330n 0 200p
 
 * split at se, read 1 at 50 ns and 210 ns, read 0 at 130 ns and 290 ns
 .meas tran bl_1a find v(xcolumn.bl) at=65n

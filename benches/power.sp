@@ -9,6 +9,14 @@ loftra power: alternating reads and writes of changing data, 40 ns apart
 .include $ROOT/spice/macro_critical.sp
 .include $ROOT/build/stimulus/power.sp
 
+* the simulator's default tolerance halves the run time of the macro benches; at tt it moved the
+* read-disturb levels of rw by under 5 mV against reltol=1e-4
+.option reltol=1e-3
+
+* with the drawn cell the direct operating point failed at fs (rw) and at ss -40 C (access), and
+* gmin and source stepping after it did not recover; gmin stepping from the start converges
+.option noopiter
+
 * supplies
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}
@@ -20,33 +28,34 @@ xmacro clk rst_n req we a0 a1 a2 a3
 cbusy busy 0 5f
 
 .save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-.save v(xmacro.pre_n) v(xmacro.wen)
-.save v(xmacro.wl0) v(xmacro.wl1) v(xmacro.wl2) v(xmacro.wl3) v(xmacro.wl4) v(xmacro.wl5) v(xmacro.wl6) v(xmacro.wl7) v(xmacro.wl8) v(xmacro.wl9) v(xmacro.wl10) v(xmacro.wl11) v(xmacro.wl12) v(xmacro.wl13) v(xmacro.wl14) v(xmacro.wl15)
+.save v(xmacro.xcore.pre_n) v(xmacro.xcore.wen)
+.save v(xmacro.xcore.wl0) v(xmacro.xcore.wl1) v(xmacro.xcore.wl2) v(xmacro.xcore.wl3) v(xmacro.xcore.wl4) v(xmacro.xcore.wl5) v(xmacro.xcore.wl6) v(xmacro.xcore.wl7) v(xmacro.xcore.wl8) v(xmacro.xcore.wl9) v(xmacro.xcore.wl10) v(xmacro.xcore.wl11) v(xmacro.xcore.wl12) v(xmacro.xcore.wl13) v(xmacro.xcore.wl14) v(xmacro.xcore.wl15)
 .save i(vvdd)
 
 .control
 set filetype=ascii
 tran 100p 330n
-let pre_n = v(xmacro.pre_n)
-let wen = v(xmacro.wen)
-let wl0 = v(xmacro.wl0)
-let wl1 = v(xmacro.wl1)
-let wl2 = v(xmacro.wl2)
-let wl3 = v(xmacro.wl3)
-let wl4 = v(xmacro.wl4)
-let wl5 = v(xmacro.wl5)
-let wl6 = v(xmacro.wl6)
-let wl7 = v(xmacro.wl7)
-let wl8 = v(xmacro.wl8)
-let wl9 = v(xmacro.wl9)
-let wl10 = v(xmacro.wl10)
-let wl11 = v(xmacro.wl11)
-let wl12 = v(xmacro.wl12)
-let wl13 = v(xmacro.wl13)
-let wl14 = v(xmacro.wl14)
-let wl15 = v(xmacro.wl15)
+let pre_n = v(xmacro.xcore.pre_n)
+let wen = v(xmacro.xcore.wen)
+let wl0 = v(xmacro.xcore.wl0)
+let wl1 = v(xmacro.xcore.wl1)
+let wl2 = v(xmacro.xcore.wl2)
+let wl3 = v(xmacro.xcore.wl3)
+let wl4 = v(xmacro.xcore.wl4)
+let wl5 = v(xmacro.xcore.wl5)
+let wl6 = v(xmacro.xcore.wl6)
+let wl7 = v(xmacro.xcore.wl7)
+let wl8 = v(xmacro.xcore.wl8)
+let wl9 = v(xmacro.xcore.wl9)
+let wl10 = v(xmacro.xcore.wl10)
+let wl11 = v(xmacro.xcore.wl11)
+let wl12 = v(xmacro.xcore.wl12)
+let wl13 = v(xmacro.xcore.wl13)
+let wl14 = v(xmacro.xcore.wl14)
+let wl15 = v(xmacro.xcore.wl15)
 let ivdd = i(vvdd)
 write power.raw v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) pre_n wen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 ivdd
+rusage all
 .endc
 
 .end

@@ -9,6 +9,14 @@ loftra rw: checkerboard and inverse on words 15 and 14, accesses 40 ns apart
 .include $ROOT/spice/macro_critical.sp
 .include $ROOT/build/stimulus/rw.sp
 
+* the simulator's default tolerance halves the run time of the macro benches; at tt it moved the
+* read-disturb levels of rw by under 5 mV against reltol=1e-4
+.option reltol=1e-3
+
+* with the drawn cell the direct operating point failed at fs (rw) and at ss -40 C (access), and
+* gmin and source stepping after it did not recover; gmin stepping from the start converges
+.option noopiter
+
 * supplies
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}
@@ -20,17 +28,18 @@ xmacro clk rst_n req we a0 a1 a2 a3
 cbusy busy 0 5f
 
 .save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-.save v(xmacro.pre_n) v(xmacro.wen)
-.save v(xmacro.xcolumn15.xcell15.d) v(xmacro.xcolumn15.xcell15.db)
+.save v(xmacro.xcore.pre_n) v(xmacro.xcore.wen)
+.save v(xmacro.xcore.xcolumn15.xcell15.d) v(xmacro.xcore.xcolumn15.xcell15.db)
 
 .control
 set filetype=ascii
 tran 100p 330n
-let pre_n = v(xmacro.pre_n)
-let wen = v(xmacro.wen)
-let d15 = v(xmacro.xcolumn15.xcell15.d)
-let db15 = v(xmacro.xcolumn15.xcell15.db)
+let pre_n = v(xmacro.xcore.pre_n)
+let wen = v(xmacro.xcore.wen)
+let d15 = v(xmacro.xcore.xcolumn15.xcell15.d)
+let db15 = v(xmacro.xcore.xcolumn15.xcell15.db)
 write rw.raw v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) pre_n wen d15 db15
+rusage all
 .endc
 
 .end

@@ -1,10 +1,11 @@
 Loftra datasheet
 ================
 
-Loftra is a 16-word by 16-bit static memory for configuration data in high-radiation service. It
-is built from sg13_lv devices of IHP SG13G2 and runs from 1.08 to 1.32 V over -40 to 85 C. Each bit
-is a 13T cell whose feedback loop is closed only while its word is accessed, with a Schmitt-trigger
-pull-down on the inverter driven by node d. A word is one row, so there is no column multiplexer.
+Loftra is a 16-word by 16-bit refreshed memory for configuration data in high-radiation service.
+It is built from sg13_lv devices of IHP SG13G2 and runs from 1.08 to 1.32 V over -40 to 85 C. Each
+bit is a 13T cell whose feedback loop is closed only while its word is accessed or refreshed, with a
+Schmitt-trigger pull-down on the inverter driven by node d. A word is one row, so there is no column
+multiplexer. The macro refreshes itself: no refresh command or clock is needed from outside.
 
 Ports
 -----
@@ -76,8 +77,11 @@ be stable 1 ns before the start edge and held until the end of tick 5.
      - wl_en and wen fall
    * - 5
      - se and rs fall, precharge on
-     - precharge on
-   * - 6, 7
+     - precharge on, rs rises, rf pulse on the written word
+   * - 6
+     - precharge
+     - precharge, rs falls at the end
+   * - 7
      - precharge
      - precharge
 
@@ -85,13 +89,37 @@ Read access is timed from the clk edge that starts tick 2 to the last dout cross
 may be asserted only while busy is low or at power-up, and a word whose write was cut by a reset
 must be rewritten. Standby is clk held low, req low and rst_n high, with no access under way.
 
-A word is refreshed only by its own accesses. Between accesses a1 and a2 of every cell are dynamic
-nodes, held only by their capacitance.
+Refresh
+-------
+
+Nodes a1 and a2 of every cell hold their levels as charge while the cell's loop is open, so the
+macro refreshes every word from its own refresh timer, in standby as well as between accesses. Each
+tick of the timer makes one rfa pulse that drives rf above vdd and rfb below ground on all 16 rows at
+once, about 0.29 V beyond the rails at 1.32 V. The refresh needs no clock and no arbitration, and it
+never touches a bitline. A read refreshes its word before the wordline rises, and a write refreshes
+its word after the wordline falls, so every word starts its hold from boosted levels. At power-up
+the contents are undefined until written.
+
+.. list-table:: Refresh (timer, standby and pulse benches, CI run ci-50ee247; drawn cell extracted, periphery schematic)
+   :header-rows: 1
+
+   * - Figure
+     - Measured
+   * - refresh interval
+     - 31.4 us (fs 85 C) to 81.1 us (ff -40 C)
+   * - first refresh after power-up
+     - 8.1 to 19.1 us
+   * - timer current
+     - 9.1 nA at ff 85 C
+   * - energy of one refresh of all words
+     - 7.8 pJ at ff 85 C (signoff sim pulse --corner ff at commit 92324f0, schematic, before the cell was drawn)
+   * - refresh share of standby current
+     - 0.23 uA at ff 85 C
 
 Measured figures
 ----------------
 
-.. list-table:: Figures from CI run ci-b2f737e, schematic with estimated wire loads
+.. list-table:: Figures from CI run ci-50ee247 unless noted; drawn cell extracted, periphery schematic with estimated wire loads
    :header-rows: 1
 
    * - Figure
@@ -101,28 +129,34 @@ Measured figures
    * - read access
      - ss, 1.08 V, -40 C and 85 C
      - 10 ns
-     - 6.25 ns, 6.27 ns
+     - 6.28 ns, 6.30 ns (CI run ci-84fb2e7)
    * - supply power, vdd only
      - tt, alternating reads and writes every 40 ns
      - 100 uW
-     - 91.3 uW
-   * - standby leakage, vdd and vddl
+     - 133.9 uW (not met)
+   * - standby current, vdd and vddl, refresh running
      - ff, 1.32 V, 85 C, every cell holding 1
      - 1 uA
-     - 1.53 uA (not met)
+     - 1.885 uA (not met)
+   * - retention, clock stopped for five intervals
+     - every corner
+     - no error
+     - no error; lowest restoring overdrive 0.22 V (sf)
    * - single-node strike of 60 fC
      - every node, both values, every corner
      - no upset
-     - no upset in 37 runs a corner
+     - 3 to 5 upsets in 98 runs a corner, all in the sweep through a refresh pulse (not met)
    * - two-node charge ratio against DICE
      - ss, 85 C, secondary 0.15 of primary
      - 1.3
-     - 1.00 (not met)
+     - 1.80 (24.8 fC against 13.8 fC)
    * - write and read
      - every corner, and 40 mismatch samples at ss, -40 C and 85 C
      - no error
      - no error
 
-The 13T cell has 5.85 um of total gate width and 5.14 um2 of gate area; the DICE reference has 5.84 um
-and 0.76 um2 (netlists of the schematics). The cell is
-not drawn yet, so it has no area and no extracted figures.
+The 13T cell carries a 12 fF MIM capacitor on d. Its gate width and area were 5.85 um and 5.14 um2
+before M5 and M8 were narrowed to 0.15 um; the DICE reference has 5.84 um and 0.76 um2 (netlists of
+the schematics). The drawn cell is 5.5 um along the wordline and 9.92 um along the bitline (54.6 um2).
+The drains on d and on a2, the weak pair, are 2.34 um apart, which is the spacing that a DICE cell
+would need on its x1 to x4 pair for the same shared charge (make layout-report).

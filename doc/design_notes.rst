@@ -28,7 +28,7 @@ written beside it in the schematic.
    * - M1, M2
      - 0.2 / 0.13
      - M5
-     - 0.5 / 0.5
+     - 0.15 / 0.5
    * - M3
      - 0.5 / 3
      - M6, M7
@@ -36,7 +36,7 @@ written beside it in the schematic.
    * - M4
      - 0.3 / 0.3
      - M8
-     - 0.5 / 1
+     - 0.15 / 0.5
    * - M12
      - 0.3 / 0.13
      - M10
@@ -47,8 +47,8 @@ written beside it in the schematic.
      - 0.3 / 0.18
    * - M9
      - 0.3 / 0.13
-     -
-     -
+     - C1 (MIM, d to vss)
+     - 2.8 x 2.8
 
 The sizes follow from these measurements on the schematic:
 
@@ -62,6 +62,12 @@ The sizes follow from these measurements on the schematic:
 - M5 and M8 settle a1 and a2 within an rf pulse. A wider M8 pulls a2 down by charge injection when rf
   falls (1 um gave 0.46 V of hold level at sf, 0.5 um gives 0.57 V).
 - M3 is long so that M2 wins a write, and M1 beats M10 for the same reason.
+- C1 is a MIM capacitor of about 12 fF from d to vss. It raises the charge that a shared strike must
+  bring to carry d across the Schmitt threshold, adds no gate width and no gate leakage, and lies above
+  the cell between Metal5 and TopMetal1. The cell stays at 13 transistors.
+- M5 and M8 were reduced from 0.5 / 0.5 and 0.5 / 1 um to 0.15 / 0.5 um, because every refresh pulse
+  charges their gates in all 16 rows. The boosted rf and rfb lines still settle a1 and a2 within an
+  access pulse at the fast and typical corners.
 
 .. list-table:: Cell figures from the schematic
    :header-rows: 1
@@ -88,12 +94,13 @@ The sizes follow from these measurements on the schematic:
      - 0.65 V, 0.50 V
      - DC sweep of d with the loop open
 
-The hold check (benches/hold.sp) closes the loop through M5 and M8 for 20 ns from the wrong rail and
-then holds. The overdrive is |Vgs| - |Vth|, where |Vgs| is taken from the held a1 or a2 and the source of
-the device, and |Vth| is the gate voltage of a reference device of the same size at 100 nA x W/L and
+The hold check of the first circuit (the table below) closed the loop through M5 and M8 for 20 ns
+from the wrong rail and then held, with the unboosted row driver. benches/hold.sp now reads the levels
+after a flipping write and after a read instead, and its results are in the Refresh section. The
+overdrive is |Vgs| - |Vth|, where |Vgs| is taken from the held a1 or a2 and the source of the device, and |Vth| is the gate voltage of a reference device of the same size at 100 nA x W/L and
 |Vds| = 50 mV in the same run.
 
-.. list-table:: Hold check (signoff sim signoff/loftra.toml hold --corner C), schematic
+.. list-table:: Hold check of the first circuit (CI run ci-b2f737e and hold --corner C at that commit), schematic
    :header-rows: 1
 
    * - corner
@@ -253,26 +260,40 @@ Strike benches
 ~~~~~~~~~~~~~~
 
 Both strike benches simulate a column slice: the struck cell and a 13T cell of the neighbouring word on
-one pair of bitlines, two real row drivers, the pulse generator, precharge, write driver and sense
-amplifier, with the bitline, wcb and wordline wire loads and 0.72 fF on every inner node of the struck
-cell. Phase inputs come from sources through sg13g2_buf_4. The stored value is written through the write
-driver, so a1 and a2 start at the levels that a write leaves. The strike comes 8 ns after the write ends.
-Ten nanoseconds later rs makes one rf pulse on the row, and the cell is judged 5 ns after that.
+one pair of bitlines, two real row drivers, the pulse generator, the refresh pulse generator,
+precharge, write driver and sense amplifier, with the bitline, wcb and wordline wire loads and 0.72 fF
+on every inner node of the struck cell. Phase inputs come from sources through sg13g2_buf_4.
 
-The state of the 13T cell is read from db, the node that the Schmitt inverter drives and that the
-refresh copies into a1 and a2, because d can still be on its way back through a weak M10 or M11. The
-DICE cell is judged on all four nodes. A run fails on any ngspice error, on a missing or garbled final
-value, when the state node lies between 0.3 and 0.7 of vdd, or when the DICE nodes disagree. Recovery is
-the time from the strike until d and db are within 10 % of their rails or beyond them. A node that is
-still out of its band when the refresh starts is followed through the refresh, otherwise the charge
-sharing of the refresh is not counted.
+Each command first simulates the refresh timer alone at the corner from a supply ramp and takes its
+interval, leaving out the first interval after the ramp. Then, once per stored value, a level run
+writes the neighbour and the struck word through the write driver, reads the struck word (its rfp
+pulse), and leaves the slice for one rfa tick and one whole interval, with the tick replayed from a
+source at the timer's interval. The level of every node at the end is recorded, and every strike run
+starts from those levels by .ic (without uic) and checks that the cell nodes and bitlines start within
+10 mV of them.
 
-strike1 strikes every exposed node with 60 fC for both values in three ways: held with the 10 ns
-refresh, held for 100 us after a1 and a2 strikes, and while the neighbouring word is read, at -0.5,
-0.25, 1.0 and 2.5 ns from its rs edge. In the last case the struck word is refreshed by the next access,
-40 ns after the neighbour's. This makes 37 runs a corner, about 3 CPU minutes. strike2 bisects each
-ordered pair from 500 fC over nine halvings (0.98 fC resolution). A pair that holds at 500 fC scores
-500 fC, and a failed run fails the search. The search at one corner takes about 30 CPU minutes.
+Every node and every pair is struck at two times: 10 ns before a refresh, and right after an rfa
+pulse, so that the cell floats a whole interval before the next refresh. The 13T cell is judged 5 ns
+after the refresh that follows the strike, on d and db, once both are outside 0.3 to 0.7 of vdd. A run
+still inside that band is extended by one interval at a time, twice at most, and a run that never
+leaves it fails. The DICE reference has no refresh and is judged 15 ns after the strike. A run fails on
+any ngspice error or a missing or garbled final value, and a failed run fails the bench.
+
+strike1 strikes every exposed node with 60 fC for both values, at the two hold times, at five points
+through an rfa pulse (10 and 5 ns before it, its start, its middle and its end) and at five points
+through a neighbour's rfp pulse. These are counted in upsets. Four more points inside the struck
+word's own access (rfp start and middle, wordline start and end) are printed apart as
+access_window_upsets. That is 98 runs a corner. recovery_ns is the worst time for d and db to come back
+within 10 % of their rails, over the counted runs.
+
+strike2 scans every ordered pair at both strike times on a coarse grid of 21 charges from 2 to
+500 fC, then bisects to 0.1 fC the pairs whose bracket starts below 1.3 times the lowest upsetting
+charge, in each cell. Every pair's bracket is printed. ratio_equal_cap repeats the search on the
+weakest DICE pair with the cell's MIM capacitor added to each of x1 to x4. A unit test shows that two
+pairs 0.3 fC apart that share a coarse bracket come out different after the fine bisection.
+
+The tables below are from the first circuit, before the refresh path, with the 37-run plan of that
+time.
 
 .. list-table:: strike1 (signoff sim signoff/loftra.toml strike1 --corner C), schematic
    :header-rows: 1
@@ -454,6 +475,773 @@ Design failures met
 - Near its threshold a pair strike leaves d floating between the rails after the refresh while db holds
   the old value. Judging d as well as db failed six searches at tt. The state is now read from db.
 
+Refresh
+-------
+
+Design
+~~~~~~
+
+A word that is never accessed keeps its data only while a1 and a2 hold their charge, so the macro
+refreshes every word at a fixed interval from its own timer. The refresh timer (xschem/refresh_timer)
+makes one tick per interval, the refresh pulse generator (xschem/refresh_pulse_generator) turns each
+tick into one rfa pulse, and every row driver pulses its rf and rfb lines for rfa as it does for the
+access pulse rfp on the selected row. The sequencer raises rs in ticks 5 and 6 of a write, so a written
+word is refreshed once its wordline is down and starts its hold from boosted levels.
+
+The timer is a PMOS self-cascode current reference (M1 to M4, 0.15 / 100 um and a weak-inversion pair
+with a width ratio of 8) whose current charges a 4.05 x 4.05 um MIM ramp. A source follower and a long
+PMOS detector trip when the ramp is about two PMOS Vsg below vdd, which partly offsets the drift of the
+reference with temperature. A latch makes the trip regenerative so that no stage idles near its
+threshold, and a long PMOS sets the width of the tick, about 3 ns. Every node that is biased by nA is
+held by a long or stacked device or by a keeper. A start-up branch injects current into the mirror
+until the reference runs.
+
+The refresh pulse generator detects the rising tick, sets a NAND latch and resets it through five
+1.5 um long inverters, so the rfa width does not depend on the tick width. Its output stage (two 40 um
+PMOS in series and a 4 um NMOS) drives the rfa inputs of the 16 row drivers and the decoder wire.
+
+In the row driver, rf is first pulled to vdd from the enabling line (rfa or the gated rfp) and rfb to
+ground. A level detector on rf then turns the supply devices off and kicks a 3.2 x 3.2 um MIM capacitor
+on each line, rf up and rfb down. The lines are released only after each kick has been taken back,
+because a line restored while it is still kicked is driven past the opposite rail. The boost is about
+0.29 V at 1.32 V, which keeps every gate within the 1.65 V rating of the process specification. M5 and
+M8 of the cell were reduced to 0.15 / 0.5 um, because every rfa pulse charges the rf and rfb gates of
+all 16 rows.
+
+The timer's reference node stalls ngspice's gear integration when the trip latch fires. The benches
+that contain the timer run it at first order with a tight charge tolerance and a 1e13 ohm shunt on
+every node (`.option maxord=1 chgtol=1e-16 itl4=100 rshunt=1e13`) and steps of at most 20 ns. The
+shunt draws 0.13 pA from a node at 1.32 V. A macro run across several intervals would take every step
+at that size, so the retention and standby benches simulate the timer alone at the corner first and
+replay its tick, at the interval and width it gave, through a kit buffer into the macro core. The
+refresh pulse generator, the row drivers and the array stay real in those runs. The rw, access and
+power benches contain the timer itself.
+
+Results
+~~~~~~~
+
+The timer ticks at every corner and temperature end, but its period does not follow the drift of a1
+and a2. It stays between 26 and 82 us, so the refresh costs the same power at the slow corners, where
+the drift is slowest. In three mismatch samples at tt (--samples 3) it gave 8.2 us, 70.1 us and, in
+one sample, no second tick at all. The minimum-size mirror stacks carry about 40 % current error, and
+the reference current depends exponentially on the margin between the self-cascode ratios. The
+mismatch failure is open and on the pending list.
+
+Nine attempts at a timer that ticks in every mismatch sample are recorded here, all on the schematic
+(`signoff sim signoff/loftra.toml timer --corner C`, with `--samples 20` at tt for the last). Scratch
+operating-point decks with mismatch on one group of devices at a time showed that the ratio of the h
+copy (M9 to M12) to the mirror diode (M5 to M8) sets the pair voltage at x, and the current moves by
+about 13 % per mV of it. The h copy alone spread the ramp current from 0.021 to 0.52 nA over 12
+seeds, the diode from 0.27 to 2.8 nA, every PMOS together from 0.25 to 0.54 nA.
+
+- Long NMOS mirrors (four 0.15 / 20 um devices a leg) and larger PMOS narrowed the spread to 0.24 to
+  0.39 nA, but 60 um2 of gate on gn drains through a diode of under 1 nA, so the reference was still
+  settling at 80 us, and the bench's ticks fell into the start-up burst (intervals of 0.03 to 1.7 us).
+- Long NMOS alone, or larger PMOS alone, settled as slowly. A weaker start-up device did not start the
+  reference within 80 us at 0.15 / 60 um, because the loop gain near zero current is barely above 1.
+- Deeper stacks of short NMOS (8 x 0.3 / 0.13 um, 16 x 0.6 / 0.13 um) did not narrow the spread at all.
+- One 0.15 / 20 um device a leg (0.25 to 0.65 nA) settled, but at ff 85 C the long-channel threshold
+  of about 0.1 V let gn fall to 27 mV, below four thermal voltages, and the copies carried 2.2 times
+  their current. Legs of 0.15 / 0.5 and 0.15 / 1 um did the same.
+- A pair ratio of 32 spread the current from 2.4 to 16 nA.
+- A split mirror, with gn carrying only the diode and the h copy (4 x 0.15 / 12 um each) and a second
+  short diode for the other loads, ticked at least twice in all 20 samples at tt -40 C, with
+  intervals of 35.5 to 98.9 us in 16, but four samples had no fourth tick within 300 us. Without
+  mismatch its interval ran from 0.19 us (ss -40 C, in the start-up burst) to 90.7 us (ff -40 C),
+  against 26 to 82 us for the present timer.
+
+None was better than the present timer, so the schematic was left as it was. A next cut needs a pair
+ratio set by one well-matched pair with little gate area on its node and a start-up with a bounded
+overshoot, for example a cascoded long mirror on the diode and the h copy only, or the pair moved to
+PMOS, whose matching is better in this kit.
+
+.. list-table:: Refresh timer (signoff sim signoff/loftra.toml timer --corner C --at temp=T, bench of commit 9bf2c94 with the interval from ticks 4 to 6), schematic
+   :header-rows: 1
+
+   * - corner
+     - temp (C)
+     - vdd (V)
+     - first tick (us)
+     - interval (us)
+     - current (nA)
+     - tick width (ns)
+   * - ff
+     - 85
+     - 1.32
+     - 10.95
+     - 30.19
+     - 9.80
+     - 3.15
+   * - ff
+     - -40
+     - 1.32
+     - 18.56
+     - 81.87
+     - 2.70
+     - 2.31
+   * - tt
+     - 85
+     - 1.2
+     - 15.68
+     - 34.67
+     - 5.31
+     - 3.81
+   * - tt
+     - 25
+     - 1.2
+     - 17.61
+     - 50.28
+     - 3.19
+     - 3.36
+   * - tt
+     - -40
+     - 1.2
+     - 15.23
+     - 59.37
+     - 2.66
+     - 2.85
+   * - ss
+     - 85
+     - 1.08
+     - 19.13
+     - 29.81
+     - 4.44
+     - 5.58
+   * - ss
+     - -40
+     - 1.08
+     - 11.99
+     - 35.12
+     - 2.93
+     - 4.40
+   * - sf
+     - 85
+     - 1.08
+     - 11.83
+     - 34.47
+     - 5.35
+     - 4.94
+   * - sf
+     - -40
+     - 1.08
+     - 16.95
+     - 66.33
+     - 2.08
+     - 3.78
+   * - fs
+     - 85
+     - 1.08
+     - 8.12
+     - 27.05
+     - 5.58
+     - 4.28
+   * - fs
+     - -40
+     - 1.08
+     - 15.92
+     - 38.32
+     - 2.88
+     - 3.36
+   * - ff
+     - 85
+     - 1.08
+     - 7.25
+     - 25.76
+     - 8.94
+     - 4.03
+   * - ss
+     - -40
+     - 1.32
+     - 17.09
+     - 58.93
+     - 2.83
+     - 2.73
+
+The two crossings at the bottom of the table (ff 85 C at 1.08 V and ss -40 C at 1.32 V) are the only
+crossings run so far.
+
+The lowest overdrive and the restore margins of the next table come from the refresh bench, which
+pulses rfa on one cell at an interval of 50 us at ff, 140 us at tt and 300 us at ss, sf and fs, longer
+than the timer gives. One rfa pulse with db held at the wrong rail copies db fully into a1 and a2 at
+every corner, which is a negative restore margin. a2 is a node of about 2 fF, and M8 conducts with its
+full gate drive when its source sits at the wrong rail. Even a 0.15 / 2 um M8 copied db within a
+0.3 ns pulse in a cell-only check. The partial refresh that the plan asks for therefore needs a change
+of the cell beyond the sizes of M5 and M8 (more capacitance on a2, or a current-limited refresh
+path), and a 60 fC strike during an rfa pulse can flip the cell until then.
+
+.. list-table:: Pulse and refresh benches (signoff sim signoff/loftra.toml pulse and refresh --corner C --at temp=T, decks of commits ca6273c and 92324f0), schematic
+   :header-rows: 1
+
+   * - figure
+     - tt 25
+     - tt 85
+     - tt -40
+     - ss 85
+     - ss -40
+     - ff 85
+     - ff -40
+     - sf -40
+     - sf 85
+     - fs -40
+     - fs 85
+   * - rfa width (ns)
+     - 4.66
+     - 5.41
+     - 3.90
+     - 7.06
+     - 5.12
+     - 4.44
+     - 3.15
+     - 4.58
+     - 6.21
+     - 4.60
+     - 6.30
+   * - rfp width (ns)
+     - 1.28
+     - 1.46
+     - 1.11
+     - 1.98
+     - 1.55
+     - 1.17
+     - 0.86
+     - 1.33
+     - 1.70
+     - 1.33
+     - 1.71
+   * - rf peak (V)
+     - 1.34
+     - 1.36
+     - 1.32
+     - 1.22
+     - 1.15
+     - 1.49
+     - 1.46
+     - 1.22
+     - 1.25
+     - 1.09
+     - 1.17
+   * - rfb lowest (V)
+     - -0.294
+     - -0.289
+     - -0.299
+     - -0.291
+     - -0.304
+     - -0.280
+     - -0.289
+     - -0.271
+     - -0.262
+     - -0.276
+     - -0.264
+   * - rf fall to wl rise (ns)
+     - 3.10
+     - 2.89
+     - 3.40
+     - 2.07
+     - 2.79
+     - 3.37
+     - 3.74
+     - 3.11
+     - 2.50
+     - 3.15
+     - 2.49
+   * - write refresh end before tick 7 (ns)
+     - 7.65
+     - 7.42
+     - 7.98
+     - 6.44
+     - 7.13
+     - 8.00
+     - 8.41
+     - 7.58
+     - 6.94
+     - 7.58
+     - 6.91
+   * - largest gate voltage (V)
+     - 1.51
+     - 1.50
+     - 1.51
+     - 1.38
+     - 1.39
+     - 1.62
+     - 1.63
+     - 1.36
+     - 1.36
+     - 1.36
+     - 1.35
+   * - energy of one rfa pulse (pJ)
+     - 5.72
+     - 5.92
+     - 5.60
+     - 4.52
+     - 4.34
+     - 7.82
+     - 7.16
+     - 4.65
+     - 4.92
+     - 4.28
+     - 4.51
+   * - idle row driver leakage (nA)
+     - 2.25
+     - 3.67
+     - 1.71
+     - 2.38
+     - 1.26
+     - 10.0
+     - 3.19
+     - 1.53
+     - 3.27
+     - 1.62
+     - 3.95
+   * - lowest M10 overdrive (V)
+     - 0.296
+     - 0.308
+     - 0.287
+     - 0.226
+     - 0.183
+     - 0.397
+     - 0.411
+     - 0.151
+     - 0.141
+     - 0.169
+     - 0.202
+   * - lowest M11 overdrive (V)
+     - 0.387
+     - 0.415
+     - 0.344
+     - 0.318
+     - 0.219
+     - 0.469
+     - 0.473
+     - 0.225
+     - 0.333
+     - 0.205
+     - 0.262
+   * - a1 restore margin, db wrong (V)
+     - -0.415
+     - -0.377
+     - -0.447
+     - -0.415
+     - -0.466
+     - -0.335
+     - -0.408
+     - -0.414
+     - -0.346
+     - -0.461
+     - -0.394
+   * - a2 restore margin, db wrong (V)
+     - -0.479
+     - -0.400
+     - -0.527
+     - -0.494
+     - -0.535
+     - -0.279
+     - -0.460
+     - -0.533
+     - -0.466
+     - -0.405
+     - -0.365
+
+rf gets little boost at ss, sf and fs, because the level detector kicks before the slow rise of rf
+from the enabling line reaches vdd. The rfp pulse at ff -40 C is 0.86 ns wide, which leaves rfb of
+the addressed row at -0.13 V. The energy of one rfa pulse (7.82 pJ at ff 85 C) and the leakage of an
+idle row driver (10.0 nA at ff 85 C) are over the plan's 6 pJ and 5 nA.
+
+After a single access, without an rfa pulse, the levels of a1 and a2 are set by the access pulse rfp
+alone. The hold bench writes the critical cell with a flip, reads it, writes the other value and reads
+again, through the real row driver and pulse generator.
+
+.. list-table:: Levels after one access (signoff sim signoff/loftra.toml hold --corner C --at temp=T), schematic
+   :header-rows: 1
+
+   * - corner
+     - temp (C)
+     - a1 after write 1 (V)
+     - a1 after read (V)
+     - a2 after write 0 (V)
+     - a2 after read (V)
+     - M10 overdrive, write / read (V)
+     - M11 overdrive, write / read (V)
+   * - tt
+     - -40
+     - 0.590
+     - 0.532
+     - 0.762
+     - 0.782
+     - 0.209 / 0.267
+     - 0.333 / 0.353
+   * - tt
+     - 85
+     - 0.540
+     - 0.473
+     - 0.892
+     - 0.924
+     - 0.332 / 0.399
+     - 0.555 / 0.587
+   * - ss
+     - -40
+     - 0.620
+     - 0.559
+     - 0.553
+     - 0.570
+     - 0.012 / 0.073
+     - 0.052 / 0.069
+   * - ss
+     - 85
+     - 0.595
+     - 0.521
+     - 0.716
+     - 0.743
+     - 0.108 / 0.181
+     - 0.303 / 0.331
+   * - ff
+     - -40
+     - 0.532
+     - 0.480
+     - 0.953
+     - 0.979
+     - 0.437 / 0.489
+     - 0.594 / 0.620
+   * - ff
+     - 85
+     - 0.512
+     - 0.441
+     - 1.064
+     - 1.096
+     - 0.531 / 0.601
+     - 0.800 / 0.832
+   * - sf
+     - -40
+     - 0.552
+     - 0.492
+     - 0.613
+     - 0.630
+     - 0.153 / 0.213
+     - 0.148 / 0.165
+   * - sf
+     - 85
+     - 0.494
+     - 0.428
+     - 0.759
+     - 0.790
+     - 0.283 / 0.349
+     - 0.385 / 0.415
+   * - fs
+     - -40
+     - 0.597
+     - 0.537
+     - 0.647
+     - 0.667
+     - 0.059 / 0.119
+     - 0.253 / 0.273
+   * - fs
+     - 85
+     - 0.545
+     - 0.481
+     - 0.814
+     - 0.843
+     - 0.182 / 0.246
+     - 0.513 / 0.543
+
+At ss -40 C a flipping write leaves M10 with 12 mV of overdrive and M11 with 52 mV, because rf is
+boosted by only about 70 mV there and M5 is narrow. In a scratch deck with a1 and a2 started at
+vdd / 2, seven rfa pulses took a2 from 0.54 V to 0.82 V and a1 from 0.54 V to 0.33 V at ss -40 C (see
+Partial refresh), so later pulses do raise both. The refresh bench itself starts from fully
+refreshed levels and does not show it, and the first interval after a write is the weakest.
+
+The retention bench writes words 15 and 14 with a flip, lets the macro hold for six intervals with the
+clock stopped and reads words 14, 15 and 0, so that every read moves every dout bit it checks. In the
+CI run of commit 84fb2e7 (drawn cell extracted, words read in the order 15, 14, 0) it read no errors
+at any corner after five whole intervals, and the lowest overdrive of M10 and M11 in the last
+interval over the 22 watched cells was 0.38 and 0.42 V at tt, 0.35 and 0.35 V at ss, 0.46 and 0.55 V
+at ff, 0.28 and 0.22 V at sf, and 0.25 and 0.26 V at fs.
+
+Partial refresh
+~~~~~~~~~~~~~~~
+
+The plan asks for a partial rfa refresh, in which one pulse with db held at the wrong rail leaves a1
+and a2 on the side where M10 and M11 still restore d. It has not been reached, and the cell, the row
+driver and the refresh pulse generator keep the sizes above.
+
+At the interval of the timer table, the sizes above give the figures below. Both cells flip after
+the pulse with db wrong (repair_errors = 2) at every corner and temperature end.
+
+.. list-table:: Refresh bench at the timer interval (signoff sim signoff/loftra.toml refresh --corner C --at temp=T --at interval=I, sizes of commit 91ff455), schematic before the cell was drawn
+   :header-rows: 1
+
+   * - corner
+     - temp (C)
+     - interval (us)
+     - lowest M10 overdrive (V)
+     - lowest M11 overdrive (V)
+     - a1 restore margin, db wrong (V)
+     - a2 restore margin, db wrong (V)
+   * - tt
+     - 85
+     - 34.67
+     - 0.460
+     - 0.556
+     - -0.377
+     - -0.397
+   * - tt
+     - -40
+     - 59.37
+     - 0.367
+     - 0.390
+     - -0.446
+     - -0.476
+   * - ss
+     - 85
+     - 29.81
+     - 0.490
+     - 0.492
+     - -0.415
+     - -0.444
+   * - ss
+     - -40
+     - 35.12
+     - 0.476
+     - 0.465
+     - -0.444
+     - -0.512
+   * - ff
+     - 85
+     - 30.19
+     - 0.471
+     - 0.541
+     - -0.335
+     - -0.279
+   * - ff
+     - -40
+     - 81.87
+     - 0.348
+     - 0.413
+     - -0.408
+     - -0.456
+   * - sf
+     - 85
+     - 34.47
+     - 0.386
+     - 0.476
+     - -0.346
+     - -0.448
+   * - sf
+     - -40
+     - 66.33
+     - 0.286
+     - 0.360
+     - -0.390
+     - -0.493
+   * - fs
+     - 85
+     - 27.05
+     - 0.452
+     - 0.496
+     - -0.394
+     - -0.321
+   * - fs
+     - -40
+     - 38.32
+     - 0.416
+     - 0.332
+     - -0.447
+     - -0.388
+
+Each pass device meets the wrong rail at full gate drive, in both directions. With db wrong, M8 has
+its source at ground and its gate at the rf level, whether it pulls a2 of a stored 0 down or a2 of a
+stored 1 up, and M5 likewise has its source at vdd and its gate at the rfb level. The time that each
+node takes to reach the turn-on point of its restoring device was measured in a scratch deck that is
+not part of the project. It drives rf and rfb of two cells from ideal sources at the rf peak and rfb
+low of a scratch copy of the refresh bench, holds db at the wrong rail and starts from a1 = 0.35 V
+(stored 1), a2 = vdd - 0.25 V (stored 0), a1 = vdd - 0.05 V (stored 0) and a2 = 0 (stored 1). The
+turn-on points are the thresholds that the refresh bench prints at the corner. Times are counted from
+the mid-point of the rf rise, and one rfa pulse keeps rf high for the time in the rf width column.
+
+.. list-table:: Time from the rf rise to the turn-on point of M10 or M11 with db wrong (ns), scratch cell deck, schematic
+   :header-rows: 1
+
+   * - corner
+     - temp (C)
+     - rf width (ns)
+     - a2, stored 0
+     - a2, stored 1
+     - a1, stored 1
+     - a1, stored 0
+     - a2, stored 0, M8 0.15 / 4 um and 2.4 x 2.4 um MIM
+     - a2, stored 1, same
+     - a1, stored 1, M5 0.15 / 2 um
+   * - tt
+     - 25
+     - 4.33
+     - 0.09
+     - 0.08
+     - 1.27
+     - 0.56
+     - 1.80
+     - 0.88
+     - 3.85
+   * - ss
+     - 85
+     - 5.64
+     - 0.13
+     - 0.13
+     - 1.42
+     - 1.16
+     - 2.27
+     - 1.54
+     - 4.32
+   * - ss
+     - -40
+     - 3.88
+     - 0.11
+     - 0.20
+     - 0.93
+     - 1.25
+     - 1.39
+     - 2.09
+     - 2.48
+   * - ff
+     - 85
+     - 4.58
+     - 0.09
+     - 0.00
+     - 1.56
+     - 0.25
+     - 2.46
+     - 0.10
+     - 5.42
+   * - ff
+     - -40
+     - 3.20
+     - 0.06
+     - 0.04
+     - 1.11
+     - 0.27
+     - 1.27
+     - 0.22
+     - 3.39
+   * - sf
+     - -40
+     - 3.69
+     - 0.10
+     - 0.15
+     - 0.99
+     - 0.73
+     - 1.36
+     - 1.39
+     - 2.88
+   * - sf
+     - 85
+     - 5.14
+     - 0.12
+     - 0.10
+     - 1.47
+     - 0.57
+     - 2.25
+     - 1.15
+     - 4.79
+   * - fs
+     - -40
+     - 3.51
+     - 0.08
+     - 0.10
+     - 1.01
+     - 1.16
+     - 1.35
+     - 1.03
+     - 2.70
+
+With the present sizes a2 reaches the turn-on point of M11 within 0.13 ns at every corner, about 30
+to 50 times faster than the pulse. From the drop rate, M8 carries about 25 uA into about 4.7 fF at
+tt. The fraction that one pulse moves a node is I x t / (C x V), with V the distance from the held
+level to the turn-on point. That is about 0.2 V at ss -40 C for a2 of a stored 0 (the lowest M11
+overdrive of the pulse and refresh table) and is the
+threshold of M11 itself (0.26 V at ff 85 C) for a2 of a stored 1. Only three terms can be moved. C is
+limited by the MIM area, because d already carries 7.84 um2 and the cell has about 14 um2, so a2
+can gain at most about 8.6 fF. The current falls only about as fast as the length rises, and a
+length of 4 um is about as much as the cell holds. The rfa pulse cannot be much shorter than 3 ns
+at tt, because the kick comes about 1.1 ns after the mid-point of the rf rise. With the width
+inverters at 1.15 um (rfa 3.0 ns) rf stayed high for 2.67 ns with its full boost, and at 1.0 um
+(rfa 2.3 ns) it peaked at 1.23 V and rfb at -0.22 V. Even with all three at their limits,
+a2 of a stored 0 reaches the turn-on point in 1.3 to 2.5 ns and a2 of a stored 1 in 0.1 to 2.1 ns,
+still short of the pulse, and the margin would have to hold over a spread of about 2 in drive and
+width between the corners. The a1 side is within reach at most corners with M5 at 0.15 / 2 um and
+the shorter pulse, but the stored 0 has a1 at vdd on the small gate of an off M10, and a longer M5
+couples more of the rfb fall onto it (0.13 ns at ff 85 C with M5 at 4 um against 0.25 ns at 0.5 um).
+
+A longer M8 or M5 also loads rf and rfb of every row. Sixteen M8 gates of 0.15 / 4 um add about
+100 fF (estimated from the gate area) to a line that carried about 40 fF, and the row driver then
+no longer lifts rf to vdd, so the pulse refreshes nothing at all.
+
+.. list-table:: Attempts at a partial refresh (signoff sim signoff/loftra.toml refresh --corner C --at temp=T --at interval=I), schematic
+   :header-rows: 1
+
+   * - attempt
+     - corner, interval
+     - M10 restore margin (V)
+     - M11 restore margin (V)
+     - M10 / M11 overdrive (V)
+     - repair errors
+   * - sizes above
+     - tt, 50 us
+     - -0.415
+     - -0.453
+     - 0.398 / 0.469
+     - 2
+   * - width inverters 1.15 um
+     - tt, 30 us
+     - -0.396
+     - -0.385
+     - 0.424 / 0.461
+     - 2
+   * - same
+     - tt, 82 us
+     - -0.399
+     - -0.385
+     - 0.308 / 0.402
+     - 2
+   * - and M5, M8 0.15 / 2 um, MIM 1.4 um on a1 and 1.8 um on a2
+     - tt, 30 us
+     - 0.221
+     - -0.520
+     - 0.418 / 0.590
+     - 1
+   * - same
+     - tt, 82 us
+     - 0.077
+     - -0.523
+     - 0.241 / 0.453
+     - 2
+   * - M5 0.15 / 2 um, M8 0.15 / 4 um, MIM 2.4 um on a2 only
+     - tt, 82 us
+     - 0.037
+     - 0.128
+     - 0.212 / 0.514
+     - 0
+   * - same
+     - ff 85 C, 30.19 us
+     - 0.104
+     - -0.225
+     - 0.295 / 0.540
+     - 1
+   * - same
+     - ff -40 C, 81.87 us
+     - -0.025
+     - -0.209
+     - 0.170 / 0.420
+     - 1
+
+The last attempt passed the refresh bench at tt, ss, sf and fs, but only because its rfa pulse no
+longer refreshed. In a scratch copy of the refresh bench with db left free and a1 and a2 started at
+vdd / 2, seven rfa pulses 300 ns apart left both within 1 mV of vdd / 2 at ss -40 C (rf peaked at
+0.72 V and rfb never fell below ground), while the sizes above took a2 from 0.54 V to 0.82 V and a1
+from 0.54 V to 0.33 V in the same run. With M5 and M8 at 0.15 / 2 um rf peaked at 1.08 V and rfb at
+-0.16 V at tt, and a2 still copied db in full. The refresh bench starts every cell from fully
+refreshed levels, so a pulse that does nothing keeps the start level through the seven intervals
+and passes. At ss -40 C it printed the same lowest M10 overdrive (0.476 V) for the sizes above and
+for the last attempt, so at that corner the figure is the start level after its drift and not a
+refreshed level. Scaling the rf and rfb drivers of the row driver by 2 to 4 in a scratch deck gave no rf
+pulse at all, and the cause was not found.
+
 Column periphery
 ----------------
 
@@ -528,7 +1316,7 @@ Testbench cellrw
 The testbench places the critical cell (row 15) in a column_edge, with one row_driver, a wordline_load and
 the wordline wire on row 15. Row 14 is held idle. The phases come from pulse sources with 100 ps edges
 through kit buffer cells and follow the access sequence at 5 ns a tick, with accesses 40 ns apart starting
-at 10 ns. The sequence is write 1, read, write 0, read, repeated once. The cell starts at 0 and dout starts
+at 10 ns. rs drives the real pulse generator in ticks 1 to 4 of a read and ticks 5 and 6 of a write. The sequence is write 1, read, write 0, read, repeated once. The cell starts at 0 and dout starts
 low, so each read follows a read of the other value and every read has a dout edge.
 
 .. table:: Figures
@@ -581,6 +1369,52 @@ in 5 mV steps gave the input offset. This deck is not part of the project.
    se to dout, 150 mV split, dout falling, -40 C 0.56 ns
    se to dout, 150 mV split, dout rising         0.42 to 0.43 ns
    ============================================= ==============================
+
+Sense amplifier offset
+~~~~~~~~~~~~~~~~~~~~~~
+
+benches/sense.sp drives bl and blb 0.1 V below vdd through 2 kohm and the bitline wire and steps
+bl - blb by 2 mV every 10 ns from -40 mV, with one se pulse a step. scripts/sense_offset.py takes the
+offset as the difference halfway between the last step read as 0 and the first read as 1, and fails
+when the decision turns more than once, when the staircase does not cover the turn, or when dout is
+between the rails. `make sense-offset` runs 20 mismatch samples at each corner and temperature end.
+
+.. list-table:: Sense amplifier offset, 20 samples (make sense-offset), schematic
+   :header-rows: 1
+
+   * - corner
+     - -40 C range (mV)
+     - -40 C sigma (mV)
+     - 85 C range (mV)
+     - 85 C sigma (mV)
+   * - tt
+     - -15 to 19
+     - 10.2
+     - -17 to 25
+     - 12.0
+   * - ss
+     - -13 to 15
+     - 9.3
+     - -15 to 19
+     - 10.7
+   * - ff
+     - -17 to 23
+     - 11.2
+     - -21 to 29
+     - 13.3
+   * - sf
+     - -13 to 17
+     - 9.5
+     - -17 to 21
+     - 11.0
+   * - fs
+     - -13 to 17
+     - 9.8
+     - -17 to 23
+     - 11.6
+
+The largest sigma, 13.3 mV at ff 85 C, is within the 15 mV that the read budget assumes, and the
+bitline split at se (over 1 V in cellrw) is far above any offset seen.
 
 Design notes
 ~~~~~~~~~~~~
@@ -661,6 +1495,8 @@ Idle and tick 7 behave alike, so the 3-bit counter rests at 7 between accesses a
 An access starts on a rising clk edge at which req is high and the counter is at 7, and we is sampled on the same edge.
 Every output is a flip-flop whose input is decoded from the next state, so the outputs change only on clock edges and carry no glitch.
 rst_n clears every output flop, which leaves precharge on (pre_n low).
+In a write, rs is high in ticks 5 and 6, after wl_en has fallen, so the written word gets a boosted
+refresh that ends before tick 7. The table below gives rs for a read.
 
 .. list-table:: Outputs by tick (after the start edge)
    :header-rows: 1
@@ -1083,6 +1919,145 @@ The periphery still exceeds its 300 nA share of the leakage budget by 172 nA.
 The sense amplifiers (157 nA), the phase buffers (114 nA) and the row drivers (90 nA) are the largest parts.
 The array figure of the standby run (787 nA) exceeds its own share of 450 nA, so standby_leakage is missed on the schematic whatever the periphery does.
 
+Corner crossings
+----------------
+
+`make crossings` runs the shortest bench of each block once at the three crossings outside the
+signoff corners, into build/crossings: ss at -40 C and 1.08 V, ff at 85 C and 1.08 V, and ff at -40 C
+and 1.32 V. The figures below are from that target at commit 8ff120b with the drawn cell extracted
+(schematic periphery). The hold bench at ss -40 C and the sense bench at all three failed their
+operating point there. The hold bench now carries the node shunt and the sense bench no longer
+leaves the wcb node of its bitline load floating, and both were rerun with
+`signoff sim signoff/loftra.toml BENCH --corner C --at ...`.
+
+.. list-table:: Block benches at the crossings, drawn cell extracted
+   :header-rows: 1
+
+   * - figure
+     - ss -40 C 1.08 V
+     - ff 85 C 1.08 V
+     - ff -40 C 1.32 V
+   * - rfa width (ns)
+     - 5.10
+     - 5.57
+     - 3.15
+   * - rfp width (ns)
+     - 1.55
+     - 1.48
+     - 0.86
+   * - boost (V)
+     - 0.301
+     - 0.232
+     - 0.286
+   * - highest gate stress (V, rating 1.65)
+     - 1.373
+     - 1.321
+     - 1.616
+   * - rf of an unselected row during rfp (uV)
+     - 1.4
+     - 1.5
+     - 2.1
+   * - rfp end to wl rise (ns)
+     - 2.75
+     - 2.86
+     - 3.74
+   * - write refresh end before tick 7 (ns)
+     - 7.06
+     - 7.37
+     - 8.40
+   * - energy of one rfa pulse (pJ)
+     - 4.38
+     - 4.98
+     - 7.24
+   * - idle row-driver leakage (nA)
+     - 5.3
+     - 21.0
+     - 9.6
+   * - M10 / M11 overdrive after a flipping write (V)
+     - 0.018 / 0.191
+     - 0.331 / 0.606
+     - 0.430 / 0.642
+   * - M10 / M11 overdrive after a read (V)
+     - 0.073 / 0.192
+     - 0.397 / 0.629
+     - 0.483 / 0.647
+   * - refresh bench, lowest M10 / M11 overdrive (V)
+     - 0.427 / 0.449
+     - 0.322 / 0.444
+     - 0.406 / 0.465
+   * - refresh bench, restore margins a1 / a2 (V)
+     - -0.435 / -0.557
+     - -0.320 / -0.286
+     - -0.406 / -0.458
+   * - sense amplifier offset without mismatch (mV)
+     - 1
+     - 1
+     - 1
+   * - timer first tick, interval (us)
+     - 12.0, 34.4
+     - 7.3, 28.3
+     - 18.6, 81.1
+   * - timer current (nA)
+     - 3.06
+     - 7.80
+     - 2.68
+
+Three findings are kept open. At ss -40 C a flipping write leaves M10 with 18 mV of overdrive, as at
+the ss corner's own cold end (rfp_boost on the pending list). At ff 85 C and 1.08 V the timer's
+interval falls to 28.3 us, below the 30 us that the standby budget assumed. The idle row driver
+leaks 21.0 nA at ff 85 C and 1.08 V, twice its figure at 1.32 V, and the cause has not been
+looked for. The passives were not run against the transistors at crossed corners (res and cap of
+one corner with the devices of another), because the signoff corners fix both together.
+
+Cell layout
+-----------
+
+layout/cell13t.tcl draws the 13T cell in Magic with the kit's device generators, wires it on Metal1
+and Metal2 and puts the 2.8 x 2.8 um MIM capacitor of d over the cell, with its bottom plate on vss.
+bl, blb, wcb, vdd and vss run vertically on Metal2 and wl, wlb, rf and rfb horizontally on Metal1.
+wcb runs with the bitlines, because it comes from the column's write driver. layout/tile.tcl tiles
+the cell 2 by 2, mirrored in both directions, and its own netlist lets LVS check the abutments.
+signoff/cell13t.toml judges the cell and the tile by the kit's KLayout DRC, netgen LVS and a
+capacitance-only extraction, with one row, the read current of the extracted cell in its weaker
+value (at least 2 uA at both temperature ends). A deliberate slip in the script, the via that joins
+the M4 and M12 gates to d left out, is a planted fault that LVS catches.
+
+The cell is 5.5 um along the wordline and 9.92 um along the bitline (54.6 um2) against the 5 x 4 um
+that the first wire-load estimate assumed. The 2 um wide M10 and the 3 um long M3 set the height, and
+each NMOS row needed a wiring channel of its own. The extraction adds 5.5 fF of wiring on d, 4.0 fF
+on db, 1.0 fF on a1 and 1.3 fF on a2, and 2.2 fF on bl and 2.9 fF on blb a cell.
+
+Every macro bench now simulates the extracted cell through its layout key in signoff/loftra.toml.
+The estimated wire loads keep only the periphery part of each line (20 um of bitline and wcb, 10 um
+of wordline) and the lines across the cells that a bench models as load devices, at the drawn pitch.
+The DICE reference is not drawn and keeps its estimated node wires.
+
+The read current of the extracted cell is at least 18.1 uA, at ss 85 C (`signoff run
+signoff/cell13t.toml`). `make layout-report` gives the spacing of the weak pair: the drains on d and
+on a2 are 2.34 um apart, so a DICE cell would need its x1 to x4 pair drawn 2.34 um apart for the
+same shared charge. In the proportions of the source's layouts (Lin, Kim and Lombardi, Section V)
+a DICE cell of this area would have that pair 2.05 um apart, and it would need about 65 um2 to reach
+2.34 um. d and a2 do not sit at opposite corners of the cell as the plan asks, and that is on the
+pending list.
+
+Layout failures met:
+
+- Saving the cell under its build path renamed the top cell, so no cell13t was found in the GDS.
+  The GDS is now written before the folder is changed.
+- Magic's generators place a device's bounding box at the cursor. Each device is re-placed with the
+  diffusion offset taken from the generator's own rules.
+- The gate poly of M10 ran 0.18 um past its diffusion onto the top poly contact of M3 and shorted d to
+  a1. M10 moved up by 0.3 um.
+- Metal1 pads on lone vias and the Metal3 and Metal4 pads of the MIM stack were under the minimum
+  area. The pads are longer.
+- Via4 must stay 0.81 um from the MIM and TopVia1 1.17 um from its contacts, and TopMetal1 must be
+  1.64 um wide. The bottom plate has a vss tab and the d strap is full width.
+- The KLayout deck alone flagged the pSD area of the substrate tap, and enlarging every tap broke the
+  n-tap rules. The taps are sized by type.
+- In the tile, vdd and vss of each column meet only in the periphery, so both pieces are labelled
+  and joined at the level above.
+- wcb beside bl coupled 2.06 fF a cell onto bl. wcb moved out, and the coupling is now 0.97 fF.
+
 Macro
 -----
 
@@ -1093,15 +2068,64 @@ The macro benches (rw, access, power) simulate spice/macro_critical.sp: rows 14 
 columns, column 15 with all 16 cells, the decoder with its 16 row drivers, the pulse generator, the
 phase buffers and the synthesised sequencer on vddl. The other cells appear as lumped load devices
 on the bitlines (spice/cell_loads.sp, bitline_load) and on the lines of rows 0 to 13
-(wordline_load). The critical-path subcircuit holds 2301 transistors, counted in the netlist of CI
-run ci-b2f737e. The standby bench simulates the whole array,
-spice/macro.sp. Inputs come from PWL sources through kit buffers on a bench supply, so their
+(wordline_load). The critical-path subcircuit held 2301 transistors in the netlist of CI run ci-b2f737e, before the
+refresh path was added. The standby bench simulates the whole array, spice/macro.sp. Each macro
+netlist is a core with a tick port (macro_critical_core, macro_core) and a wrapper that adds the
+refresh timer. rw, access and power simulate the wrapper. retention and standby simulate the core with
+the timer's own tick replayed, as described in the Refresh section. Inputs come from PWL sources through kit buffers on a bench supply, so their
 current is not counted, and every dout drives a kit buffer and 7 fF of wire.
 
 Each bench's stimulus and its expected data come from one access schedule in
 scripts/measure_macro.py, from which scripts/stimulus.py writes the sources at build time. The
-measurement reads the ASCII raw file that the deck writes and fails on a missing signal, a
-truncated or garbled file, or a read without a dout edge in its own window.
+measurement reads the raw file that the deck writes (ASCII, or binary for the long holds) and fails
+on a missing signal, a truncated or garbled file, or a read without a dout edge in its own window.
+Each written word starts at the inverse of its first write and dout at the inverse of the first read,
+and the reads are ordered so that every read moves every dout bit. A unit test freezes the critical
+bit in each read of rw in turn and checks that each one is counted as an error.
+
+The macro benches run at the simulator's default relative tolerance (1e-3) in place of the
+project's 1e-4, which halved the rw run at tt from 12.3 to 6.1 CPU minutes. The read-disturb levels
+of rw moved by under 5 mV and the errors stayed at 0 (rw at tt, both tolerances, schematic). The
+same change with a 200 ps step limit cut a cellrw run at ss from 23 s to 6 s, and moved its splits by
+1 mV and se_dout_ns by 0.02 ns.
+
+Supply power
+~~~~~~~~~~~~
+
+supply_power is missed at tt: 107.6 uW against 100 uW. To find where it goes, a scratch copy of the
+power bench gave each block of the macro core its own vdd source (power at tt, schematic, the
+averages over 10 to 330 ns). That copy is not part of the project.
+
+.. list-table:: Supply current of the power bench by block, tt, schematic
+   :header-rows: 1
+
+   * - block
+     - current (uA)
+     - power (uW)
+   * - columns (cells, precharge, write drivers, sense amplifiers, dout buffers)
+     - 51.1
+     - 61.3
+   * - phase buffers (pre_n, wen, se, wl_en and the selected wordline through it)
+     - 24.6
+     - 29.5
+   * - access pulse generator (rfp, which also charges rf of the selected row)
+     - 7.8
+     - 9.4
+   * - decoder and row drivers
+     - 6.2
+     - 7.4
+   * - refresh pulse generator, timer and the rest
+     - under 0.01
+     - under 0.01
+
+The se line carries about 21 fF in each sense amplifier (the 4 um tail pair and the four reset
+devices), and a read lets the selected bitline of every column fall for the whole of ticks 2 and 3,
+so most of the column energy is the full bitline swing that the precharge restores.
+
+The first attempt took the se buffer from sg13g2_buf_8 to buf_4 and the wen buffer from buf_4 to
+buf_2. The phase buffers fell by 0.45 uA, but the columns rose by 0.74 uA because the slower se edge
+lets the sense amplifiers draw more crossing current, so the total rose. The buffers were left as
+they were. The row stays on the pending list.
 
 Design failures
 ~~~~~~~~~~~~~~~
@@ -1124,3 +2148,48 @@ section the same bench gave 1.57 uA (array 0.79, periphery 0.47, sequencer 0.31 
 stays unmet and is on the pending list, because the cell itself leaks 2.9 nA holding 1 against its
 1.75 nA share.
 
+The refresh path brought these failures, each recorded here with its fix.
+
+- The refresh timer's first designs held nodes biased by nA only by leakage at ff 85 C, where a
+  0.15 um PMOS leaks about 0.7 nA, and the loop stuck. Every such node is now held by a long or stacked
+  device or by a keeper.
+- Long-channel delay NMOS in the timer drew about 10 nA through their gates at ff 85 C 1.32 V (about
+  4.8 nA/um2). The delay now comes from a long PMOS that is on only during the pulse.
+- The timer's q inverter drew 8 to 12 nA of crowbar current because its input idled below vdd. A
+  keeper and a latch on the detector fixed it and made the trip regenerative.
+- The timer ticked twice per period, because its detector was restored too late. The latch is now
+  released at the start of the pulse.
+- A NAND of tick and a delayed tick made an rfa pulse no longer than the 2 ns tick, too short for the
+  row driver's supply-then-kick sequence. The refresh pulse generator became a set-reset one-shot.
+- The rfa line sagged under 16 rows, the level detector fired at about 0.6 vdd and the boost landed on
+  1.1 V. A 1 um delay device and a stronger rfa driver fixed it at the fast and typical corners.
+- Restoring rf or rfb while still kicked drove it past the opposite rail. The release now waits until
+  each kick has been taken back.
+- A 5 x 5 um boost capacitor gave 0.367 V of boost and 1.69 V across a gate at ff. The capacitors are
+  now 3.2 x 3.2 um.
+- The strike benches first measured the timer from a 1 us ramp and took a start-up glitch for a tick,
+  which gave an interval of 47 ns at tt. They now take the interval from the same timer run as the
+  retention bench, with the first interval after the ramp left out.
+- The whole macro at ff stopped with 'timestep too small' at a kit buffer node during a refresh when
+  run at gear's variable order. The standby and retention benches first ran with the timer's solver
+  options, and in the CI run of commit 91ff455 the retention bench had not finished at tt after 90
+  minutes. Both benches now run at gear with the 1e13 ohm shunt alone, which also runs through the
+  refresh: standby at ff gave 1.877 uA in 13.6 CPU minutes against 1.876 uA in 49 with the timer's
+  options, and retention at tt held five intervals in 8.5 CPU minutes (signoff sim at each corner).
+- At reltol 1e-3 with a maximum step of 1 us, the solver stepped over one replayed tick of six in the
+  retention bench at tt, so that word went a second interval without refresh. The replayed tick now
+  carries a time point every 0.5 ns through each tick and the 15 ns after it, the strike slices do
+  the same for every phase pulse, and the retention and standby benches fail when a tick makes no
+  rfa pulse.
+- With the drawn cell, the operating point of rw at fs and of access at ss -40 C failed, and gmin and
+  source stepping after the direct attempt did not recover (CI run of commit 50ee247). The rw, access
+  and power decks now start with gmin stepping (`.option noopiter`), and both runs then passed:
+  0 errors at fs and 6.28 ns at ss -40 C (CI run of commit 84fb2e7).
+- The sense bench's new load for the bitlines across the cells left its wcb node floating, and its
+  operating point failed at every crossing. That node is now tied to ground.
+- The retention bench read word 0 after word 14, whose bit 15 is the same, so the read of word 0
+  did not move dout15, the only bit it checks. Word 0 is now read after word 15, and a unit test
+  fails the old order.
+- The strike slice at ff stopped with 'timestep too small' at the refresh that ends an interval,
+  in the run that strikes d just after a refresh (CI run of commit 91ff455). The slice now carries
+  the same 1e13 ohm shunt, and the run completes.

@@ -127,12 +127,76 @@ no access (hold runs recorded in the design notes, schematic).
      - serious
      - Holds. a2 of a stored 0 drifts by -51 mV/ms and a1 of a stored 1 by +224 mV/ms, so M10 has
        lost most of its drive after about 1 ms.
-     - open: a longest refresh interval, with every row refreshed within it and strikes started from
-       the aged levels, is on the pending list
+     - addressed: the refresh timer refreshes every word, and the strike benches start from
+       end-of-interval levels; see R13 and the retention row below
    * - S2
      - The 100 us hold after a strike on a2 ends before leakage decides the outcome at cold, and a
        strike on db gets no long hold at all.
      - serious
      - Holds. After 60 fC on a2, a2 stays below the threshold of M11 for 3 ms while d rises to
        0.23 V at 100 us, 0.60 V at 1 ms and 0.70 V at 3 ms, near its threshold.
-     - open: a hold until d, a1 and a2 settle, db strikes included, is on the pending list
+     - addressed: every node, db and x included, is struck right after a refresh and floats a whole
+       interval, and is judged after the next refresh once d and db have left the middle band
+
+Third review
+------------
+
+The plan was revised for the refresh of every word and reviewed again. Each finding below names the
+bench or run that covers it. Status figures are from the schematic with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 17 10
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R12
+     - A periodic rfa pulse on every word closes every loop once an interval, and a 60 fC strike on d
+       during the pulse is copied into a1 and a2 by the boosted M8, as the planted rf_ungated fault
+       showed.
+     - serious
+     - rfa is a partial refresh. strike1 sweeps 60 fC through a whole rfa pulse and a neighbour's rfp
+       pulse, and every upset counts; strikes during a word's own access are printed apart.
+     - refresh bench (one rfa pulse with db held at the wrong rail); strike1 at every corner
+     - open: the partial refresh was out of reach in three recorded attempts (design notes, Partial refresh); restore margins -0.28 to -0.56 V at every corner and crossing (refresh bench); 3 to 5 upsets in 98 runs at every corner, all in the rfa sweep (strike1, ci-50ee247); pending
+   * - R13
+     - A timer that follows channel or junction leakage spreads by four orders of magnitude over the
+       corners, while the drift that it must outrun is mostly gate tunnelling.
+     - serious
+     - The period is set by a self-cascode reference current charging a MIM capacitor.
+     - timer bench at every corner and both temperature ends; retention bench with the lowest M10
+       and M11 overdrive in the last of five intervals
+     - interval 31.4 to 81.1 us at every corner and both ends (timer, ci-50ee247); retention read no error at every corner, lowest overdrive 0.22 V at sf (ci-50ee247); mismatch open after nine recorded attempts
+   * - R14
+     - The standby budget did not add up once the refresh charge and the boost were counted.
+     - serious
+     - Budget recounted; every part must shrink, and the row stays pending with its best figure.
+     - standby at ff over two intervals with the refresh, timer and sequencer parts printed apart
+     - open: 1.885 uA at ff (standby, ci-50ee247); pending
+   * - R15
+     - The write refresh and the boost take the supply power past 100 uW.
+     - serious
+     - rf and rfb are driven to the rail from the supply and only the last part comes from the boost
+       capacitors.
+     - power at tt with the write refresh and the boost
+     - open: 133.9 uW at tt with the drawn cell (power, ci-50ee247); pending
+   * - R16
+     - A 0.1 fC bisection at two strike times and holds of a whole interval would take about 300 CPU
+       minutes in all.
+     - minor
+     - Each strike command simulates the interval once per stored value and starts its runs by .ic;
+       strike2 scans coarsely and bisects only the pairs near the lowest; the macro benches run at the
+       default tolerance.
+     - the CPU minutes of each bench in the log of a clean CI run
+     - open: 248 CPU minutes, 38 minutes on 8 cores (ci-84fb2e7); pending
+   * - R17
+     - One pulse generator cannot make both the short rfp and the longer rfa into 16 rows.
+     - minor
+     - rfa has its own refresh pulse generator, with its own delay and a driver for 16 rows.
+     - pulse bench at every corner and both temperature ends; rfp_row_select row with the planted
+       fault that removes the row select
+     - rfa 3.2 to 7.1 ns and rfp 0.9 to 2.0 ns wide (pulse bench); unselected rf 1.6 uV at tt (ci-50ee247); the planted fault was caught (faults, ci-50ee247)

@@ -42,7 +42,9 @@ module sequencer (
         end else begin
             pre_n <= tick_next >= 3'd1 && tick_next <= 3'd4;
             wen   <= write_next && (tick_next == 3'd2 || tick_next == 3'd3);
-            rs    <= !write_next && tick_next >= 3'd1 && tick_next <= 3'd4;
+            // a write refreshes its word once the wordline is down, ending before tick 7
+            rs    <= write_next ? (tick_next == 3'd5 || tick_next == 3'd6)
+                                : (tick_next >= 3'd1 && tick_next <= 3'd4);
             wl_en <= tick_next == 3'd2 || tick_next == 3'd3;
             se    <= !write_next && (tick_next == 3'd3 || tick_next == 3'd4);
             busy  <= tick_next != 3'd7;

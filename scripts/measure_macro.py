@@ -32,7 +32,7 @@ SCHEDULES = {
     "rw": [Access(True, 15, CHECKER), Access(True, 14, INVERSE),
            Access(False, 15, CHECKER), Access(False, 14, INVERSE),
            Access(True, 15, INVERSE), Access(True, 14, CHECKER),
-           Access(False, 15, INVERSE), Access(False, 14, CHECKER)],
+           Access(False, 14, CHECKER), Access(False, 15, INVERSE)],
     "access": [Access(True, 15, CHECKER), Access(True, 14, INVERSE),
                Access(False, 14, INVERSE), Access(False, 15, CHECKER),
                Access(False, 14, INVERSE), Access(False, 15, CHECKER)],
@@ -43,6 +43,28 @@ SCHEDULES = {
 }
 
 
+def first_writes(schedule):
+    """{word: data} of the first write to each word."""
+    found = {}
+    for access in schedule:
+        if access.write and access.word not in found:
+            found[access.word] = access.data
+    return found
+
+
+def initial_words(schedule):
+    """Each written word starts at the inverse of its first write, so that every first write flips it."""
+    return {word: data ^ 0xFFFF for word, data in first_writes(schedule).items()}
+
+
+def initial_dout(schedule):
+    """dout starts at the inverse of the first read, so that the first read moves every bit."""
+    for access in schedule:
+        if not access.write:
+            return access.data ^ 0xFFFF
+    raise MeasureError("the schedule has no read")
+
+
 def start_of(index):
     return FIRST_START + index * ACCESS
 
@@ -51,17 +73,25 @@ def bit(value, position):
     return (value >> position) & 1
 
 
-def read_results(data, schedule, vdd):
-    """Expected against read bits at the end of each read, one error a wrong or mid-rail bit."""
+def read_results(data, schedule, vdd, starts=None, masks=None):
+    """Expected against read bits at the end of each read, one error a wrong or mid-rail bit.
+
+    starts gives each access's start where they are not back to back, and masks the bits that hold a
+    real cell in each access.
+    """
     time = data["time"]
     errors = 0
     lines = []
     for index, access in enumerate(schedule):
         if access.write:
             continue
-        sample = start_of(index) + ACCESS - 0.5 * TICK
+        start = starts[index] if starts is not None else start_of(index)
+        mask = masks[index] if masks is not None else 0xFFFF
+        sample = start + ACCESS - 0.5 * TICK
         word = 0
         for position in range(BITS):
+            if not bit(mask, position):
+                continue
             level = value_at(time, data[f"v(dout{position})"], sample)
             if 0.1 * vdd <= level <= 0.9 * vdd:
                 errors += 1
@@ -70,7 +100,7 @@ def read_results(data, schedule, vdd):
             word |= read << position
             if read != bit(access.data, position):
                 errors += 1
-        lines.append(f"read {index} word {access.word}: expected {access.data:04x} read {word:04x}")
+        lines.append(f"read {index} word {access.word}: expected {access.data & mask:04x} read {word:04x}")
     return errors, lines
 
 

@@ -1,4 +1,4 @@
-"""Reader for ngspice ASCII raw files."""
+"""Reader for ngspice raw files, ASCII or binary, real data only."""
 
 import numpy as np
 
@@ -8,12 +8,18 @@ class RawError(Exception):
 
 
 def read_raw(path):
-    """Return the last plot of an ASCII raw file as {name: array}."""
+    """Return the last plot of a raw file as {name: array}."""
     try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
+        with open(path, "rb") as handle:
+            content = handle.read()
     except OSError as error:
         raise RawError(f"{path}: {error}") from error
+    if b"\nBinary:\n" in content:
+        return _binary(content, path)
+    try:
+        lines = content.decode("ascii").splitlines()
+    except UnicodeDecodeError as error:
+        raise RawError(f"{path}: not an ASCII raw file") from error
     plots = _parse(lines, path)
     if not plots:
         raise RawError(f"{path}: no plot")
@@ -36,13 +42,7 @@ def _parse(lines, path):
             index += 1
         if index == len(lines):
             raise RawError(f"{path}: header without variables")
-        if "complex" in header.get("Flags", ""):
-            raise RawError(f"{path}: complex data is not read here")
-        try:
-            count = int(header["No. Variables"])
-            points = int(header["No. Points"])
-        except (KeyError, ValueError) as error:
-            raise RawError(f"{path}: bad header ({error})") from error
+        count, points = _shape(header, path)
 
         names = []
         index += 1
@@ -81,3 +81,41 @@ def _parse(lines, path):
             raise RawError(f"{path}: non-finite value")
         plots.append({name: data[:, column] for column, name in enumerate(names)})
     return plots
+
+
+def _binary(content, path):
+    """One plot of a binary raw file: a text header, then every point as float64 values."""
+    head, _, body = content.partition(b"\nBinary:\n")
+    try:
+        lines = head.decode("ascii").splitlines()
+    except UnicodeDecodeError as error:
+        raise RawError(f"{path}: unreadable header") from error
+    header = {}
+    names = []
+    for number, line in enumerate(lines):
+        if line.startswith("Variables:"):
+            names = [fields.split()[1].lower() for fields in lines[number + 1:] if len(fields.split()) >= 3]
+            break
+        key, colon, value = line.partition(":")
+        if not colon:
+            raise RawError(f"{path}:{number + 1}: unreadable header line")
+        header[key.strip()] = value.strip()
+    count, points = _shape(header, path)
+    if len(names) != count:
+        raise RawError(f"{path}: {len(names)} variable names for {count} variables")
+    if len(body) < points * count * 8:
+        raise RawError(f"{path}: truncated at point {len(body) // (8 * count)} of {points}")
+    data = np.frombuffer(body[:points * count * 8], dtype="<f8").reshape(points, count)
+    if not np.all(np.isfinite(data)):
+        raise RawError(f"{path}: non-finite value")
+    return {name: data[:, column].copy() for column, name in enumerate(names)}
+
+
+def _shape(header, path):
+    """(variables, points) of a real plot from its header fields."""
+    if "complex" in header.get("Flags", ""):
+        raise RawError(f"{path}: complex data is not read here")
+    try:
+        return int(header["No. Variables"]), int(header["No. Points"])
+    except (KeyError, ValueError) as error:
+        raise RawError(f"{path}: bad header ({error})") from error

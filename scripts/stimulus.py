@@ -4,13 +4,11 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure_macro import ACCESS, BITS, FIRST_START, SCHEDULES, TICK, bit  # noqa: E402
+from measure_macro import (ACCESS, BITS, FIRST_START, SCHEDULES, TICK, bit, initial_dout,  # noqa: E402
+                           initial_words)
 
 EDGE = 50e-12
 RESET_RELEASE = 5e-9
-
-# stored value with the larger cell leakage at ff 85 C, from the standby bench's lone cells
-LEAKIER_VALUE = 1
 
 
 def pwl(name, node, changes):
@@ -46,34 +44,68 @@ def cell_ic(cell, value):
     return ".ic " + " ".join(f"v({cell}.{node})={level}" for node, level in cell_levels(value).items())
 
 
-def initial_state(critical):
+# instance path of the macro core, below the wrapper that adds the refresh timer
+CORE = "xmacro.xcore"
+
+
+def sense_ic(column, value, core=CORE):
+    high, low = ("{vdd}", "0") if value else ("0", "{vdd}")
+    return f".ic v({core}.xcolumn{column}.xsense.q)={high} v({core}.xcolumn{column}.xsense.q_n)={low}"
+
+
+def initial_state(schedule, critical, core=CORE):
     """Every cell, and every sense amplifier's output latch, starts from .ic.
 
     The operating point at -40 C fails with floating a1 and a2, so each holding cell is given its
-    levels; unwritten cells start as a checkerboard, and every dout starts low.
+    levels. A written word starts at the inverse of its first write and dout at the inverse of the
+    first read; other cells start as a checkerboard.
     """
+    words = initial_words(schedule)
+    dout = initial_dout(schedule)
     out = []
     for column in range(BITS):
         rows = (14, 15) if critical and column < BITS - 1 else range(16)
         for row in rows:
-            out.append(cell_ic(f"xmacro.xcolumn{column}.xcell{row}", (row + column) % 2))
-        out.append(f".ic v(xmacro.xcolumn{column}.xsense.q)=0 v(xmacro.xcolumn{column}.xsense.q_n)={{vdd}}")
+            value = bit(words[row], column) if row in words else (row + column) % 2
+            out.append(cell_ic(f"{core}.xcolumn{column}.xcell{row}", value))
+        out.append(sense_ic(column, bit(dout, column), core))
     return out
 
 
-def stimulus(bench):
-    schedule = SCHEDULES[bench]
-    count = len(schedule)
-    setup = [FIRST_START + index * ACCESS - 2 * TICK for index in range(count)]
-    setup[0] = 0.0
-    stop_request = FIRST_START + (count - 1) * ACCESS + 4 * TICK
+def clock_pwl(windows):
+    """Clock through the given (start, cycles) windows, held low outside them."""
+    changes = [(0, 0)]
+    for first, cycles in windows:
+        for cycle in range(cycles):
+            rise = first + cycle * TICK
+            changes += [(rise, 1), (rise + TICK / 2, 0)]
+    return pwl("clk", "clk_src", changes)
 
-    out = [f"* stimulus of the {bench} bench, written by scripts/stimulus.py from its access schedule",
+
+def timed_stimulus(title, starts, schedule, clock=None, initial=None):
+    """Stimulus of accesses that start at the given times, each set up two ticks before its start.
+
+    clock is None for a free-running clock from the first start, or (start, cycles) windows outside
+    which the clock is held low; req is high in every window up to the fourth tick of its last access.
+    """
+    count = len(schedule)
+    setup = [moment - 2 * TICK for moment in starts]
+    setup[0] = 0.0
+    if clock is None:
+        source = (f"vclk_src clk_src 0 pulse(0 {{vdd}} {starts[0] * 1e9:g}n 50p 50p "
+                  f"{TICK / 2 * 1e9 - 0.05:g}n {TICK * 1e9:g}n)")
+        requests = [(0, 1), (starts[-1] + 4 * TICK, 0)]
+    else:
+        source = clock_pwl(clock)
+        requests = [(0, 0)]
+        for first, cycles in clock:
+            inside = [moment for moment in starts if first <= moment < first + cycles * TICK]
+            requests += [(max(first - 2 * TICK, 0), 1), (inside[-1] + 4 * TICK, 0)]
+    out = [f"* stimulus of the {title} bench, written by scripts/stimulus.py from its access schedule",
            "vbench vbench 0 {vdd}",
-           f"vclk_src clk_src 0 pulse(0 {{vdd}} {FIRST_START * 1e9:g}n 50p 50p {TICK / 2 * 1e9 - 0.05:g}n "
-           f"{TICK * 1e9:g}n)",
+           source,
            pwl("rst_n", "rst_n_src", [(0, 0), (RESET_RELEASE, 1)]),
-           pwl("req", "req_src", [(0, 1), (stop_request, 0)]),
+           pwl("req", "req_src", requests),
            pwl("we", "we_src", [(moment, int(access.write)) for moment, access in zip(setup, schedule)])]
     for position in range(4):
         out.append(pwl(f"a{position}", f"a{position}_src",
@@ -94,20 +126,24 @@ def stimulus(bench):
         out.append(f"xdrive_din{position} din{position} din{position}_src vbench 0 sg13g2_buf_2")
         out.append(f"xload_dout{position} dout_load{position} dout{position} vbench 0 sg13g2_buf_1")
         out.append(f"cdout_wire{position} dout{position} 0 7f")
-    out += initial_state(critical=True)
+    out += initial if initial is not None else initial_state(schedule, critical=True)
     return "\n".join(out) + "\n"
 
 
-def standby(value):
-    """Idle inputs, a reset at power-up and every cell of the array at one stored value."""
-    out = ["* stimulus of the standby bench, written by scripts/stimulus.py",
+def stimulus(bench):
+    schedule = SCHEDULES[bench]
+    starts = [FIRST_START + index * ACCESS for index in range(len(schedule))]
+    return timed_stimulus(bench, starts, schedule)
+
+
+def idle_stimulus(initial):
+    """Idle inputs with the clock held low and a reset at power-up."""
+    out = ["* idle stimulus, written by scripts/stimulus.py",
            "vbench vbench 0 {vdd}",
            "vclk_src clk_src 0 0",
-           pwl("rst_n", "rst_n_src", [(0, 0), (RESET_RELEASE, 1)]),
-           "vreq req_src 0 0",
-           "vwe we_src 0 0"]
+           pwl("rst_n", "rst_n_src", [(0, 0), (RESET_RELEASE, 1)])]
     for name in ["clk", "rst_n", "req", "we"] + [f"a{position}" for position in range(4)]:
-        if name.startswith("a"):
+        if name not in ("clk", "rst_n"):
             out.append(f"v{name} {name}_src 0 0")
         out.append(f"xdrive_{name} {name} {name}_src vbench 0 sg13g2_buf_4")
     for position in range(BITS):
@@ -115,11 +151,7 @@ def standby(value):
         out.append(f"xdrive_din{position} din{position} din{position}_src vbench 0 sg13g2_buf_2")
         out.append(f"xload_dout{position} dout_load{position} dout{position} vbench 0 sg13g2_buf_1")
         out.append(f"cdout_wire{position} dout{position} 0 7f")
-    for column in range(BITS):
-        for row in range(16):
-            out.append(cell_ic(f"xmacro.xcolumn{column}.xcell{row}", value))
-        out.append(f".ic v(xmacro.xcolumn{column}.xsense.q)=0 v(xmacro.xcolumn{column}.xsense.q_n)={{vdd}}")
-    return "\n".join(out) + "\n"
+    return "\n".join(out + initial) + "\n"
 
 
 def main():
@@ -128,7 +160,6 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     for bench in SCHEDULES:
         (folder / f"{bench}.sp").write_text(stimulus(bench))
-    (folder / "standby.sp").write_text(standby(LEAKIER_VALUE))
 
 
 if __name__ == "__main__":

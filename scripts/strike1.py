@@ -1,3 +1,4 @@
+import resource
 import sys
 from pathlib import Path
 
@@ -5,61 +6,105 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import strike
 
 CHARGE_FC = 60.0
-LONG_HOLD = 100e-6
-# strike times from the rise of rs on the neighbouring word, across its rf pulse
-OFFSETS_NS = (-0.5, 0.25, 1.0, 2.5)
+# sweep points in the recovery window ahead of a pulse and from its start, short of its end
+AHEAD = 2
+INSIDE = 2
 
 
-def jobs(environment):
+def sweep(on, off):
+    ahead = [on - strike.RECOVERY_WINDOW * (1 - index / AHEAD) for index in range(AHEAD)]
+    inside = [on + (off - on) * index / INSIDE for index in range(INSIDE)]
+    return ahead + inside + [off]
+
+
+def jobs(environment, prepared):
     found = []
     for stored in (0, 1):
+        timing = prepared.timing[stored]
+        rs_edge = strike.LEAD + strike.TICK
+        wl_edge = strike.LEAD + 2 * strike.TICK
         for node, rising in strike.struck_nodes("cell13t", stored):
             hit = strike.Strike(node, CHARGE_FC, rising)
-            found.append((f"hold_{stored}_{node}", stored, hit, strike.hold_schedule()))
-            if node in ("a1", "a2"):
-                found.append((f"long_{stored}_{node}", stored, hit, strike.hold_schedule(refresh_delay=LONG_HOLD)))
-            for offset in OFFSETS_NS:
-                found.append((f"near_{stored}_{node}_{offset:g}ns", stored, hit,
-                              strike.neighbour_read_schedule(offset * 1e-9)))
-    return [(name, stored, hit, schedule, environment) for name, stored, hit, schedule in found]
+            tag = f"{stored}_{node}"
+
+            # around the refresh of every word; the first point is 10 ns ahead, the last right after its end
+            points = sweep(timing.rfa_on, timing.refresh_off)
+            for index, offset in enumerate(points):
+                name = ("before" if index == 0 else "after" if index == len(points) - 1
+                        else f"rfa{index}")
+                found.append((f"{name}_{tag}", "refresh", stored, hit, strike.refresh_strike(timing, offset)))
+
+            for index, offset in enumerate(sweep(timing.rfp_on, timing.rfp_off)):
+                found.append((f"neighbour{index}_{tag}", "neighbour", stored, hit,
+                              strike.access_strike(timing, "near", rs_edge + offset)))
+
+            # the struck word's own access, counted apart
+            own = [rs_edge + timing.rfp_on, rs_edge + (timing.rfp_on + timing.rfp_off) / 2,
+                   wl_edge + timing.wl_on, wl_edge + timing.wl_off]
+            for index, moment in enumerate(own):
+                found.append((f"access{index}_{tag}", "access", stored, hit,
+                              strike.access_strike(timing, "target", moment)))
+    return [(name, group, stored, hit, schedule, prepared.levels[("cell13t", stored, False)], environment)
+            for name, group, stored, hit, schedule in found]
 
 
 def run(job):
-    name, stored, hit, schedule, environment = job
+    name, group, stored, hit, schedule, levels, environment = job
     folder = environment["folder"] / "strike1" / name
-    return name, strike.simulate(folder, "cell13t", stored, [hit], schedule, environment)
+    return name, strike.simulate(folder, "cell13t", stored, [hit], schedule, levels, environment)
+
+
+def cpu_minutes():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
 
 
 def main():
     environment = strike.environment_from_signoff()
-    work = jobs(environment)
-    results = strike.in_parallel(run, work, strike.workers())
+    count = strike.workers()
+    try:
+        prepared = strike.prepare(environment, count)
+    except strike.StrikeError as error:
+        print(f"strike1: {error}", file=sys.stderr)
+        print(f"cpu_minutes = {cpu_minutes():.2f}")
+        return 1
+    timing = prepared.timing[0]
+    print(f"interval_us = {timing.interval * 1e6:.3f}")
+    print(f"tick_ns = {timing.tick_width * 1e9:.3f}")
+    for stored, pulses in sorted(prepared.timing.items()):
+        print(f"stored {stored}: rfa from {pulses.rfa_on * 1e9:.2f} to {pulses.refresh_off * 1e9:.2f} ns after "
+              f"the tick, rfp from {pulses.rfp_on * 1e9:.2f} to {pulses.rfp_off * 1e9:.2f} ns after rs")
 
-    recoveries = {"short": {}, "long": {}}
+    work = jobs(environment, prepared)
+    groups = {job[0]: job[1] for job in work}
+    results = strike.in_parallel(run, work, count)
+
+    recoveries = {}
     for name, outcome in results:
         detail = f", recovery {outcome.recovery_ns:.2f} ns" if outcome.state == "held" else ""
-        print(f"run {name}: {outcome.state}{detail}, {outcome.reason}")
-        if outcome.state == "held":
-            recoveries["long" if name.startswith("long") else "short"][name] = outcome.recovery_ns
-    upsets = sum(outcome.state == "upset" for _, outcome in results)
+        print(f"run {name}: {outcome.state}{detail}, {outcome.reason}, {outcome.cpu_seconds:.1f} s")
+        if outcome.state == "held" and groups[name] != "access":
+            recoveries[name] = outcome.recovery_ns
+    upsets = sum(outcome.state == "upset" and groups[name] != "access" for name, outcome in results)
+    access_upsets = sum(outcome.state == "upset" and groups[name] == "access" for name, outcome in results)
     failed = sum(outcome.state == "failed" for _, outcome in results)
     print(f"upsets = {upsets}")
+    print(f"access_window_upsets = {access_upsets}")
     print(f"runs = {len(results)}")
     print(f"failed = {failed}")
+    status = 0
     if failed:
         print(f"strike1: {failed} runs failed", file=sys.stderr)
-        return 1
-
-    # the long hold leaves d floating until the refresh, so its recovery is printed apart
-    for kind, figure in (("short", "recovery_ns"), ("long", "long_hold_recovery_ns")):
-        if recoveries[kind]:
-            worst, value = strike.worst_recovery(recoveries[kind])
-            print(f"slowest recovery, {kind} hold: {worst}")
-            print(f"{figure} = {value:.3f}")
-    if not recoveries["short"] or not recoveries["long"]:
+        status = 1
+    elif not recoveries:
         print("strike1: no recovery time", file=sys.stderr)
-        return 1
-    return 0
+        status = 1
+    else:
+        worst, value = strike.worst_recovery(recoveries)
+        print(f"slowest recovery: {worst}")
+        print(f"recovery_ns = {value:.3f}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
+    return status
 
 
 if __name__ == "__main__":

@@ -1,66 +1,100 @@
+import concurrent.futures
+import resource
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import strike
 
-ITERATIONS = 9
+
+def pair_name(cell, stored, primary, secondary, when=""):
+    return f"{cell} stored {stored}, {primary[0]} then {secondary[0]}" + (f", {when}" if when else "")
 
 
-def jobs(environment):
-    found = []
-    for cell in ("cell13t", "dice12t"):
-        for stored in (0, 1):
-            for primary, secondary in strike.ordered_pairs(cell, stored):
-                found.append((cell, stored, primary, secondary, environment))
-    return found
+def runs(environment, prepared):
+    """Pair runs of both cells; the 13T pairs are struck 10 ns ahead of a refresh and right after one."""
+    folder = environment["folder"] / "strike2"
+    groups = {"cell13t": {}, "dice12t": {}}
+    for stored in (0, 1):
+        timing = prepared.timing[stored]
+        levels = prepared.levels[("cell13t", stored, False)]
+        for primary, secondary in strike.ordered_pairs("cell13t", stored):
+            for when, offset in (("before", timing.rfa_on - strike.BEFORE), ("after", timing.refresh_off)):
+                name = pair_name("cell13t", stored, primary, secondary, when)
+                groups["cell13t"][name] = strike.PairRun(
+                    name, folder / name.replace(" ", "_").replace(",", ""), "cell13t", stored, primary, secondary,
+                    strike.refresh_strike(timing, offset), levels, environment)
+        for primary, secondary in strike.ordered_pairs("dice12t", stored):
+            groups["dice12t"][pair_name("dice12t", stored, primary, secondary)] = dice_run(
+                environment, prepared, stored, primary, secondary)
+    return groups
 
 
-def search(job):
-    cell, stored, primary, secondary, environment = job
-    name = f"{cell}_{stored}_{primary[0]}_{secondary[0]}"
-    folder = environment["folder"] / "strike2" / name
-    schedule = strike.hold_schedule()
+def dice_run(environment, prepared, stored, primary, secondary, mim=None):
+    name = pair_name("dice12t", stored, primary, secondary)
+    folder = environment["folder"] / "strike2" / (name.replace(" ", "_").replace(",", "") + ("_mim" if mim else ""))
+    return strike.PairRun(name, folder, "dice12t", stored, primary, secondary, strike.dice_strike(),
+                          prepared.levels[("dice12t", stored, bool(mim))], environment, mim)
 
-    def run(charge):
-        strikes = [strike.Strike(primary[0], charge, primary[1]),
-                   strike.Strike(secondary[0], charge * strike.SECONDARY, secondary[1])]
-        return strike.simulate(folder, cell, stored, strikes, schedule, environment).state
 
-    try:
-        return job[:4], strike.bisect(run, iterations=ITERATIONS), ""
-    except strike.StrikeError as error:
-        return job[:4], None, str(error)
+def cpu_minutes():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
 
 
 def main():
     environment = strike.environment_from_signoff()
-    results = strike.in_parallel(search, jobs(environment), strike.workers())
-
-    charges = {"cell13t": {}, "dice12t": {}}
-    failures = 0
-    for (cell, stored, primary, secondary), charge, error in results:
-        label = f"stored {stored}, {primary[0]} then {secondary[0]}"
-        if charge is None:
-            failures += 1
-            print(f"pair {cell} {label}: failed, {error}")
-            continue
-        never = " (never flips)" if charge >= strike.CEILING_FC else ""
-        print(f"pair {cell} {label}: {charge:.1f} fC{never}")
-        charges[cell][label] = charge
-    if failures:
-        print(f"strike2: {failures} pair searches failed", file=sys.stderr)
+    count = strike.workers()
+    try:
+        mim = strike.mim_on_d(environment["netlist"])
+        prepared = strike.prepare(environment, count, dice=True, mim=mim)
+        groups = runs(environment, prepared)
+        with concurrent.futures.ProcessPoolExecutor(max_workers=count) as pool:
+            brackets, _ = strike.search(groups, lambda function, *jobs: list(pool.map(function, *jobs)))
+    except strike.StrikeError as error:
+        print(f"strike2: {error}", file=sys.stderr)
+        print(f"cpu_minutes = {cpu_minutes():.2f}")
         return 1
 
-    worst13, q13 = strike.lowest(charges["cell13t"])
-    worstdice, qdice = strike.lowest(charges["dice12t"])
+    print(f"interval_us = {prepared.timing[0].interval * 1e6:.3f}")
+    for cell in ("cell13t", "dice12t"):
+        for name, (low, high) in sorted(brackets[cell].items()):
+            never = " (never flips)" if low >= strike.CEILING_FC else ""
+            print(f"pair {name}: ({low:g}, {high:g}) fC{never}")
+    worst13, q13 = strike.lowest({name: high for name, (_, high) in brackets["cell13t"].items()})
+    worstdice, qdice = strike.lowest({name: high for name, (_, high) in brackets["dice12t"].items()})
     print(f"most sensitive pair of cell13t: {worst13}")
     print(f"most sensitive pair of dice12t: {worstdice}")
-    print(f"resolution: {strike.CEILING_FC / 2 ** ITERATIONS:.2f} fC")
     print(f"q13t_fc = {q13:.2f}")
     print(f"qdice_fc = {qdice:.2f}")
     print(f"ratio = {q13 / qdice:.4f}")
-    return 0
+
+    # the DICE with the 13T cell's MIM on each of its four nodes, on its weakest pair alone
+    status = 0
+    if mim:
+        width, length, _ = mim
+        print(f"mim_area_um2 = {width * length * 1e12:.3f}")
+        stored = int(worstdice.split("stored ")[1][0])
+        pair = next(pair for pair in strike.ordered_pairs("dice12t", stored)
+                    if pair_name("dice12t", stored, *pair) == worstdice)
+        try:
+            with concurrent.futures.ProcessPoolExecutor(max_workers=1) as pool:
+                capped, _ = strike.search({"dice12t": {worstdice: dice_run(environment, prepared, stored, *pair, mim)}},
+                                          lambda function, *jobs: list(pool.map(function, *jobs)))
+        except strike.StrikeError as error:
+            print(f"strike2: equal-capacitance DICE: {error}", file=sys.stderr)
+            capped, status = None, 1
+        if capped:
+            low, high = capped["dice12t"][worstdice]
+            print(f"pair {worstdice} with MIM: ({low:g}, {high:g}) fC")
+            print(f"qdice_cap_fc = {high:.2f}")
+            print(f"ratio_equal_cap = {q13 / high:.4f}")
+    else:
+        print("no cap_cmim on d of cell13t, so the equal-capacitance DICE is the DICE above")
+        print("mim_area_um2 = 0")
+        print(f"ratio_equal_cap = {q13 / qdice:.4f}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
+    return status
 
 
 if __name__ == "__main__":

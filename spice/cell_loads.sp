@@ -17,6 +17,6 @@ XM1 vss wl vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=15
 XM2 vss wl vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=15
 XM7 vss wl vss vss sg13_lv_nmos w=0.3u l=1.0u ng=1 m=15
 XM6 vdd wlb vdd vdd sg13_lv_pmos w=0.3u l=1.0u ng=1 m=15
-XM8 vss rf vss vss sg13_lv_nmos w=0.5u l=1.0u ng=1 m=15
-XM5 vdd rfb vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 m=15
+XM8 vss rf vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 m=15
+XM5 vdd rfb vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 m=15
 .ends wordline_load

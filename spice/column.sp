@@ -35,6 +35,7 @@ Xwcb_wire wcb vss wcb_wire
 Xcell14 bl blb wl14 wlb14 rf14 rfb14 wcb vdd vss cell13t
 Xcell15 bl blb wl15 wlb15 rf15 rfb15 wcb vdd vss cell13t
 Xload bl blb wcb vdd vss bitline_load
+Xload_wire bl blb wcb vss bitline_cells cells=14
 
 Xprecharge pre_n bl blb vdd precharge
 Xwrite din wen bl blb wcb vdd vss write_driver

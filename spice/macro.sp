@@ -1,6 +1,6 @@
 * loftra, 16 words x 16 bits
 
-.subckt macro clk rst_n req we a0 a1 a2 a3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10
+.subckt macro_core tick clk rst_n req we a0 a1 a2 a3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10
 + din11 din12 din13 din14 din15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10
 + dout11 dout12 dout13 dout14 dout15 busy vdd vddl vss
 
@@ -11,9 +11,12 @@ xphase_wire pre_n wen se vss phase_wire
 
 * refresh pulse and decoder
 xpulse rs rfp vdd vss pulse_generator
+
+* a refresh of every word on each tick of the refresh timer
+xrefresh tick rfa vdd vss refresh_pulse_generator
 xrfp_wire rfp vss decoder_wire
 xwl_en_wire wl_en vss decoder_wire
-xdecoder a0 a1 a2 a3 wl_en rfp wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
+xdecoder a0 a1 a2 a3 wl_en rfp rfa wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 rf0 rf1 rf2
 + rf3 rf4 rf5 rf6 rf7 rf8 rf9 rf10 rf11 rf12 rf13 rf14 rf15 rfb0 rfb1 rfb2 rfb3 rfb4 rfb5 rfb6 rfb7
 + rfb8 rfb9 rfb10 rfb11 rfb12 rfb13 rfb14 rfb15 vdd vss decoder
@@ -101,4 +104,16 @@ xcolumn15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 
 + wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 rf0 rf1 rf2 rf3 rf4 rf5 rf6 rf7
 + rf8 rf9 rf10 rf11 rf12 rf13 rf14 rf15 rfb0 rfb1 rfb2 rfb3 rfb4 rfb5 rfb6 rfb7 rfb8 rfb9 rfb10
 + rfb11 rfb12 rfb13 rfb14 rfb15 pre_n wen se din15 dout15 vdd vss column
+.ends
+
+
+* the macro with its refresh timer; benches that hold for many intervals replay the timer's tick
+* into the core instead, because the timer's reference forces 20 ns steps
+.subckt macro clk rst_n req we a0 a1 a2 a3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10
++ din11 din12 din13 din14 din15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10
++ dout11 dout12 dout13 dout14 dout15 busy vdd vddl vss
+xtimer tick vdd vss refresh_timer
+xcore tick clk rst_n req we a0 a1 a2 a3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10
++ din11 din12 din13 din14 din15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10
++ dout11 dout12 dout13 dout14 dout15 busy vdd vddl vss macro_core
 .ends

@@ -1,6 +1,6 @@
 * loftra critical path: row 15 and its neighbour, column 15, the rest as loads
 
-.subckt macro_critical clk rst_n req we a0 a1 a2 a3 din0 din1 din2 din3 din4 din5 din6 din7 din8
+.subckt macro_critical_core tick clk rst_n req we a0 a1 a2 a3 din0 din1 din2 din3 din4 din5 din6 din7 din8
 + din9 din10 din11 din12 din13 din14 din15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8
 + dout9 dout10 dout11 dout12 dout13 dout14 dout15 busy vdd vddl vss
 
@@ -11,9 +11,12 @@ xphase_wire pre_n wen se vss phase_wire
 
 * refresh pulse and decoder
 xpulse rs rfp vdd vss pulse_generator
+
+* a refresh of every word on each tick of the refresh timer
+xrefresh tick rfa vdd vss refresh_pulse_generator
 xrfp_wire rfp vss decoder_wire
 xwl_en_wire wl_en vss decoder_wire
-xdecoder a0 a1 a2 a3 wl_en rfp wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
+xdecoder a0 a1 a2 a3 wl_en rfp rfa wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 rf0 rf1 rf2
 + rf3 rf4 rf5 rf6 rf7 rf8 rf9 rf10 rf11 rf12 rf13 rf14 rf15 rfb0 rfb1 rfb2 rfb3 rfb4 rfb5 rfb6 rfb7
 + rfb8 rfb9 rfb10 rfb11 rfb12 rfb13 rfb14 rfb15 vdd vss decoder
@@ -38,19 +41,33 @@ xrow_wire15 wl15 wlb15 rf15 rfb15 vss wordline_wire
 
 * rows 0 to 13 carry one real cell, in column 15, and the gate load of the other 15
 xrow_load0 wl0 wlb0 rf0 rfb0 vdd vss wordline_load
+xrow_load_wire0 wl0 wlb0 rf0 rfb0 vss wordline_cells cells=15
 xrow_load1 wl1 wlb1 rf1 rfb1 vdd vss wordline_load
+xrow_load_wire1 wl1 wlb1 rf1 rfb1 vss wordline_cells cells=15
 xrow_load2 wl2 wlb2 rf2 rfb2 vdd vss wordline_load
+xrow_load_wire2 wl2 wlb2 rf2 rfb2 vss wordline_cells cells=15
 xrow_load3 wl3 wlb3 rf3 rfb3 vdd vss wordline_load
+xrow_load_wire3 wl3 wlb3 rf3 rfb3 vss wordline_cells cells=15
 xrow_load4 wl4 wlb4 rf4 rfb4 vdd vss wordline_load
+xrow_load_wire4 wl4 wlb4 rf4 rfb4 vss wordline_cells cells=15
 xrow_load5 wl5 wlb5 rf5 rfb5 vdd vss wordline_load
+xrow_load_wire5 wl5 wlb5 rf5 rfb5 vss wordline_cells cells=15
 xrow_load6 wl6 wlb6 rf6 rfb6 vdd vss wordline_load
+xrow_load_wire6 wl6 wlb6 rf6 rfb6 vss wordline_cells cells=15
 xrow_load7 wl7 wlb7 rf7 rfb7 vdd vss wordline_load
+xrow_load_wire7 wl7 wlb7 rf7 rfb7 vss wordline_cells cells=15
 xrow_load8 wl8 wlb8 rf8 rfb8 vdd vss wordline_load
+xrow_load_wire8 wl8 wlb8 rf8 rfb8 vss wordline_cells cells=15
 xrow_load9 wl9 wlb9 rf9 rfb9 vdd vss wordline_load
+xrow_load_wire9 wl9 wlb9 rf9 rfb9 vss wordline_cells cells=15
 xrow_load10 wl10 wlb10 rf10 rfb10 vdd vss wordline_load
+xrow_load_wire10 wl10 wlb10 rf10 rfb10 vss wordline_cells cells=15
 xrow_load11 wl11 wlb11 rf11 rfb11 vdd vss wordline_load
+xrow_load_wire11 wl11 wlb11 rf11 rfb11 vss wordline_cells cells=15
 xrow_load12 wl12 wlb12 rf12 rfb12 vdd vss wordline_load
+xrow_load_wire12 wl12 wlb12 rf12 rfb12 vss wordline_cells cells=15
 xrow_load13 wl13 wlb13 rf13 rfb13 vdd vss wordline_load
+xrow_load_wire13 wl13 wlb13 rf13 rfb13 vss wordline_cells cells=15
 
 * columns 0 to 14 carry rows 14 and 15, column 15 all 16 rows
 xcolumn0 wl14 wlb14 rf14 rfb14 wl15 wlb15 rf15 rfb15 pre_n wen se din0 dout0 vdd vss column_edge
@@ -72,4 +89,16 @@ xcolumn15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 
 + wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 rf0 rf1 rf2 rf3 rf4 rf5 rf6 rf7
 + rf8 rf9 rf10 rf11 rf12 rf13 rf14 rf15 rfb0 rfb1 rfb2 rfb3 rfb4 rfb5 rfb6 rfb7 rfb8 rfb9 rfb10
 + rfb11 rfb12 rfb13 rfb14 rfb15 pre_n wen se din15 dout15 vdd vss column
+.ends
+
+
+* the macro with its refresh timer; benches that hold for many intervals replay the timer's tick
+* into the core instead, because the timer's reference forces 20 ns steps
+.subckt macro_critical clk rst_n req we a0 a1 a2 a3 din0 din1 din2 din3 din4 din5 din6 din7 din8
++ din9 din10 din11 din12 din13 din14 din15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8
++ dout9 dout10 dout11 dout12 dout13 dout14 dout15 busy vdd vddl vss
+xtimer tick vdd vss refresh_timer
+xcore tick clk rst_n req we a0 a1 a2 a3 din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10
++ din11 din12 din13 din14 din15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10
++ dout11 dout12 dout13 dout14 dout15 busy vdd vddl vss macro_critical_core
 .ends

@@ -6,42 +6,59 @@
 * 35.0 aF/um2 and 39.6 aF/um a side, metal2 18.2 aF/um2 and 34.8 aF/um a
 * side) plus both sidewall neighbours taken to ground as oxide plates
 * (metal2 0.49 um thick at 0.21 um spacing gives 80 aF/um a side).
-* Planned cell pitch: 5 um along the wordline, 4 um along the bitline.
-* The later drawn cell replaces these estimates with its extraction.
+* The drawn cell (layout/cell13t.tcl) is 5.5 um along the wordline and
+* 9.92 um along the bitline. Its extraction carries the lines across a real
+* cell, so these loads cover the periphery part of each line and the cells
+* that a bench models as load devices.
 
 .param cwire_per_um = 0.24f
 
-* bitlines and wcb: 16 cells x 4 um plus 20 um into the periphery
+* bitlines and wcb: 20 um into the periphery
 .subckt bitline_wire bl blb vss
-cbl bl vss {84 * cwire_per_um}
-cblb blb vss {84 * cwire_per_um}
+cbl bl vss {20 * cwire_per_um}
+cblb blb vss {20 * cwire_per_um}
 .ends
 
 .subckt wcb_wire wcb vss
-cwcb wcb vss {84 * cwire_per_um}
+cwcb wcb vss {20 * cwire_per_um}
 .ends
 
-* one row: 16 cells x 5 um plus 10 um from the row driver
+* bitlines and wcb across cells modelled as load devices
+.subckt bitline_cells bl blb wcb vss cells=14
+cbl bl vss {cells * 9.92 * cwire_per_um}
+cblb blb vss {cells * 9.92 * cwire_per_um}
+cwcb wcb vss {cells * 9.92 * cwire_per_um}
+.ends
+
+* one row: 10 um from the row driver
 .subckt wordline_wire wl wlb rf rfb vss
-cwl wl vss {90 * cwire_per_um}
-cwlb wlb vss {90 * cwire_per_um}
-crf rf vss {90 * cwire_per_um}
-crfb rfb vss {90 * cwire_per_um}
+cwl wl vss {10 * cwire_per_um}
+cwlb wlb vss {10 * cwire_per_um}
+crf rf vss {10 * cwire_per_um}
+crfb rfb vss {10 * cwire_per_um}
 .ends
 
-* phase lines along the 16 columns, 80 um plus 50 um from the sequencer
+* one row across cells modelled as load devices
+.subckt wordline_cells wl wlb rf rfb vss cells=15
+cwl wl vss {cells * 5.5 * cwire_per_um}
+cwlb wlb vss {cells * 5.5 * cwire_per_um}
+crf rf vss {cells * 5.5 * cwire_per_um}
+crfb rfb vss {cells * 5.5 * cwire_per_um}
+.ends
+
+* phase lines along the 16 columns, 88 um plus 50 um from the sequencer
 .subckt phase_wire pre_n wen se vss
-cpre pre_n vss {130 * cwire_per_um}
-cwen wen vss {130 * cwire_per_um}
-cse se vss {130 * cwire_per_um}
+cpre pre_n vss {138 * cwire_per_um}
+cwen wen vss {138 * cwire_per_um}
+cse se vss {138 * cwire_per_um}
 .ends
 
-* decoder lines along the 16 row drivers, 64 um plus 20 um
+* decoder lines along the 16 row drivers, 159 um plus 20 um
 .subckt decoder_wire line vss
-cline line vss {84 * cwire_per_um}
+cline line vss {179 * cwire_per_um}
 .ends
 
-* inner nodes of a cell, 3 um of metal1 each
+* inner nodes of the DICE reference, which is not drawn, 3 um of metal1 each
 .subckt cell_node_wire node vss
 cnode node vss {3 * cwire_per_um}
 .ends

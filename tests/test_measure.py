@@ -85,7 +85,7 @@ def synthetic_reads(schedule, delays, drop=None):
     data["v(clk)"] = clock
     for position in range(macro.BITS):
         level = np.zeros_like(time)
-        current = 0
+        current = macro.bit(macro.initial_dout(schedule), position)
         edges = []
         for index, access in enumerate(schedule):
             if access.write:
@@ -96,7 +96,8 @@ def synthetic_reads(schedule, delays, drop=None):
                 target = current
             edges.append((moment, target))
             current = target
-        state = 0
+        state = macro.bit(macro.initial_dout(schedule), position)
+        level[:] = state
         for moment, target in edges:
             ramp = np.clip((time - moment) / 100e-12 + 0.5, 0, 1)
             level = np.where(time >= moment - 50e-12, state + (target - state) * ramp, level)
@@ -155,3 +156,62 @@ def test_wordline_pulses_counted():
     pulse = np.where((time % 40e-9 > 10e-9) & (time % 40e-9 < 20e-9), VDD, 0.0)
     data = {"time": time, "wl15": pulse, "wl14": np.zeros_like(time), "wlb15": VDD - pulse}
     assert macro.wordline_pulses(data, VDD) == 3
+
+
+def test_rw_frozen_critical_bit_fails_in_every_read():
+    schedule = macro.SCHEDULES["rw"]
+    delays = {index: 3e-9 for index in range(len(schedule))}
+    reads = [index for index, access in enumerate(schedule) if not access.write]
+    assert len(reads) == 4
+    for index in reads:
+        data = synthetic_reads(schedule, delays, drop=(index, macro.BITS - 1))
+        errors, _ = macro.read_results(data, schedule, VDD)
+        assert errors == 1, f"a frozen dout15 in read {index} went unseen"
+
+
+def test_every_read_moves_every_bit():
+    for bench in ("rw", "access"):
+        schedule = macro.SCHEDULES[bench]
+        previous = macro.initial_dout(schedule)
+        for access in schedule:
+            if not access.write:
+                assert access.data == previous ^ 0xFFFF, bench
+                previous = access.data
+
+
+def test_every_write_flips_its_word():
+    for bench, schedule in macro.SCHEDULES.items():
+        held = macro.initial_words(schedule)
+        for access in schedule:
+            if access.write:
+                assert access.data == held[access.word] ^ 0xFFFF, bench
+                held[access.word] = access.data
+
+
+def test_schedule_without_read_fails():
+    with pytest.raises(MeasureError):
+        macro.initial_dout([macro.Access(True, 15, macro.CHECKER)])
+
+
+def binary_raw(path, names, rows):
+    header = ["Title: binary case", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    body = np.array(rows, dtype="<f8").tobytes()
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode("ascii") + body)
+
+
+def test_binary_raw_reads_all_points(tmp_path):
+    binary_raw(tmp_path / "case.raw", ["time", "v(a)"], [[0.0, 0.1], [1e-9, 0.7], [2e-9, -0.3]])
+    data = read_raw(tmp_path / "case.raw")
+    assert list(data) == ["time", "v(a)"]
+    assert data["v(a)"][1] == pytest.approx(0.7)
+    assert data["time"][2] == pytest.approx(2e-9)
+
+
+def test_binary_raw_truncated_fails(tmp_path):
+    binary_raw(tmp_path / "case.raw", ["time", "v(a)"], [[0.0, 0.1], [1e-9, 0.7], [2e-9, -0.3]])
+    content = (tmp_path / "case.raw").read_bytes()
+    (tmp_path / "cut.raw").write_bytes(content[:-5])
+    with pytest.raises(RawError, match="truncated"):
+        read_raw(tmp_path / "cut.raw")

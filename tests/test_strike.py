@@ -9,6 +9,9 @@ import strike
 import strike1
 
 VDD = 1.2
+TIMING = strike.Timing(interval=40e-6, tick_width=2.2e-9, rfa_on=0.26e-9, refresh_off=1.56e-9, rfp_on=0.27e-9,
+                       rfp_off=1.56e-9, wl_on=0.28e-9, wl_off=10.1e-9)
+PREPARED = strike.Prepared({0: TIMING, 1: TIMING}, {("cell13t", 0, False): {}, ("cell13t", 1, False): {}}, 0.0)
 
 
 def log(**values):
@@ -124,5 +127,139 @@ def test_bench_fails_on_failed_run(monkeypatch, tmp_path, capsys):
         return [(job[0], outcome) for job, outcome in zip(jobs, outcomes)]
 
     monkeypatch.setattr(strike, "in_parallel", fake_parallel)
+    monkeypatch.setattr(strike, "prepare", lambda environment, count: PREPARED)
     assert strike1.main() != 0
     assert "failed = 1" in capsys.readouterr().out
+
+
+def test_tie_on_coarse_grid_is_split_by_fine_bisection():
+    thresholds = {"stored 0, d then a2": 13.4, "stored 1, d then a1": 13.1}
+    runs = {name: (lambda charge, threshold=threshold: "upset" if charge >= threshold else "held")
+            for name, threshold in thresholds.items()}
+    coarse = {name: strike.coarse_bracket(run) for name, run in runs.items()}
+    assert coarse["stored 0, d then a2"] == coarse["stored 1, d then a1"] == (12.0, 14.0)
+    for order in (runs, dict(reversed(list(runs.items())))):
+        brackets, _ = strike.search({"cell13t": order})
+        fine = brackets["cell13t"]
+        for name, threshold in thresholds.items():
+            low, high = fine[name]
+            assert low < threshold <= high and high - low <= strike.FINE_FC + 1e-9
+        assert fine["stored 0, d then a2"] != fine["stored 1, d then a1"]
+        assert strike.lowest({name: high for name, (_, high) in fine.items()})[0] == "stored 1, d then a1"
+
+
+def test_only_pairs_near_the_lowest_are_refined():
+    calls = []
+
+    def pair(threshold):
+        def run(charge):
+            calls.append((threshold, charge))
+            return "upset" if charge >= threshold else "held"
+        return run
+
+    brackets, _ = strike.search({"dice12t": {"weak": pair(15.0), "strong": pair(90.0), "never": pair(900.0)}})
+    assert brackets["dice12t"]["never"] == (500.0, 500.0)
+    assert brackets["dice12t"]["strong"] == (64.0, 96.0)
+    low, high = brackets["dice12t"]["weak"]
+    assert low < 15.0 <= high and high - low <= 0.1 + 1e-9
+    assert not any(90.0 > charge > 64.0 for threshold, charge in calls if threshold == 90.0)
+
+
+def test_coarse_search_fails_on_failed_run():
+    with pytest.raises(strike.StrikeError):
+        strike.coarse_bracket(lambda charge: "failed" if charge < 20 else "upset")
+    with pytest.raises(strike.StrikeError):
+        strike.refine(lambda charge: "failed", (12.0, 14.0))
+
+
+def test_pulse_timing_from_level_run():
+    tick, rs, wl = strike.FIRST_TICK, strike.READ_TARGET + strike.TICK, strike.READ_TARGET + 2 * strike.TICK
+    found = strike.parse_timing(log(rfp_rise=f"{rs + 0.3e-9:.6e}", rfp_fall=f"{rs + 1.5e-9:.6e}",
+                                    wl_rise=f"{wl + 0.2e-9:.6e}", wl_fall=f"{wl + 10.1e-9:.6e}",
+                                    rfa_rise=f"{tick + 0.25e-9:.6e}", rfa_fall=f"{tick + 1.4e-9:.6e}",
+                                    rf_fall=f"{tick + 1.5e-9:.6e}", rfb_rise=f"{tick + 1.6e-9:.6e}"), 40e-6, 2.2e-9)
+    assert found.rfa_on == pytest.approx(0.25e-9, abs=1e-14)
+    assert found.refresh_off == pytest.approx(1.6e-9, abs=1e-14)
+    assert found.rfp_off == pytest.approx(1.5e-9, abs=1e-14)
+    assert found.wl_off == pytest.approx(10.1e-9, abs=1e-14)
+    with pytest.raises(strike.StrikeError):
+        strike.parse_timing(log(rfp_rise="1e-7"), 40e-6, 2.2e-9)
+
+
+def raw(names, rows):
+    lines = ["Title: levels", "Plotname: Transient Analysis (linearized)", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point, row in enumerate(rows):
+        lines.append(f" {point}\t{row[0]:.6e}")
+        lines += [f"\t{value:.6e}" for value in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def test_levels_from_the_last_point(tmp_path):
+    path = tmp_path / "levels.raw"
+    names = ["time", "v(xcell.a1)", "v(bl)", "i(vdd)"]
+    path.write_text(raw(names, [[0, 1.2, 1.2, 0], [20e-6, 1.1, 1.19, -1e-9], [40e-6, 0.97, 1.18, -2e-9]]))
+    assert strike.read_levels(path, 40e-6) == {"xcell.a1": pytest.approx(0.97), "bl": pytest.approx(1.18)}
+    with pytest.raises(strike.StrikeError):
+        strike.read_levels(path, 80e-6)
+    path.write_text(raw(names, [[0, 1.2, 1.2, 0], [40e-6, 0.97, 1.18, -2e-9]]).replace("9.700000e-01", "9.7.0e-01"))
+    with pytest.raises(strike.StrikeError):
+        strike.read_levels(path, 40e-6)
+
+
+def test_start_levels_are_checked():
+    levels = {"xcell.a1": 0.47, "xcell.d": 1.2}
+    assert strike.start_mismatch(log(start_xcell_a1="0.4705", start_xcell_d="1.2"), "cell13t", levels) == ""
+    assert "xcell.a1" in strike.start_mismatch(log(start_xcell_a1="1.1", start_xcell_d="1.2"), "cell13t", levels)
+    assert strike.start_mismatch(log(start_xcell_d="1.2"), "cell13t", levels)
+
+
+def test_mim_on_d_from_netlist(tmp_path):
+    path = tmp_path / "cells.spice"
+    cell = ".subckt cell13t bl blb wl wlb rf rfb wcb vdd vss\nXM1 bl wl d vss sg13_lv_nmos w=0.2u l=0.13u\n{}.ends\n"
+    other = ".subckt dice12t bl blb wl vdd vss\nXC1 x1 vss cap_cmim w=9u l=9u m=1\n.ends\n"
+    path.write_text(other + cell.format(""))
+    assert strike.mim_on_d(path) is None
+    path.write_text(cell.format("XC1 d vss cap_cmim\n+ w=4.5u l=5e-6 m=1\n"))
+    assert strike.mim_on_d(path) == (pytest.approx(4.5e-6), pytest.approx(5e-6), "vss")
+    path.write_text(cell.format("XC1 d vss cap_cmim w=4.5x l=5u m=1\n"))
+    with pytest.raises(strike.StrikeError):
+        strike.mim_on_d(path)
+    path.write_text(cell.format("XC1 d vss cap_cmim l=5u m=1\n"))
+    with pytest.raises(strike.StrikeError):
+        strike.mim_on_d(path)
+
+
+def test_unsettled_run_is_extended_then_failed(monkeypatch, tmp_path):
+    environment = {"header": tmp_path / "h", "netlist": tmp_path / "n", "vdd": VDD, "folder": tmp_path}
+    levels = {"xcell.d": 0.0}
+    answers = []
+
+    def fake_deck(folder, text, name="strike"):
+        (tmp_path / "judged.txt").write_text("0 0 0 1.2\n1e-8 0.1 1e-8 1.2\n")
+        return log(start_xcell_d="0.0", **answers.pop(0)), 1.0
+
+    monkeypatch.setattr(strike, "run_deck", fake_deck)
+    schedule = strike.refresh_strike(TIMING, -10e-9)
+    hit = [strike.Strike("d", 60.0, True)]
+    answers[:] = [dict(judge_d="0.6", judge_db="1.19"), dict(judge_d="0.02", judge_db="1.19")]
+    outcome = strike.simulate(tmp_path, "cell13t", 0, hit, schedule, levels, environment)
+    assert outcome.state == "held" and "1 extension" in outcome.reason and outcome.cpu_seconds == 2.0
+    answers[:] = [dict(judge_d="0.6", judge_db="1.19")] * (strike.EXTENSIONS + 1)
+    assert strike.simulate(tmp_path, "cell13t", 0, hit, schedule, levels, environment).state == "failed"
+    answers[:] = [dict(judge_d="0.02", judge_db="1.19")]
+    assert strike.simulate(tmp_path, "cell13t", 0, hit, schedule, {"xcell.d": 0.3}, environment).state == "failed"
+
+
+def test_extension_waits_for_the_next_refresh():
+    schedule = strike.refresh_strike(TIMING, -10e-9)
+    later = strike.extended(schedule, 2)
+    assert later.judge == pytest.approx(schedule.judge + 2 * TIMING.interval)
+    assert [on for on, _ in later.windows["tick"]] == pytest.approx([strike.LEAD, strike.LEAD + 40e-6,
+                                                                     strike.LEAD + 80e-6])
+    assert schedule.windows["tick"] == [(strike.LEAD, strike.LEAD + TIMING.tick_width)]
+    dice = strike.extended(strike.dice_strike(), 1)
+    assert dice.judge == pytest.approx(strike.BEFORE + strike.DICE_JUDGE + strike.DICE_EXTEND)
+    assert "tick" not in dice.windows

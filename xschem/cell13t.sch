@@ -52,18 +52,18 @@ C {devices/lab_pin.sym} 540 290 0 0 {name=l30 lab=a2}
 C {devices/lab_pin.sym} 500 260 0 1 {name=l31 lab=wl}
 C {devices/lab_pin.sym} 540 260 0 0 {name=l32 lab=vss}
 T {M7 w=0.3u l=1u: long for low threshold, wl pulse is long} 460 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 260 0 0 {name=M5 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 260 0 0 {name=M5 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 800 230 0 0 {name=l33 lab=a1}
 C {devices/lab_pin.sym} 800 290 0 0 {name=l34 lab=db}
 C {devices/lab_pin.sym} 760 260 0 1 {name=l35 lab=rfb}
 C {devices/lab_pin.sym} 800 260 0 0 {name=l36 lab=vdd}
-T {M5 w=0.5u l=0.5u: settles a1 in an rf pulse with little width, low threshold} 720 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 260 0 0 {name=M8 l=1.0u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M5 w=0.15u l=0.5u: minimum width, because every rfa pulse charges the rfb gates of all 16 rows. Still pulls a1 low enough against its drift between pulses, and moves the large a1 node more slowly} 720 310 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 260 0 0 {name=M8 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1060 230 0 0 {name=l37 lab=db}
 C {devices/lab_pin.sym} 1060 290 0 0 {name=l38 lab=a2}
 C {devices/lab_pin.sym} 1020 260 0 1 {name=l39 lab=rf}
 C {devices/lab_pin.sym} 1060 260 0 0 {name=l40 lab=vss}
-T {M8 w=0.5u l=1u: long for low threshold, settles a2 in an rf pulse, narrow to limit kick-down of a2} 980 310 0 0 0.15 0.15 {}
+T {M8 w=0.15u l=0.5u: minimum width and a fifth of the former gate area, because every rfa pulse charges the rf gates of all 16 rows. The small a2 node settles within any pulse, and the smaller gate kicks a2 down less} 980 310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=M10 l=1.0u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 490 0 0 {name=l41 lab=vdd}
 C {devices/lab_pin.sym} 20 550 0 0 {name=l42 lab=d}
@@ -86,6 +86,10 @@ C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=bl}
 C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=blb}
 C {devices/ipin.sym} -300 80 0 0 {name=p3 lab=wl}
 C {devices/ipin.sym} -300 120 0 0 {name=p4 lab=wlb}
+C {sg13g2_pr/cap_cmim.sym} 780 520 0 0 {name=C1 model=cap_cmim w=2.8e-6 l=2.8e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 780 490 0 0 {name=l60 lab=d}
+C {devices/lab_pin.sym} 780 550 0 0 {name=l61 lab=vss}
+T {C1 2.8u x 2.8u mim, about 12 fF: charge a shared strike must move d across the Schmitt trip, no gate leakage, lies over the cell} 720 570 0 0 0.15 0.15 {}
 C {devices/ipin.sym} -300 160 0 0 {name=p5 lab=rf}
 C {devices/ipin.sym} -300 200 0 0 {name=p6 lab=rfb}
 C {devices/ipin.sym} -300 240 0 0 {name=p7 lab=wcb}

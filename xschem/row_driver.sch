@@ -8,12 +8,13 @@ C {devices/ipin.sym} -300 -200 0 0 {name=p1 lab=pl}
 C {devices/ipin.sym} -300 -170 0 0 {name=p2 lab=ph}
 C {devices/ipin.sym} -300 -140 0 0 {name=p3 lab=wl_en}
 C {devices/ipin.sym} -300 -110 0 0 {name=p4 lab=rfp}
-C {devices/opin.sym} -300 -80 0 0 {name=p5 lab=wl}
-C {devices/opin.sym} -300 -50 0 0 {name=p6 lab=wlb}
-C {devices/opin.sym} -300 -20 0 0 {name=p7 lab=rf}
-C {devices/opin.sym} -300 10 0 0 {name=p8 lab=rfb}
-C {devices/iopin.sym} -300 40 0 0 {name=p9 lab=vdd}
-C {devices/iopin.sym} -300 70 0 0 {name=p10 lab=vss}
+C {devices/ipin.sym} -300 -80 0 0 {name=p5 lab=rfa}
+C {devices/opin.sym} -300 -50 0 0 {name=p6 lab=wl}
+C {devices/opin.sym} -300 -20 0 0 {name=p7 lab=wlb}
+C {devices/opin.sym} -300 10 0 0 {name=p8 lab=rf}
+C {devices/opin.sym} -300 40 0 0 {name=p9 lab=rfb}
+C {devices/iopin.sym} -300 70 0 0 {name=p10 lab=vdd}
+C {devices/iopin.sym} -300 100 0 0 {name=p11 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l2 lab=wl_n}
@@ -122,51 +123,239 @@ C {devices/lab_pin.sym} 280 670 0 0 {name=l70 lab=vss}
 C {devices/lab_pin.sym} 240 640 0 1 {name=l71 lab=ph}
 C {devices/lab_pin.sym} 280 640 0 0 {name=l72 lab=vss}
 T {M18 w=1.2u l=0.13u: refresh nand3 stack of three, twice the pull-up width} 200 690 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 640 0 0 {name=M19 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 540 610 0 0 {name=l73 lab=rfp}
-C {devices/lab_pin.sym} 540 670 0 0 {name=l74 lab=rf}
-C {devices/lab_pin.sym} 500 640 0 1 {name=l75 lab=rf_n}
-C {devices/lab_pin.sym} 540 640 0 0 {name=l76 lab=vdd}
-T {M19 w=2u l=0.13u: rf rise, 16 M8 gates. The source is on rfp, so in standby it does not leak} 460 690 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 640 0 0 {name=M20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 800 610 0 0 {name=l77 lab=rf}
-C {devices/lab_pin.sym} 800 670 0 0 {name=l78 lab=vss}
-C {devices/lab_pin.sym} 760 640 0 1 {name=l79 lab=rf_n}
-C {devices/lab_pin.sym} 800 640 0 0 {name=l80 lab=vss}
-T {M20 w=1u l=0.13u: rf fall, 16 M8 gates} 720 690 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=M21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 770 0 0 {name=l81 lab=rfp}
-C {devices/lab_pin.sym} 20 830 0 0 {name=l82 lab=rf_d}
-C {devices/lab_pin.sym} -20 800 0 1 {name=l83 lab=rf_n}
-C {devices/lab_pin.sym} 20 800 0 0 {name=l84 lab=vdd}
-T {M21 w=1u l=0.13u: predriver of rfb, source on rfp so it does not leak in standby} -60 850 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 800 0 0 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 280 770 0 0 {name=l85 lab=rf_d}
-C {devices/lab_pin.sym} 280 830 0 0 {name=l86 lab=vss}
-C {devices/lab_pin.sym} 240 800 0 1 {name=l87 lab=rf_n}
-C {devices/lab_pin.sym} 280 800 0 0 {name=l88 lab=vss}
-T {M22 w=0.5u l=0.13u: predriver of rfb} 200 850 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 800 0 0 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 540 770 0 0 {name=l89 lab=vdd}
-C {devices/lab_pin.sym} 540 830 0 0 {name=l90 lab=rfb}
-C {devices/lab_pin.sym} 500 800 0 1 {name=l91 lab=rf_d}
-C {devices/lab_pin.sym} 540 800 0 0 {name=l92 lab=vdd}
-T {M23 w=1u l=0.13u: rfb rise, 16 M5 gates} 460 850 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 800 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 800 770 0 0 {name=l93 lab=rfb}
-C {devices/lab_pin.sym} 800 830 0 0 {name=l94 lab=rfb_s}
-C {devices/lab_pin.sym} 760 800 0 1 {name=l95 lab=rf_d}
-C {devices/lab_pin.sym} 800 800 0 0 {name=l96 lab=vss}
-T {M24 w=1u l=0.13u: rfb fall, 16 M5 gates. Stacked with M26 because it is off with vdd across it in standby} 720 850 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=M25 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 930 0 0 {name=l97 lab=wlb_s}
-C {devices/lab_pin.sym} 20 990 0 0 {name=l98 lab=vss}
-C {devices/lab_pin.sym} -20 960 0 1 {name=l99 lab=wl_d}
-C {devices/lab_pin.sym} 20 960 0 0 {name=l100 lab=vss}
+C {devices/lab_pin.sym} 20 930 0 0 {name=l73 lab=wlb_s}
+C {devices/lab_pin.sym} 20 990 0 0 {name=l74 lab=vss}
+C {devices/lab_pin.sym} -20 960 0 1 {name=l75 lab=wl_d}
+C {devices/lab_pin.sym} 20 960 0 0 {name=l76 lab=vss}
 T {M25 w=3u l=0.13u: lower device of the wlb pull-down stack} -60 1010 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 960 0 0 {name=M26 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 280 930 0 0 {name=l101 lab=rfb_s}
-C {devices/lab_pin.sym} 280 990 0 0 {name=l102 lab=vss}
-C {devices/lab_pin.sym} 240 960 0 1 {name=l103 lab=rf_d}
-C {devices/lab_pin.sym} 280 960 0 0 {name=l104 lab=vss}
-T {M26 w=1u l=0.13u: lower device of the rfb pull-down stack} 200 1010 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=M19 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1170 0 0 {name=l77 lab=vdd}
+C {devices/lab_pin.sym} 20 1230 0 0 {name=l78 lab=rfa_n}
+C {devices/lab_pin.sym} -20 1200 0 1 {name=l79 lab=rfa}
+C {devices/lab_pin.sym} 20 1200 0 0 {name=l80 lab=vdd}
+T {M19 w=0.3u l=0.13u: rfa inverter} -60 1250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1200 0 0 {name=M20 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 280 1170 0 0 {name=l81 lab=rfa_n}
+C {devices/lab_pin.sym} 280 1230 0 0 {name=l82 lab=rfa_n_s}
+C {devices/lab_pin.sym} 240 1200 0 1 {name=l83 lab=rfa}
+C {devices/lab_pin.sym} 280 1200 0 0 {name=l84 lab=vss}
+T {M20 w=0.3u l=0.13u: rfa inverter, stacked with M21 against standby leakage} 200 1250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1200 0 0 {name=M21 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 540 1170 0 0 {name=l85 lab=rfa_n_s}
+C {devices/lab_pin.sym} 540 1230 0 0 {name=l86 lab=vss}
+C {devices/lab_pin.sym} 500 1200 0 1 {name=l87 lab=rfa}
+C {devices/lab_pin.sym} 540 1200 0 0 {name=l88 lab=vss}
+T {M21 w=0.3u l=0.13u: lower device of the rfa inverter stack} 460 1250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 1200 0 0 {name=M22 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 800 1170 0 0 {name=l89 lab=rfa}
+C {devices/lab_pin.sym} 800 1230 0 0 {name=l90 lab=en}
+C {devices/lab_pin.sym} 760 1200 0 1 {name=l91 lab=rfa_n}
+C {devices/lab_pin.sym} 800 1200 0 0 {name=l92 lab=vdd}
+T {M22 w=3u l=0.13u: en from rfa, which supplies the line charge. Source on rfa, so no standby leakage} 720 1250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1360 0 0 {name=M23 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1330 0 0 {name=l93 lab=rfp}
+C {devices/lab_pin.sym} 20 1390 0 0 {name=l94 lab=en}
+C {devices/lab_pin.sym} -20 1360 0 1 {name=l95 lab=rf_n}
+C {devices/lab_pin.sym} 20 1360 0 0 {name=l96 lab=vdd}
+T {M23 w=3u l=0.13u: en from rfp on the selected row. Source on rfp, so no standby leakage} -60 1410 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1360 0 0 {name=M24 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 280 1330 0 0 {name=l97 lab=en}
+C {devices/lab_pin.sym} 280 1390 0 0 {name=l98 lab=en_s}
+C {devices/lab_pin.sym} 240 1360 0 1 {name=l99 lab=rf_n}
+C {devices/lab_pin.sym} 280 1360 0 0 {name=l100 lab=vss}
+T {M24 w=0.6u l=0.13u: en pull-down, on in standby} 200 1410 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1360 0 0 {name=M26 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 540 1330 0 0 {name=l101 lab=en_s}
+C {devices/lab_pin.sym} 540 1390 0 0 {name=l102 lab=vss}
+C {devices/lab_pin.sym} 500 1360 0 1 {name=l103 lab=rfa_n}
+C {devices/lab_pin.sym} 540 1360 0 0 {name=l104 lab=vss}
+T {M26 w=0.6u l=0.13u: en pull-down, on in standby} 460 1410 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 1360 0 0 {name=M27 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 800 1330 0 0 {name=l105 lab=vdd}
+C {devices/lab_pin.sym} 800 1390 0 0 {name=l106 lab=en_n}
+C {devices/lab_pin.sym} 760 1360 0 1 {name=l107 lab=en}
+C {devices/lab_pin.sym} 800 1360 0 0 {name=l108 lab=vdd}
+T {M27 w=1u l=0.13u: en inverter pull-up} 720 1410 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1520 0 0 {name=M28 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1490 0 0 {name=l109 lab=en_n}
+C {devices/lab_pin.sym} 20 1550 0 0 {name=l110 lab=en_n_s}
+C {devices/lab_pin.sym} -20 1520 0 1 {name=l111 lab=en}
+C {devices/lab_pin.sym} 20 1520 0 0 {name=l112 lab=vss}
+T {M28 w=2u l=0.13u: en_n sinks the rfb line through M55, stacked with M29} -60 1570 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1520 0 0 {name=M29 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 280 1490 0 0 {name=l113 lab=en_n_s}
+C {devices/lab_pin.sym} 280 1550 0 0 {name=l114 lab=vss}
+C {devices/lab_pin.sym} 240 1520 0 1 {name=l115 lab=en}
+C {devices/lab_pin.sym} 280 1520 0 0 {name=l116 lab=vss}
+T {M29 w=2u l=0.13u: lower device of the en_n stack} 200 1570 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1520 0 0 {name=M30 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 540 1490 0 0 {name=l117 lab=vdd}
+C {devices/lab_pin.sym} 540 1550 0 0 {name=l118 lab=n1}
+C {devices/lab_pin.sym} 500 1520 0 1 {name=l119 lab=en}
+C {devices/lab_pin.sym} 540 1520 0 0 {name=l120 lab=vdd}
+T {M30 w=0.3u l=0.13u: rf level detect nand2} 460 1570 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 1520 0 0 {name=M31 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 800 1490 0 0 {name=l121 lab=vdd}
+C {devices/lab_pin.sym} 800 1550 0 0 {name=l122 lab=n1}
+C {devices/lab_pin.sym} 760 1520 0 1 {name=l123 lab=rf}
+C {devices/lab_pin.sym} 800 1520 0 0 {name=l124 lab=vdd}
+T {M31 w=0.3u l=0.13u: rf level detect nand2} 720 1570 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1680 0 0 {name=M32 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1650 0 0 {name=l125 lab=n1}
+C {devices/lab_pin.sym} 20 1710 0 0 {name=l126 lab=n1_s}
+C {devices/lab_pin.sym} -20 1680 0 1 {name=l127 lab=rf}
+C {devices/lab_pin.sym} 20 1680 0 0 {name=l128 lab=vss}
+T {M32 w=0.3u l=0.5u: long, so n1 falls only once rf is near vdd} -60 1730 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1680 0 0 {name=M33 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 280 1650 0 0 {name=l129 lab=n1_s}
+C {devices/lab_pin.sym} 280 1710 0 0 {name=l130 lab=vss}
+C {devices/lab_pin.sym} 240 1680 0 1 {name=l131 lab=en}
+C {devices/lab_pin.sym} 280 1680 0 0 {name=l132 lab=vss}
+T {M33 w=0.3u l=0.13u: rf level detect nand2 stack} 200 1730 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1680 0 0 {name=M34 l=1u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 540 1650 0 0 {name=l133 lab=en}
+C {devices/lab_pin.sym} 540 1710 0 0 {name=l134 lab=n2}
+C {devices/lab_pin.sym} 500 1680 0 1 {name=l135 lab=n1}
+C {devices/lab_pin.sym} 540 1680 0 0 {name=l136 lab=vdd}
+T {M34 w=0.3u l=1u: long for delay, source on en} 460 1730 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1680 0 0 {name=M35 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 800 1650 0 0 {name=l137 lab=n2}
+C {devices/lab_pin.sym} 800 1710 0 0 {name=l138 lab=vss}
+C {devices/lab_pin.sym} 760 1680 0 1 {name=l139 lab=n1}
+C {devices/lab_pin.sym} 800 1680 0 0 {name=l140 lab=vss}
+T {M35 w=0.3u l=0.13u: delay inverter} 720 1730 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1840 0 0 {name=M36 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1810 0 0 {name=l141 lab=vdd}
+C {devices/lab_pin.sym} 20 1870 0 0 {name=l142 lab=n3}
+C {devices/lab_pin.sym} -20 1840 0 1 {name=l143 lab=n2}
+C {devices/lab_pin.sym} 20 1840 0 0 {name=l144 lab=vdd}
+T {M36 w=0.5u l=0.13u: turns M50 off before the kick} -60 1890 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1840 0 0 {name=M37 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 280 1810 0 0 {name=l145 lab=n3}
+C {devices/lab_pin.sym} 280 1870 0 0 {name=l146 lab=en_n}
+C {devices/lab_pin.sym} 240 1840 0 1 {name=l147 lab=n2}
+C {devices/lab_pin.sym} 280 1840 0 0 {name=l148 lab=vss}
+T {M37 w=0.3u l=0.5u: long for delay, source on en_n so it does not leak in standby} 200 1890 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 1840 0 0 {name=M38 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 540 1810 0 0 {name=l149 lab=en}
+C {devices/lab_pin.sym} 540 1870 0 0 {name=l150 lab=en_d}
+C {devices/lab_pin.sym} 500 1840 0 1 {name=l151 lab=n3}
+C {devices/lab_pin.sym} 540 1840 0 0 {name=l152 lab=vdd}
+T {M38 w=1.5u l=0.13u: kicks C1 up, source on en} 460 1890 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1840 0 0 {name=M39 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 800 1810 0 0 {name=l153 lab=en_d}
+C {devices/lab_pin.sym} 800 1870 0 0 {name=l154 lab=vss}
+C {devices/lab_pin.sym} 760 1840 0 1 {name=l155 lab=n3}
+C {devices/lab_pin.sym} 800 1840 0 0 {name=l156 lab=vss}
+T {M39 w=1u l=0.13u: returns C1} 720 1890 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2000 0 0 {name=M40 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 1970 0 0 {name=l157 lab=vdd}
+C {devices/lab_pin.sym} 20 2030 0 0 {name=l158 lab=kb}
+C {devices/lab_pin.sym} -20 2000 0 1 {name=l159 lab=en_d}
+C {devices/lab_pin.sym} 20 2000 0 0 {name=l160 lab=vdd}
+T {M40 w=1.5u l=0.13u: returns C2} -60 2050 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 2000 0 0 {name=M41 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 280 1970 0 0 {name=l161 lab=kb}
+C {devices/lab_pin.sym} 280 2030 0 0 {name=l162 lab=en_n}
+C {devices/lab_pin.sym} 240 2000 0 1 {name=l163 lab=en_d}
+C {devices/lab_pin.sym} 280 2000 0 0 {name=l164 lab=vss}
+T {M41 w=1.5u l=0.13u: kicks C2 down after C1, source on en_n} 200 2050 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 2000 0 0 {name=M42 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 540 1970 0 0 {name=l165 lab=vdd}
+C {devices/lab_pin.sym} 540 2030 0 0 {name=l166 lab=r_p}
+C {devices/lab_pin.sym} 500 2000 0 1 {name=l167 lab=en}
+C {devices/lab_pin.sym} 540 2000 0 0 {name=l168 lab=vdd}
+T {M42 w=0.5u l=0.13u: release nor2, rises only once en_d is low} 460 2050 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 2000 0 0 {name=M43 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 800 1970 0 0 {name=l169 lab=r_p}
+C {devices/lab_pin.sym} 800 2030 0 0 {name=l170 lab=r}
+C {devices/lab_pin.sym} 760 2000 0 1 {name=l171 lab=en_d}
+C {devices/lab_pin.sym} 800 2000 0 0 {name=l172 lab=vdd}
+T {M43 w=0.5u l=0.13u: release nor2} 720 2050 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2160 0 0 {name=M44 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2130 0 0 {name=l173 lab=r}
+C {devices/lab_pin.sym} 20 2190 0 0 {name=l174 lab=vss}
+C {devices/lab_pin.sym} -20 2160 0 1 {name=l175 lab=en}
+C {devices/lab_pin.sym} 20 2160 0 0 {name=l176 lab=vss}
+T {M44 w=0.2u l=0.13u: release nor2, narrow for leakage} -60 2210 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 2160 0 0 {name=M45 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 280 2130 0 0 {name=l177 lab=r}
+C {devices/lab_pin.sym} 280 2190 0 0 {name=l178 lab=vss}
+C {devices/lab_pin.sym} 240 2160 0 1 {name=l179 lab=en_d}
+C {devices/lab_pin.sym} 280 2160 0 0 {name=l180 lab=vss}
+T {M45 w=0.2u l=0.13u: release nor2, narrow for leakage} 200 2210 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 2160 0 0 {name=M46 l=0.18u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 540 2130 0 0 {name=l181 lab=vdd}
+C {devices/lab_pin.sym} 540 2190 0 0 {name=l182 lab=r_n}
+C {devices/lab_pin.sym} 500 2160 0 1 {name=l183 lab=r}
+C {devices/lab_pin.sym} 540 2160 0 0 {name=l184 lab=vdd}
+T {M46 w=0.5u l=0.18u: release inverter, 0.18 um because it is off in standby} 460 2210 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 2160 0 0 {name=M47 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 800 2130 0 0 {name=l185 lab=r_n}
+C {devices/lab_pin.sym} 800 2190 0 0 {name=l186 lab=vss}
+C {devices/lab_pin.sym} 760 2160 0 1 {name=l187 lab=r}
+C {devices/lab_pin.sym} 800 2160 0 0 {name=l188 lab=vss}
+T {M47 w=0.3u l=0.13u: release inverter} 720 2210 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2320 0 0 {name=M50 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2290 0 0 {name=l189 lab=en}
+C {devices/lab_pin.sym} 20 2350 0 0 {name=l190 lab=rf}
+C {devices/lab_pin.sym} -20 2320 0 1 {name=l191 lab=g_up}
+C {devices/lab_pin.sym} 20 2320 0 0 {name=l192 lab=vdd}
+T {M50 w=2.5u l=0.13u: rf to vdd from en} -60 2370 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 2320 0 0 {name=M51 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 280 2290 0 0 {name=l193 lab=rf}
+C {devices/lab_pin.sym} 280 2350 0 0 {name=l194 lab=vss}
+C {devices/lab_pin.sym} 240 2320 0 1 {name=l195 lab=r}
+C {devices/lab_pin.sym} 280 2320 0 0 {name=l196 lab=vss}
+T {M51 w=1u l=0.13u: rf fall, waits for the end of the kick} 200 2370 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 2320 0 0 {name=M52 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 540 2290 0 0 {name=l197 lab=rf}
+C {devices/lab_pin.sym} 540 2350 0 0 {name=l198 lab=g_up}
+C {devices/lab_pin.sym} 500 2320 0 1 {name=l199 lab=n3}
+C {devices/lab_pin.sym} 540 2320 0 0 {name=l200 lab=vdd}
+T {M52 w=0.3u l=0.13u: ties the M50 gate to rf during the boost} 460 2370 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 2320 0 0 {name=M53 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 800 2290 0 0 {name=l201 lab=g_up}
+C {devices/lab_pin.sym} 800 2350 0 0 {name=l202 lab=vss}
+C {devices/lab_pin.sym} 760 2320 0 1 {name=l203 lab=r}
+C {devices/lab_pin.sym} 800 2320 0 0 {name=l204 lab=vss}
+T {M53 w=0.3u l=0.13u: M50 gate low until the kick, and again after it} 720 2370 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 2480 0 0 {name=C1 model=cap_cmim w=3.2u l=3.2u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 2450 0 0 {name=l205 lab=rf}
+C {devices/lab_pin.sym} 0 2510 0 0 {name=l206 lab=en_d}
+T {C1 3.2u x 3.2u: bootstrap of rf} -60 2530 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 2480 0 0 {name=M54 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 280 2450 0 0 {name=l207 lab=rfb_p}
+C {devices/lab_pin.sym} 280 2510 0 0 {name=l208 lab=rfb}
+C {devices/lab_pin.sym} 240 2480 0 1 {name=l209 lab=r_n}
+C {devices/lab_pin.sym} 280 2480 0 0 {name=l210 lab=vdd}
+T {M54 w=2u l=0.13u: rfb rise, waits for the end of the kick} 200 2530 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 2480 0 0 {name=M58 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 540 2450 0 0 {name=l211 lab=vdd}
+C {devices/lab_pin.sym} 540 2510 0 0 {name=l212 lab=rfb_p}
+C {devices/lab_pin.sym} 500 2480 0 1 {name=l213 lab=en}
+C {devices/lab_pin.sym} 540 2480 0 0 {name=l214 lab=vdd}
+T {M58 w=2u l=0.13u: in series with M54, turns off with en so rfb does not draw crowbar current while en_n pulls it down} 460 2530 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 2480 0 0 {name=M55 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 800 2450 0 0 {name=l215 lab=rfb}
+C {devices/lab_pin.sym} 800 2510 0 0 {name=l216 lab=en_n}
+C {devices/lab_pin.sym} 760 2480 0 1 {name=l217 lab=g_dn}
+C {devices/lab_pin.sym} 800 2480 0 0 {name=l218 lab=vss}
+T {M55 w=1.5u l=0.13u: rfb to ground through en_n} 720 2530 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2640 0 0 {name=M56 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2610 0 0 {name=l219 lab=vdd}
+C {devices/lab_pin.sym} 20 2670 0 0 {name=l220 lab=g_dn}
+C {devices/lab_pin.sym} -20 2640 0 1 {name=l221 lab=r_n}
+C {devices/lab_pin.sym} 20 2640 0 0 {name=l222 lab=vdd}
+T {M56 w=0.3u l=0.13u: M55 gate high in standby and again after the kick} -60 2690 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 2640 0 0 {name=M57 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 280 2610 0 0 {name=l223 lab=g_dn}
+C {devices/lab_pin.sym} 280 2670 0 0 {name=l224 lab=rfb}
+C {devices/lab_pin.sym} 240 2640 0 1 {name=l225 lab=en_d}
+C {devices/lab_pin.sym} 280 2640 0 0 {name=l226 lab=vss}
+T {M57 w=0.3u l=0.13u: ties the M55 gate to rfb during the boost} 200 2690 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 520 2640 0 0 {name=C2 model=cap_cmim w=3.2u l=3.2u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 520 2610 0 0 {name=l227 lab=rfb}
+C {devices/lab_pin.sym} 520 2670 0 0 {name=l228 lab=kb}
+T {C2 3.2u x 3.2u: bootstrap of rfb} 460 2690 0 0 0.15 0.15 {}

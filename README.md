@@ -1,48 +1,51 @@
 # Loftra
 
-Loftra is a 16-word by 16-bit static memory macro for configuration data in high-radiation
-service, built from sg13_lv devices of IHP SG13G2 at 1.2 V (1.08 to 1.32 V, -40 to 85 C). Each bit
-is a 13T soft-error-hardened cell with Schmitt-trigger feedback in the pull-down path of node d
-and a feedback loop that is open while the cell holds data. Its refresh devices M5 and M8 are
-driven by complementary rf and rfb pulses on the accessed word only. A clocked sequencer makes the
-precharge, wordline and sense-enable phases from a 200 MHz clock, eight ticks per 25 MHz access.
+Loftra is a 16-word by 16-bit memory macro for configuration data in high-radiation service, built
+from sg13_lv devices of IHP SG13G2 at 1.2 V (1.08 to 1.32 V, -40 to 85 C). Each bit is a 13T
+soft-error-hardened cell with Schmitt-trigger feedback in the pull-down path of node d and a
+feedback loop that is open while the cell holds data. Its refresh devices M5 and M8 are driven by
+complementary rf and rfb pulses, boosted beyond the rails. The open loop holds a1 and a2 only as
+charge, so the macro is refreshed: an on-macro refresh timer refreshes every word once an interval
+(26 to 82 us over the corners), in standby as well as between accesses, and every access refreshes
+its own word. A clocked sequencer makes the precharge, wordline and sense-enable phases from a
+200 MHz clock, eight ticks per 25 MHz access.
 
 ```
 clk, rst_n, req, we --> [ sequencer ] -- pre_n, wen, rs, wl_en, se --> [ phase buffers ]
                                                  | rs
                               [ pulse generator ] -- rfp --+
+[ refresh timer ] -- tick --> [ refresh pulse generator ] -- rfa --+ (every row)
 addr[3:0] --> [ 2 predecoders ] --> [ 16 row drivers ] -- wl, wlb, rf, rfb --> [ 16 x 16 cell13t ]
-                                                                                | bl, blb, wcb
+                                     (rf, rfb boosted)                          | bl, blb, wcb
 din[15:0] --> [ per column: precharge, write driver, sense amplifier with SR latch ] --> dout[15:0]
 ```
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads; no block is drawn yet. All come
-from one run, `.ci/run` on a clean clone of commit b2f737e (`signoff run signoff/loftra.toml`, run
-ci-b2f737e below), at the corners that each row names.
+The bit cell is drawn (layout/cell13t.tcl) and every macro bench simulates its extraction; the
+periphery is simulated from its schematic with estimated wire loads. Every figure comes from `.ci/run`
+on a clean clone of commit 84fb2e7 beside ../shared with an empty HOME (run ci-84fb2e7), whose last
+lines were SIGNOFF PASS for signoff/cell13t.toml and SIGNOFF OPEN for signoff/loftra.toml.
 
 | row | limit | measured | where | status |
 |---|---|---|---|---|
-| rw_typical: read and write errors, critical row and column | 0 | 0 | tt | met |
-| rw_corners | 0 | 0 at each corner | tt, ss, ff, sf, fs | met |
-| rw_mismatch: cellrw errors, 40 fixed-seed samples | 0 | 0 in all 80 runs | ss, -40 and 85 C | met |
-| read_access: wordline clock edge to valid dout | at most 10 ns | 6.25 ns, 6.27 ns | ss, -40 C, 85 C | met |
-| standby_leakage | at most 1 uA | 1.53 uA (array 0.75, periphery 0.47, sequencer on vddl 0.31) | ff | missed, pending |
-| standby_leakage_stretch | at most 0.5 uA | 1.53 uA | ff | missed (stretch) |
-| single_node_60fc: upsets in 37 strike runs | 0 | 0 at each corner | tt, ss, ff, sf, fs | met |
-| charge_ratio: 13T over equal-width DICE | at least 1.3 | 1.00 (14.65 fC over 14.65 fC) | ss | missed, pending |
-| charge_ratio_stretch | at least 1.6 | 1.00 | ss | missed (stretch) |
-| supply_power: vdd, alternating reads and writes | at most 100 uW | 91.3 uW, 8 wordline pulses in 8 accesses | tt | met |
-| model_access | at most 15 % | not built | | pending |
-| logic_bench, logic_reset, flow rows | as locked | not built | | pending |
+| rw_typical, rw_corners: read and write errors | 0 | 0 at each corner | tt, ss, ff, sf, fs | met |
+| rw_mismatch: cellrw errors, 40 samples | 0 | 0 in 80 runs | ss, -40 and 85 C | met |
+| read_access | at most 10 ns | 6.30 ns at 85 C, 6.28 ns at -40 C | ss | met |
+| retention: errors after five intervals | 0 | 0 at every corner; lowest M10 / M11 overdrive in the last interval 0.38 / 0.42 V (tt), 0.35 / 0.35 (ss), 0.46 / 0.55 (ff), 0.28 / 0.22 (sf), 0.25 / 0.26 V (fs) | every corner | met |
+| standby_leakage | at most 1 uA | 1.885 uA (quiet 1.645, refresh 0.230, timer 0.010, vddl 0.318 uA) | ff | missed, pending |
+| single_node_60fc | 0 | 4, 3, 3, 5 and 5 upsets in 98 runs at tt, ss, ff, sf and fs, all in the sweep through the rfa pulse | every corner | missed, pending |
+| charge_ratio | at least 1.3 | 1.80 (13T 24.8 fC on d then a2 of a stored 0, extracted; DICE 13.8 fC, schematic) | ss | met |
+| supply_power | at most 100 uW | 133.9 uW, 8 wordline pulses in 8 accesses | tt | missed, pending |
+| timer_start: first tick after the ramp | at most 45 us | 8.1 to 19.1 us | every corner, both ends | met |
+| rfp_row_select: rf of an unselected row during rfp | within 0.12 V | 1.6 uV | tt | met |
+| cell_read_current (signoff/cell13t.toml) | at least 2 uA | 18.1 uA at ss 85 C, extracted | tt, ss, ff, both ends | met, SIGNOFF PASS |
+| model_access, logic and flow rows | as locked | not built | | pending |
 
-Other figures of the same run: the read-disturb rise of db on a stored 1 is 0.18 to 0.36 V and
-of d on a stored 0 0.21 to 0.30 V (ff the largest), with precharge and write driver never on
-together at any corner (rw). The worst recovery of d and db after a 60 fC strike is 2.8 ns at tt
-and 41.8 ns at fs (strike1). The most sensitive pair is d then a2 on a stored 0 for the 13T and x1
-then x4 for the DICE (strike2). The DC hold check (benches/hold.sp) is not run by `signoff run`,
-because no row names it; its figures are in the design notes.
+The refresh interval is 31.4 to 81.1 us over the corners and temperature ends (timer bench), and the
+timer draws 9.1 nA at ff 85 C. Strikes during rfa upset the cell because one rfa pulse copies a struck
+db into a1 and a2. The partial refresh that the plan asks for to close this was out of reach in three
+recorded attempts (doc/design_notes.rst, Partial refresh).
 
 ## Use
 
@@ -55,15 +58,19 @@ make test
 ```
 
 `make bench BENCH=NAME CORNER=NAME` runs one bench at one corner, `make signoff` the whole
-sign-off, and `make characterise` the device table in doc/device_characterisation.rst.
+sign-off, `make sense-offset` the sense-amplifier offset with 20 mismatch samples at every corner
+and temperature end, and `make characterise` the device table in doc/device_characterisation.rst.
 
-The project needs these tools on the path: ngspice, xschem, yosys (with read_slang built in), make,
+`make layout` draws the bit cell and its mirrored 2 by 2 tile with Magic into build/layout, and
+`signoff run signoff/cell13t.toml` judges the drawn cell by DRC, LVS, extraction and its read current.
+
+The project needs these tools on the path: ngspice, xschem, yosys (with read_slang built in), magic, make,
 python3 with numpy and pytest, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the project's
 sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN
 means that every failed item is on the list in signoff/pending.
 
-The last full CI run (`.ci/run` on a clean clone of commit b2f737e, with an empty HOME) took 41
-minutes of wall time and 258 CPU minutes on 8 cores, and ended with SIGNOFF OPEN.
+The CI run of commit 84fb2e7 took 38 minutes of wall time and 248 CPU minutes on 8 cores, against the
+200 CPU minutes that CI allows; the CPU time of each bench is printed at the end of the CI log.
 
 ## Documents
 
