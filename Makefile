@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all build packages netlist synth stimulus layout layout-report layout-plot test bench signoff characterise strike2-corners sense-offset crossings clean
+.PHONY: all build packages netlist synth stimulus layout layout-report layout-plot test bench signoff characterise strike2-corners strike1-access sense-offset crossings clean
 
 all: build
 
@@ -55,6 +55,11 @@ characterise:
 # longer sweeps, results recorded in doc/
 strike2-corners: build
 	for corner in tt ss ff sf fs; do signoff sim $(CONFIG) strike2 --corner $$corner || exit 1; done
+
+# strikes inside the struck word's own access at every corner, each into build/strike1-access/CORNER
+strike1-access: build
+	for corner in tt ss ff sf fs; do \
+	    signoff sim $(CONFIG) strike1_access --corner $$corner --out build/strike1-access/$$corner || exit 1; done
 
 clean:
 	rm -rf build

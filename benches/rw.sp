@@ -17,6 +17,11 @@ loftra rw: checkerboard and inverse on words 15 and 14, accesses 40 ns apart
 * gmin and source stepping after it did not recover; gmin stepping from the start converges
 .option noopiter
 
+* a 1e13 ohm shunt on every node (0.13 pA at 1.32 V) gives a1 and a2 a DC path; without it the gmin
+* and source stepping of the operating point failed at fs -40 C and its transient start ran over 8
+* CPU minutes, with it the operating point took 28 s
+.option rshunt=1e13
+
 * supplies
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}

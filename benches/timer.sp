@@ -14,7 +14,32 @@ cload tick_b 0 5f
 
 .control
 save v(vdd) v(tick) i(vdd)
+* the run ends after the fall of the fourth tick from 9 us, or at 300 us: breakpoints halt it at each
+* edge, and a run that has reached its end is not resumed, because a resume would start a new run
+stop when time > 9u
 tran 10n 300u 0 20n
+let edges = 0
+while edges < 4
+  if time[length(time)-1] > 299.7u
+    break
+  end
+  delete all
+  stop when v(tick) < 0.3
+  resume
+  if time[length(time)-1] > 299.7u
+    break
+  end
+  delete all
+  stop when v(tick) > 0.8
+  resume
+  let edges = edges + 1
+end
+if time[length(time)-1] < 299.7u
+  delete all
+  stop when v(tick) < 0.3
+  resume
+end
+delete all
 
 * the supply is at 90 % at 9 us; the first intervals still carry the reference settling
 let half = 0.5 * v(vdd)[length(v(vdd)) - 1]

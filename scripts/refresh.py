@@ -135,16 +135,36 @@ def _metres(text):
     return float(text)
 
 
+# tick levels that a rise and a fall pass, inside the rails at every supply of the specification
+TICK_HIGH, TICK_LOW = 0.8, 0.3
+
+
+def tran_to_ticks(count, start, stop, step):
+    """Control lines of a transient that ends after the fall of the count-th tick from start, or at stop.
+
+    ngspice breakpoints halt the run at each edge; a run that reaches stop is not resumed, because a
+    resume after the end would start a new run. At tt the ticks of a stopped run matched those of a run
+    to 400 us within 1 ppm."""
+    done = f"time[length(time)-1] > {stop * 0.999:.4e}"
+    lines = [f"stop when time > {start:.4e}", f"tran 10n {stop:.4e} 0 {step:.3e}", "let edges = 0",
+             f"while edges < {count}"]
+    for condition in (f"v(tick) < {TICK_LOW}", f"v(tick) > {TICK_HIGH}"):
+        lines += [f"  if {done}", "    break", "  end", "  delete all", f"  stop when {condition}", "  resume"]
+    lines += ["  let edges = edges + 1", "end", f"if time[length(time)-1] < {stop * 0.999:.4e}", "  delete all",
+              f"  stop when v(tick) < {TICK_LOW}", "  resume", "end", "delete all"]
+    return lines
+
+
 def timer(env, stop=4e-4, count=4):
     """Tick times, interval, tick width and supply current of the refresh timer alone after a supply
-    ramp of 10 us from 0."""
+    ramp of 10 us from 0, simulated to the fall of its count-th tick."""
     lines = ["* refresh timer from a supply ramp"] + includes(env) + [TIMER_OPTIONS]
     lines += [f"vdd vdd 0 pwl(0 0 10u {env.vdd})",
               "xtimer tick vdd 0 refresh_timer",
               "vload load 0 {vdd}",
               "xload tick_n tick load 0 sg13g2_inv_1",
               "ctick tick 0 5f",
-              ".control", "save v(tick) i(vdd)", f"tran 10n {stop:.4e} 0 {TIMER_STEP:.3e}",
+              ".control", "save v(tick) i(vdd)", *tran_to_ticks(count, RAMP_END, stop, TIMER_STEP),
               "write timer.raw v(tick) i(vdd)",
               "echo timer complete", ".endc", ".end"]
     folder = env.folder / "timer"

@@ -355,6 +355,7 @@ def slice_deck(cell, stored, schedule, environment, strikes=(), levels=None, mim
              "* the slice at ff stopped with a too small step at the refresh that ends an interval without",
              "* the shunt, 0.13 pA at 1.32 V",
              ".option rshunt=1e13",
+             environment.get("options", ""),
              "vdd vdd 0 {vdd}",
 
              "* phases through kit buffers"]

@@ -6,6 +6,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import strike
 
 CHARGE_FC = 60.0
+# The strike runs take the simulator's default tolerance, which cut their CPU time by a third; at tt
+# every run kept its state, and the level runs that they start from keep the configuration's 1e-4
+# (design notes, Strike evaluation).
+RUN_OPTIONS = ".option reltol=1e-3"
+MODES = ("sweep", "access")
 # sweep points in the recovery window ahead of a pulse and from its start, short of its end
 AHEAD = 2
 INSIDE = 2
@@ -17,7 +22,9 @@ def sweep(on, off):
     return ahead + inside + [off]
 
 
-def jobs(environment, prepared):
+def jobs(environment, prepared, mode="sweep"):
+    """The sweeps through the rfa pulse and a neighbour's rfp pulse, which count against the row, or
+    (mode access) the struck word's own access, printed as its access window."""
     found = []
     for stored in (0, 1):
         timing = prepared.timing[stored]
@@ -26,6 +33,15 @@ def jobs(environment, prepared):
         for node, rising in strike.struck_nodes("cell13t", stored):
             hit = strike.Strike(node, CHARGE_FC, rising)
             tag = f"{stored}_{node}"
+
+            if mode == "access":
+                # the struck word's own access, counted apart
+                own = [rs_edge + timing.rfp_on, rs_edge + (timing.rfp_on + timing.rfp_off) / 2,
+                       wl_edge + timing.wl_on, wl_edge + timing.wl_off]
+                for index, moment in enumerate(own):
+                    found.append((f"access{index}_{tag}", "access", stored, hit,
+                                  strike.access_strike(timing, "target", moment)))
+                continue
 
             # around the refresh of every word; the first point is 10 ns ahead, the last right after its end
             points = sweep(timing.rfa_on, timing.refresh_off)
@@ -37,13 +53,6 @@ def jobs(environment, prepared):
             for index, offset in enumerate(sweep(timing.rfp_on, timing.rfp_off)):
                 found.append((f"neighbour{index}_{tag}", "neighbour", stored, hit,
                               strike.access_strike(timing, "near", rs_edge + offset)))
-
-            # the struck word's own access, counted apart
-            own = [rs_edge + timing.rfp_on, rs_edge + (timing.rfp_on + timing.rfp_off) / 2,
-                   wl_edge + timing.wl_on, wl_edge + timing.wl_off]
-            for index, moment in enumerate(own):
-                found.append((f"access{index}_{tag}", "access", stored, hit,
-                              strike.access_strike(timing, "target", moment)))
     return [(name, group, stored, hit, schedule, prepared.levels[("cell13t", stored, False)], environment)
             for name, group, stored, hit, schedule in found]
 
@@ -59,7 +68,11 @@ def cpu_minutes():
     return (usage.ru_utime + usage.ru_stime) / 60
 
 
-def main():
+def main(arguments=()):
+    mode = arguments[0] if arguments else "sweep"
+    if mode not in MODES:
+        print(f"strike1: mode {mode!r}, not one of {', '.join(MODES)}", file=sys.stderr)
+        return 2
     environment = strike.environment_from_signoff()
     count = strike.workers()
     try:
@@ -75,21 +88,20 @@ def main():
         print(f"stored {stored}: rfa from {pulses.rfa_on * 1e9:.2f} to {pulses.refresh_off * 1e9:.2f} ns after "
               f"the tick, rfp from {pulses.rfp_on * 1e9:.2f} to {pulses.rfp_off * 1e9:.2f} ns after rs")
 
-    work = jobs(environment, prepared)
-    groups = {job[0]: job[1] for job in work}
+    environment["options"] = RUN_OPTIONS
+    work = jobs(environment, prepared, mode)
     results = strike.in_parallel(run, work, count)
 
+    # every run of a mode is of its own kind: sweeps count against the row, the access window apart
     recoveries = {}
     for name, outcome in results:
         detail = f", recovery {outcome.recovery_ns:.2f} ns" if outcome.state == "held" else ""
         print(f"run {name}: {outcome.state}{detail}, {outcome.reason}, {outcome.cpu_seconds:.1f} s")
-        if outcome.state == "held" and groups[name] != "access":
+        if outcome.state == "held":
             recoveries[name] = outcome.recovery_ns
-    upsets = sum(outcome.state == "upset" and groups[name] != "access" for name, outcome in results)
-    access_upsets = sum(outcome.state == "upset" and groups[name] == "access" for name, outcome in results)
+    upsets = sum(outcome.state == "upset" for _, outcome in results)
     failed = sum(outcome.state == "failed" for _, outcome in results)
-    print(f"upsets = {upsets}")
-    print(f"access_window_upsets = {access_upsets}")
+    print(f"{'upsets' if mode == 'sweep' else 'access_window_upsets'} = {upsets}")
     print(f"runs = {len(results)}")
     print(f"failed = {failed}")
     status = 0
@@ -102,10 +114,10 @@ def main():
     else:
         worst, value = strike.worst_recovery(recoveries)
         print(f"slowest recovery: {worst}")
-        print(f"recovery_ns = {value:.3f}")
+        print(f"{'recovery_ns' if mode == 'sweep' else 'access_recovery_ns'} = {value:.3f}")
     print(f"cpu_minutes = {cpu_minutes():.2f}")
     return status
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -132,6 +132,34 @@ def test_bench_fails_on_failed_run(monkeypatch, tmp_path, capsys):
     assert "failed = 1" in capsys.readouterr().out
 
 
+def test_access_window_is_apart_from_the_counted_sweeps(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    seen = {}
+
+    def fake_parallel(function, jobs, count):
+        seen.setdefault("names", []).append([job[0] for job in jobs])
+        outcomes = [strike.Outcome("upset") if index == 0 else strike.Outcome("held", recovery_ns=1.0)
+                    for index, _ in enumerate(jobs)]
+        return [(job[0], outcome) for job, outcome in zip(jobs, outcomes)]
+
+    monkeypatch.setattr(strike, "in_parallel", fake_parallel)
+    monkeypatch.setattr(strike, "prepare", lambda environment, count: PREPARED)
+    assert strike1.main() == 0
+    sweep_out = capsys.readouterr().out
+    assert strike1.main(["access"]) == 0
+    access_out = capsys.readouterr().out
+    sweep_names, access_names = seen["names"]
+    assert sweep_names and access_names
+    assert not any(name.startswith("access") for name in sweep_names)
+    assert all(name.startswith("access") for name in access_names)
+    assert "upsets = 1" in sweep_out and "access_window_upsets" not in sweep_out
+    assert "access_window_upsets = 1" in access_out and "\nupsets =" not in access_out
+    assert strike1.main(["every"]) != 0
+
+
 def test_tie_on_coarse_grid_is_split_by_fine_bisection():
     thresholds = {"stored 0, d then a2": 13.4, "stored 1, d then a1": 13.1}
     runs = {name: (lambda charge, threshold=threshold: "upset" if charge >= threshold else "held")
