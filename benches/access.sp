@@ -18,8 +18,10 @@ loftra access: each timed read follows a read of the other value
 .option reltol=1e-3
 
 * with the drawn cell the direct operating point failed at fs (rw) and at ss -40 C (access), and
-* gmin and source stepping after it did not recover; gmin stepping from the start converges
-.option noopiter
+* gmin and source stepping after it did not recover; gmin stepping from the start converges.
+* A gmin factor of 2 in place of 10 took the operating point of rw at fs -40 C from 198 to 125 CPU
+* seconds (1.5 took 131, 3 took 134)
+.option noopiter gminfactor=2
 
 * supplies
 vvdd vdd 0 {vdd}

@@ -14,13 +14,10 @@ loftra power: alternating reads and writes of changing data, 40 ns apart
 .option reltol=1e-3
 
 * with the drawn cell the direct operating point failed at fs (rw) and at ss -40 C (access), and
-* gmin and source stepping after it did not recover; gmin stepping from the start converges
-.option noopiter
-
-* a 1e13 ohm shunt on every node (0.13 pA at 1.32 V) gives a1 and a2 a DC path; without it the gmin
-* and source stepping of the operating point failed at fs -40 C and its transient start ran over 8
-* CPU minutes, with it the operating point took 28 s
-.option rshunt=1e13
+* gmin and source stepping after it did not recover; gmin stepping from the start converges.
+* A gmin factor of 2 in place of 10 took the operating point of rw at fs -40 C from 198 to 125 CPU
+* seconds (1.5 took 131, 3 took 134)
+.option noopiter gminfactor=2
 
 * supplies
 vvdd vdd 0 {vdd}

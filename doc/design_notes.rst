@@ -1,9 +1,13 @@
 Design notes
 ============
 
+Runs named by a commit that is not in this repository's history (50ee247, 84fb2e7, 91ff455,
+92324f0, 8ff120b, 9bf2c94) were made on work that did not land then; that work was committed again,
+whole, as commit 132d29f.
+
 These notes give the sizing of each block, the hand estimates made before the strike search, and
 each design failure met, with its cause and fix. Every figure names the run that made it and comes
-from the schematic with estimated wire loads; no block is drawn yet. The device table against
+from the schematic with estimated wire loads, unless it says that the drawn cell was extracted. The device table against
 channel length is in the device characterisation document.
 
 Bit cell and DICE reference
@@ -281,10 +285,57 @@ any ngspice error or a missing or garbled final value, and a failed run fails th
 
 strike1 strikes every exposed node with 60 fC for both values, at the two hold times, at five points
 through an rfa pulse (10 and 5 ns before it, its start, its middle and its end) and at five points
-through a neighbour's rfp pulse. These are counted in upsets. Four more points inside the struck
-word's own access (rfp start and middle, wordline start and end) are printed apart as
-access_window_upsets. That is 98 runs a corner. recovery_ns is the worst time for d and db to come back
-within 10 % of their rails, over the counted runs.
+through a neighbour's rfp pulse. These are counted in upsets: 70 runs a corner. recovery_ns is the
+worst time for d and db to come back within 10 % of their rails, over the counted runs. Four more
+points inside the struck word's own access (rfp start and middle, wordline start and end) no row
+judges; they run as `make strike1-access` (the bench strike1_access, `scripts/strike1.py access`),
+which prints access_window_upsets and access_recovery_ns, 28 runs a corner. They left CI to keep it
+within its CPU budget.
+
+The strike runs of strike1 run at the simulator's default relative tolerance, 1e-3, and the level
+runs that they start from at the configuration's 1e-4. At tt the 70 counted runs gave the same state
+in every run at both tolerances, the recovery times moved by 0.07 ns at most, and recovery_ns went
+from 6.025 to 6.052 ns, while the bench took 6.62 CPU minutes against 11.68 for the 98 runs at 1e-4
+(signoff sim signoff/loftra.toml strike1 --corner tt, drawn cell extracted, before and after the
+change). strike2 keeps 1e-4, because it bisects to 0.1 fC.
+
+.. list-table:: Access window, make strike1-access (drawn cell extracted), 28 runs a corner
+   :header-rows: 1
+
+   * - corner
+     - access_window_upsets
+     - access_recovery_ns
+     - interval_us
+     - CPU minutes
+   * - tt
+     - 4
+     - 9.99
+     - 51.59
+     - 3.69
+   * - ss
+     - 5
+     - 10.99
+     - 33.31
+     - 3.64
+   * - ff
+     - 4
+     - 10.05
+     - 31.51
+     - 3.42
+   * - sf
+     - 4
+     - 15.68
+     - 64.44
+     - 2.96
+   * - fs
+     - 7
+     - 13.46
+     - 38.20
+     - 3.61
+
+An upset inside the word's own access is a strike during the read of that word, while its wordline
+connects d and db to the precharged bitlines; the specification's single-node row names a holding
+cell, and these are printed apart.
 
 strike2 scans every ordered pair at both strike times on a coarse grid of 21 charges from 2 to
 500 fC, then bisects to 0.1 fC the pairs whose bracket starts below 1.3 times the lowest upsetting
@@ -2089,6 +2140,29 @@ of rw moved by under 5 mV and the errors stayed at 0 (rw at tt, both tolerances,
 same change with a 200 ps step limit cut a cellrw run at ss from 23 s to 6 s, and moved its splits by
 1 mV and se_dout_ns by 0.02 ns.
 
+CPU time of CI
+~~~~~~~~~~~~~~
+
+The CI run of commit 84fb2e7 took 248 CPU minutes against the budget of 200. Four changes, each run
+at one corner against the bench before it, cut the benches without changing what they judge:
+
+- strike1 runs its strikes at reltol 1e-3 and leaves the struck word's own access to
+  `make strike1-access` (Strike benches above): 11.68 to 6.62 CPU minutes at tt.
+- The timer bench and the timer run inside retention, standby, strike1 and strike2 end after the
+  fall of their fourth tick, by ngspice breakpoints, in place of running to 300 or 400 us. The
+  timer run alone at tt took 56 s against 71 s and gave the same ticks within 1 ppm; the timer
+  bench at tt took 52 and 44 s at -40 and 85 C and gave the same figures as before (first tick
+  15.23 and 15.68 us).
+- The operating point of the macro benches, which starts with gmin stepping, steps gmin by a factor
+  of 2 in place of 10: 198 to 125 CPU seconds for rw at fs -40 C, 134 to 106 for access at ss -40 C
+  (the transient's operating point alone, from the bench decks).
+- A 1e13 ohm shunt in rw did not shorten that operating point (195 s without, 198 s with, at fs), and
+  the direct operating point with the shunt took 661 s before it converged, so neither was kept.
+
+The macro benches' time goes into the kit's PSP model evaluation of 2837 devices in the critical
+path (16 row drivers of 56 devices, 896 in all, the sequencer 434, the columns 1283): at tt rw spent
+437 of its 496 s loading the matrix over 5645 time points.
+
 Supply power
 ~~~~~~~~~~~~
 
@@ -2190,6 +2264,8 @@ The refresh path brought these failures, each recorded here with its fix.
 - The retention bench read word 0 after word 14, whose bit 15 is the same, so the read of word 0
   did not move dout15, the only bit it checks. Word 0 is now read after word 15, and a unit test
   fails the old order.
+- With noopiter alone, the operating point of rw at fs -40 C took 198 CPU seconds and the direct
+  attempt with a 1e13 ohm shunt 661 s. A gmin factor of 2 brought it to 125 s (CPU time of CI, above).
 - The strike slice at ff stopped with 'timestep too small' at the refresh that ends an interval,
   in the run that strikes d just after a refresh (CI run of commit 91ff455). The slice now carries
   the same 1e13 ohm shunt, and the run completes.
