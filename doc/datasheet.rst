@@ -100,7 +100,7 @@ never touches a bitline. A read refreshes its word before the wordline rises, an
 its word after the wordline falls, so every word starts its hold from boosted levels. At power-up
 the contents are undefined until written.
 
-.. list-table:: Refresh (timer, standby and pulse benches, CI run ci-50ee247; drawn cell extracted, periphery schematic)
+.. list-table:: Refresh (timer, standby and pulse benches, CI run ci-e76352d; drawn cell extracted, periphery schematic)
    :header-rows: 1
 
    * - Figure
@@ -112,14 +112,14 @@ the contents are undefined until written.
    * - timer current
      - 9.1 nA at ff 85 C
    * - energy of one refresh of all words
-     - 7.8 pJ at ff 85 C (signoff sim pulse --corner ff at commit 92324f0, schematic, before the cell was drawn)
+     - 7.8 pJ at ff 85 C (signoff sim pulse --corner ff at commit 92324f0, a commit of work that landed later, whole, as commit 132d29f; schematic, before the cell was drawn)
    * - refresh share of standby current
      - 0.23 uA at ff 85 C
 
 Measured figures
 ----------------
 
-.. list-table:: Figures from CI run ci-50ee247 unless noted; drawn cell extracted, periphery schematic with estimated wire loads
+.. list-table:: Figures from CI run ci-e76352d; drawn cell extracted, periphery schematic with estimated wire loads
    :header-rows: 1
 
    * - Figure
@@ -129,7 +129,7 @@ Measured figures
    * - read access
      - ss, 1.08 V, -40 C and 85 C
      - 10 ns
-     - 6.28 ns, 6.30 ns (CI run ci-84fb2e7)
+     - 6.28 ns, 6.30 ns
    * - supply power, vdd only
      - tt, alternating reads and writes every 40 ns
      - 100 uW
@@ -145,7 +145,7 @@ Measured figures
    * - single-node strike of 60 fC
      - every node, both values, every corner
      - no upset
-     - 3 to 5 upsets in 98 runs a corner, all in the sweep through a refresh pulse (not met)
+     - 3 to 5 upsets in 70 runs a corner, all in the sweep through a refresh pulse (not met)
    * - two-node charge ratio against DICE
      - ss, 85 C, secondary 0.15 of primary
      - 1.3

@@ -333,6 +333,14 @@ change). strike2 keeps 1e-4, because it bisects to 0.1 fC.
      - 38.20
      - 3.61
 
+In CI run ci-e76352d (drawn cell extracted) strike1 gave 4, 3, 3, 5 and 5 upsets in 70 runs at tt, ss,
+ff, sf and fs, 19 of them at the start or middle of the rfa pulse and 1 at 5 ns ahead of it, and
+recovery_ns of 6.05, 10.00, 6.10, 64432.84 and 7.58 ns. The 10 ns single-strike recovery budget is
+missed at ss, by a d strike on a stored 0 at the end of a neighbour's rfp, and at sf, by db and a2
+strikes on a stored 0 right after a refresh: those cells hold, but d or db stays more than 10 % away
+from its rail until the next refresh, a whole 64.4 us interval later. The cause at sf has not been
+analysed yet; the item is on the pending list.
+
 An upset inside the word's own access is a strike during the read of that word, while its wordline
 connects d and db to the precharged bitlines; the specification's single-node row names a holding
 cell, and these are printed apart.

@@ -24,7 +24,7 @@ din[15:0] --> [ per column: precharge, write driver, sense amplifier with SR lat
 
 The bit cell is drawn (layout/cell13t.tcl) and every macro bench simulates its extraction; the
 periphery is simulated from its schematic with estimated wire loads. Every figure comes from `.ci/run`
-on a clean clone of commit 84fb2e7 beside ../shared with an empty HOME (run ci-84fb2e7), whose last
+on a clean clone of commit e76352d beside ../shared with an empty HOME (run ci-e76352d), whose last
 lines were SIGNOFF PASS for signoff/cell13t.toml and SIGNOFF OPEN for signoff/loftra.toml.
 
 | row | limit | measured | where | status |
@@ -34,7 +34,7 @@ lines were SIGNOFF PASS for signoff/cell13t.toml and SIGNOFF OPEN for signoff/lo
 | read_access | at most 10 ns | 6.30 ns at 85 C, 6.28 ns at -40 C | ss | met |
 | retention: errors after five intervals | 0 | 0 at every corner; lowest M10 / M11 overdrive in the last interval 0.38 / 0.42 V (tt), 0.35 / 0.35 (ss), 0.46 / 0.55 (ff), 0.28 / 0.22 (sf), 0.25 / 0.26 V (fs) | every corner | met |
 | standby_leakage | at most 1 uA | 1.885 uA (quiet 1.645, refresh 0.230, timer 0.010, vddl 0.318 uA) | ff | missed, pending |
-| single_node_60fc | 0 | 4, 3, 3, 5 and 5 upsets in 98 runs at tt, ss, ff, sf and fs, all in the sweep through the rfa pulse | every corner | missed, pending |
+| single_node_60fc | 0 | 4, 3, 3, 5 and 5 upsets in 70 runs at tt, ss, ff, sf and fs, all in the sweep through the rfa pulse | every corner | missed, pending |
 | charge_ratio | at least 1.3 | 1.80 (13T 24.8 fC on d then a2 of a stored 0, extracted; DICE 13.8 fC, schematic) | ss | met |
 | supply_power | at most 100 uW | 133.9 uW, 8 wordline pulses in 8 accesses | tt | missed, pending |
 | timer_start: first tick after the ramp | at most 45 us | 8.1 to 19.1 us | every corner, both ends | met |
@@ -69,8 +69,11 @@ python3 with numpy and pytest, the IHP SG13G2 kit under PDK_ROOT, and `signoff`,
 sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN
 means that every failed item is on the list in signoff/pending.
 
-The CI run of commit 84fb2e7 took 38 minutes of wall time and 248 CPU minutes on 8 cores, against the
-200 CPU minutes that CI allows; the CPU time of each bench is printed at the end of the CI log.
+The CI run ci-e76352d took 28 minutes of wall time and 181 CPU minutes on 8 cores (180.5 user, 0.7
+system), within the 200 CPU minutes that CI allows; the CPU time of each bench is printed at the end
+of the CI log. Strikes inside the struck word's own access, which no row judges, run outside CI as
+`make strike1-access` (17.4 CPU minutes for the five corners; results in doc/design_notes.rst,
+Strike benches).
 
 ## Documents
 
