@@ -133,7 +133,7 @@ Measured figures
    * - supply power, vdd only
      - tt, alternating reads and writes every 40 ns
      - 100 uW
-     - 133.9 uW (not met)
+     - 135.05 uW (not met; signoff sim signoff/loftra.toml power --corner tt after the power bench's reads were reordered so that each moves every dout bit, drawn cell extracted)
    * - standby current, vdd and vddl, refresh running
      - ff, 1.32 V, 85 C, every cell holding 1
      - 1 uA

@@ -296,10 +296,10 @@ The strike runs of strike1 run at the simulator's default relative tolerance, 1e
 runs that they start from at the configuration's 1e-4. At tt the 70 counted runs gave the same state
 in every run at both tolerances, the recovery times moved by 0.07 ns at most, and recovery_ns went
 from 6.025 to 6.052 ns, while the bench took 6.62 CPU minutes against 11.68 for the 98 runs at 1e-4
-(signoff sim signoff/loftra.toml strike1 --corner tt, drawn cell extracted, before and after the
-change). strike2 keeps 1e-4, because it bisects to 0.1 fC.
+(signoff sim signoff/loftra.toml strike1 --corner tt at commit 132d29f and with the change of commit
+eca4446, drawn cell extracted, periphery schematic). strike2 keeps 1e-4, because it bisects to 0.1 fC.
 
-.. list-table:: Access window, make strike1-access (drawn cell extracted), 28 runs a corner
+.. list-table:: Access window, make strike1-access at commit eca4446 (drawn cell extracted, periphery schematic), 28 runs a corner
    :header-rows: 1
 
    * - corner
@@ -2158,14 +2158,25 @@ at one corner against the bench before it, cut the benches without changing what
   `make strike1-access` (Strike benches above): 11.68 to 6.62 CPU minutes at tt.
 - The timer bench and the timer run inside retention, standby, strike1 and strike2 end after the
   fall of their fourth tick, by ngspice breakpoints, in place of running to 300 or 400 us. The
-  timer run alone at tt took 56 s against 71 s and gave the same ticks within 1 ppm; the timer
-  bench at tt took 52 and 44 s at -40 and 85 C and gave the same figures as before (first tick
-  15.23 and 15.68 us).
+  timer run alone at tt (the deck that strike1 wrote at commit 132d29f, run by hand with and without
+  the breakpoints, schematic) took 56 s against 71 s and gave the same ticks within 1 ppm; the
+  timer bench at tt (signoff sim signoff/loftra.toml timer --corner tt with the change of commit
+  eca4446, schematic) took 52 and 44 s at -40 and 85 C and gave the same first ticks as the table of
+  the Refresh section, 15.23 and 15.68 us.
 - The operating point of the macro benches, which starts with gmin stepping, steps gmin by a factor
   of 2 in place of 10: 198 to 125 CPU seconds for rw at fs -40 C, 134 to 106 for access at ss -40 C
-  (the transient's operating point alone, from the bench decks).
+  (the transient's operating point alone: the decks that signoff sim wrote for rw and access at
+  commit eca4446, run by hand to 0.2 ns, drawn cell extracted, periphery schematic). rw at tt with
+  the change (signoff sim signoff/loftra.toml rw --corner tt, commit e76352d) gave errors 0 and the
+  same read-disturb rises as before, 0.25785 and 0.2523 V, in 7.5 CPU minutes against 8.4.
 - A 1e13 ohm shunt in rw did not shorten that operating point (195 s without, 198 s with, at fs), and
   the direct operating point with the shunt took 661 s before it converged, so neither was kept.
+  A maximum step of 400 ps or 1 ns in rw at tt saved 7 % (410 s against 443 s, same deck by hand),
+  and was not kept either.
+- In CI run ci-e76352d, on 8 cores, the shell's `times` printed 180.5 user and 0.7 system minutes
+  for the whole of .ci/run, while the CPU minutes that the benches report sum to 183.6; the two are
+  counted differently (the benches' own rusage against the shell's children), and both are under
+  200.
 
 The macro benches' time goes into the kit's PSP model evaluation of 2837 devices in the critical
 path (16 row drivers of 56 devices, 896 in all, the sequencer 434, the columns 1283): at tt rw spent
@@ -2211,6 +2222,13 @@ they were. The row stays on the pending list.
 
 Design failures
 ~~~~~~~~~~~~~~~
+
+- The power bench read word 15 after word 14 with the same data, so its third read did not move
+  dout and its read check was empty there. Its second pair of accesses now writes and reads word 14
+  again and its last pair word 15, so every write flips its word and every read moves every dout
+  bit, and the unit test of read order covers the power bench too. supply_power at tt went from
+  133.9 uW (CI run ci-e76352d) to 135.05 uW (signoff sim signoff/loftra.toml power --corner tt with
+  the new order, drawn cell extracted), read_errors 0.
 
 The operating point of the macro benches failed at ss, sf and fs, -40 C, with "timestep too
 small". Nodes a1 and a2 of a holding cell touch only off drains and gates, so they have no DC

@@ -36,10 +36,11 @@ SCHEDULES = {
     "access": [Access(True, 15, CHECKER), Access(True, 14, INVERSE),
                Access(False, 14, INVERSE), Access(False, 15, CHECKER),
                Access(False, 14, INVERSE), Access(False, 15, CHECKER)],
+    # every write flips its word and every read moves every dout bit
     "power": [Access(True, 15, CHECKER), Access(False, 15, CHECKER),
               Access(True, 14, INVERSE), Access(False, 14, INVERSE),
-              Access(True, 15, INVERSE), Access(False, 15, INVERSE),
-              Access(True, 14, CHECKER), Access(False, 14, CHECKER)],
+              Access(True, 14, CHECKER), Access(False, 14, CHECKER),
+              Access(True, 15, INVERSE), Access(False, 15, INVERSE)],
 }
 
 

@@ -170,7 +170,7 @@ def test_rw_frozen_critical_bit_fails_in_every_read():
 
 
 def test_every_read_moves_every_bit():
-    for bench in ("rw", "access"):
+    for bench in ("rw", "access", "power"):
         schedule = macro.SCHEDULES[bench]
         previous = macro.initial_dout(schedule)
         for access in schedule:

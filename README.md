@@ -36,7 +36,7 @@ lines were SIGNOFF PASS for signoff/cell13t.toml and SIGNOFF OPEN for signoff/lo
 | standby_leakage | at most 1 uA | 1.885 uA (quiet 1.645, refresh 0.230, timer 0.010, vddl 0.318 uA) | ff | missed, pending |
 | single_node_60fc | 0 | 4, 3, 3, 5 and 5 upsets in 70 runs at tt, ss, ff, sf and fs, all in the sweep through the rfa pulse | every corner | missed, pending |
 | charge_ratio | at least 1.3 | 1.80 (13T 24.8 fC on d then a2 of a stored 0, extracted; DICE 13.8 fC, schematic) | ss | met |
-| supply_power | at most 100 uW | 133.9 uW, 8 wordline pulses in 8 accesses | tt | missed, pending |
+| supply_power | at most 100 uW | 135.05 uW, 8 wordline pulses in 8 accesses (power bench alone, after its reads were reordered so that each moves every dout bit; 133.9 uW in ci-e76352d with the old order) | tt | missed, pending |
 | timer_start: first tick after the ramp | at most 45 us | 8.1 to 19.1 us | every corner, both ends | met |
 | rfp_row_select: rf of an unselected row during rfp | within 0.12 V | 1.6 uV | tt | met |
 | cell_read_current (signoff/cell13t.toml) | at least 2 uA | 18.1 uA at ss 85 C, extracted | tt, ss, ff, both ends | met, SIGNOFF PASS |
@@ -69,8 +69,9 @@ python3 with numpy and pytest, the IHP SG13G2 kit under PDK_ROOT, and `signoff`,
 sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN
 means that every failed item is on the list in signoff/pending.
 
-The CI run ci-e76352d took 28 minutes of wall time and 181 CPU minutes on 8 cores (180.5 user, 0.7
-system), within the 200 CPU minutes that CI allows; the CPU time of each bench is printed at the end
+The CI run ci-e76352d took 28 minutes of wall time on 8 cores; the shell's `times` printed 180.5
+user and 0.7 system CPU minutes and the benches' own reports sum to 183.6, within the 200 CPU
+minutes that CI allows; the CPU time of each bench is printed at the end
 of the CI log. Strikes inside the struck word's own access, which no row judges, run outside CI as
 `make strike1-access` (17.4 CPU minutes for the five corners; results in doc/design_notes.rst,
 Strike benches).
