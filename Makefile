@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all build packages netlist synth stimulus layout layout-report layout-plot test bench signoff characterise strike2-corners strike1-access sense-offset crossings clean
+.PHONY: all build packages netlist synth stimulus layout layout-report layout-plot test bench signoff characterise strike2-corners strike1-access sense-offset crossings pattern16 clean
 
 all: build
 
@@ -60,6 +60,14 @@ strike2-corners: build
 strike1-access: build
 	for corner in tt ss ff sf fs; do \
 	    signoff sim $(CONFIG) strike1_access --corner $$corner --out build/strike1-access/$$corner || exit 1; done
+
+# the full 16-word pattern on the whole extracted array, each corner into build/pattern16/CORNER,
+# its four segments on PATTERN_WORKERS simulators at once
+PATTERN_CORNERS ?= tt ss ff sf fs
+PATTERN_WORKERS ?= 4
+pattern16: build
+	for corner in $(PATTERN_CORNERS); do \
+	    STRIKE_WORKERS=$(PATTERN_WORKERS) signoff sim $(CONFIG) pattern16 --corner $$corner --out build/pattern16/$$corner || exit 1; done
 
 clean:
 	rm -rf build

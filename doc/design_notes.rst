@@ -286,7 +286,9 @@ any ngspice error or a missing or garbled final value, and a failed run fails th
 strike1 strikes every exposed node with 60 fC for both values, at the two hold times, at five points
 through an rfa pulse (10 and 5 ns before it, its start, its middle and its end) and at five points
 through a neighbour's rfp pulse. These are counted in upsets: 70 runs a corner. recovery_ns is the
-worst time for d and db to come back within 10 % of their rails, over the counted runs. Four more
+worst time for d and db to come back within 10 % of their rails and stay there for 2 ns, over the
+counted runs. off_rail_v is the furthest that d or db stands from its own rail when the refresh after
+the strike starts, which shows a node that the strike left floating. Four more
 points inside the struck word's own access (rfp start and middle, wordline start and end) no row
 judges; they run as `make strike1-access` (the bench strike1_access, `scripts/strike1.py access`),
 which prints access_window_upsets and access_recovery_ns, 28 runs a corner. They left CI to keep it

@@ -76,16 +76,24 @@ def watched_cells(critical):
 def tick_source(env, interval, width, stop):
     """The timer's tick as a PWL source with a time point every 0.5 ns through each tick and the rfa
     pulse after it; with plain pulse corners the solver stepped over one tick of six at tt."""
-    points = [(0.0, 0.0)]
+    starts = []
     start = FIRST_TICK
     while start <= stop:
+        starts.append(start)
+        start += interval
+    return tick_pwl(env, starts, width)
+
+
+def tick_pwl(env, starts, width):
+    """Ticks of the given width rising at the given times, through a kit buffer onto the tick node."""
+    points = [(0.0, 0.0)]
+    for start in starts:
         edges = [(start, 0.0), (start + 300e-12, env.vdd), (start + 300e-12 + width, env.vdd),
                  (start + 600e-12 + width, 0.0)]
         inner = [start + 500e-12 * step for step in range(1, int(TICK_FOLLOW / 500e-12))]
         for time in sorted({edge[0] for edge in edges} | set(inner)):
             level = np.interp(time, [edge[0] for edge in edges], [edge[1] for edge in edges])
             points.append((time, float(level)))
-        start += interval
     pairs = [f"{time:.6e} {level:.4f}" for time, level in points]
     lines = ["vtick tick_src 0 pwl(" + " ".join(pairs[:6])]
     lines += ["+ " + " ".join(pairs[index:index + 6]) for index in range(6, len(pairs), 6)]
@@ -93,7 +101,7 @@ def tick_source(env, interval, width, stop):
     return lines + ["xtick tick tick_src vdd 0 sg13g2_buf_1"]
 
 
-def deck(env, title, macro, stimulus, cells, ticks, stop, maximum_step, options):
+def deck(env, title, macro, stimulus, cells, ticks, stop, maximum_step, options, extra=()):
     files = ["wire_loads.sp", "cell_loads.sp", "column.sp", "decoder.sp", "phase_buffers.sp"]
     lines = [f"* {title}"] + refresh.includes(env) + [".option reltol=1e-3", options]
     lines += [f".include {refresh.ROOT}/spice/{name}" for name in files]
@@ -108,9 +116,12 @@ def deck(env, title, macro, stimulus, cells, ticks, stop, maximum_step, options)
     vectors += [f"v(dout{position})" for position in range(BITS)]
     for instance, _ in cells:
         vectors += [f"v({instance}.a1)", f"v({instance}.a2)", f"v({instance}.n9)"]
-    lines += [".control", "set filetype=binary", "save " + " ".join(vectors),
+    vectors += list(extra)
+    # saves add up, so a long list goes in lines of 16, and write takes every saved vector
+    saves = ["save " + " ".join(vectors[index:index + 16]) for index in range(0, len(vectors), 16)]
+    lines += [".control", "set filetype=binary", *saves,
               f"tran 100p {stop:.6e} 0 {maximum_step:.3e}",
-              "write hold.raw " + " ".join(vectors),
+              "write hold.raw",
               f"echo {title} complete", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -21,6 +21,8 @@ TICK = 5e-9
 LEAD = 20e-9
 BEFORE = 10e-9
 RECOVERY_WINDOW = 10e-9
+# a recovered node must stay in its band this long, to pass over ringing
+RECOVERED_FOR = 2e-9
 JUDGE_DELAY = 5e-9
 DICE_JUDGE = 15e-9
 DICE_EXTEND = 20e-9
@@ -82,6 +84,7 @@ class Outcome:
     state: str
     reason: str = ""
     recovery_ns: float = math.nan
+    off_rail_v: float = math.nan
     settled: bool = True
     cpu_seconds: float = 0.0
 
@@ -623,7 +626,8 @@ def simulate(folder, cell, stored, strikes, schedule, levels, environment, mim=N
             rows = read_waveforms(Path(folder) / "judged.txt", len(CELLS[cell]["judge"]))
         except (StrikeError, OSError, ValueError) as error:
             return Outcome("failed", f"waveforms: {error}", cpu_seconds=cpu)
-        outcome.recovery_ns = recovery_ns(rows, cell, stored, vdd, attempt.strike, attempt.refresh)
+        outcome.recovery_ns = recovery_ns(rows, cell, stored, vdd, attempt.strike)
+        outcome.off_rail_v = off_rail_v(rows, cell, stored, vdd, attempt.refresh)
     return outcome
 
 
@@ -642,39 +646,80 @@ def read_waveforms(path, count):
     return rows
 
 
-def recovery_ns(rows, cell, stored, vdd, strike_time, refresh_time):
-    """Time from the strike until every judged node is back within 10 % of its rail or beyond it.
+def recovery_ns(rows, cell, stored, vdd, strike_time, settle=RECOVERED_FOR):
+    """Time from the strike until every judged node is back within 10 % of its rail, or beyond it, and
+    stays there for settle.
 
-    The refresh itself disturbs d and db by charge sharing with a1 and a2, so the nodes are followed past
-    the start of the refresh only when one of them is still out of its band then.
+    A node that drifts out of its band again long after it settled (a node left floating by the strike,
+    until the next refresh) does not extend the recovery; off_rail_v reports that level.
     """
-    judged = CELLS[cell]["judge"]
-    limits = []
-    for node in judged:
-        high = CELLS[cell]["levels"][stored][node] == 1
-        limits.append((0.9 * vdd, high) if high else (0.1 * vdd, high))
+    limits = band_limits(cell, stored, vdd)
 
     def outside(level, index):
         limit, high = limits[index]
         return level < limit if high else level > limit
 
     window = [row for row in rows if row[0] >= strike_time]
-    before = [row for row in window if row[0] < refresh_time]
-    if before and any(outside(before[-1][2 * index + 1], index) for index in range(len(judged))):
-        before = window
-    end = strike_time
-    for index in range(len(judged)):
-        previous = None
-        for row in before:
-            time, level = row[0], row[2 * index + 1]
-            if previous and outside(previous[1], index) and not outside(level, index):
-                limit = limits[index][0]
-                share = (limit - previous[1]) / (level - previous[1])
-                end = max(end, previous[0] + share * (time - previous[0]))
-            previous = (time, level)
-        if previous and outside(previous[1], index):
-            end = max(end, previous[0])
-    return (end - strike_time) * 1e9
+    if not window:
+        raise StrikeError("no samples after the strike")
+    entered = strike_time
+    previous = None
+    for row in window:
+        time = row[0]
+        out = [outside(row[2 * index + 1], index) for index in range(len(limits))]
+        if any(out):
+            if entered is not None and previous is not None:
+                # the moment the first node left its band again
+                left = time
+                for index in range(len(limits)):
+                    if out[index]:
+                        limit = limits[index][0]
+                        level = previous[2 * index + 1]
+                        share = (limit - level) / (row[2 * index + 1] - level)
+                        left = min(left, previous[0] + share * (time - previous[0]))
+                if left - entered >= settle:
+                    break
+            entered = None
+        elif entered is None:
+            # the moment the last node crossed back into its band
+            entered = previous[0]
+            for index in range(len(limits)):
+                if outside(previous[2 * index + 1], index):
+                    limit = limits[index][0]
+                    level = row[2 * index + 1]
+                    share = (limit - previous[2 * index + 1]) / (level - previous[2 * index + 1])
+                    entered = max(entered, previous[0] + share * (time - previous[0]))
+        if entered is not None and time - entered >= settle:
+            break
+        previous = row
+    if entered is None:
+        entered = window[-1][0]
+    return (entered - strike_time) * 1e9
+
+
+def band_limits(cell, stored, vdd):
+    """(limit, high) of each judged node: 0.9 vdd for a node held high, 0.1 vdd for one held low."""
+    limits = []
+    for node in CELLS[cell]["judge"]:
+        high = CELLS[cell]["levels"][stored][node] == 1
+        limits.append((0.9 * vdd, high) if high else (0.1 * vdd, high))
+    return limits
+
+
+def off_rail_v(rows, cell, stored, vdd, moment):
+    """Largest distance of a judged node from its own rail at a moment, 0 for a node beyond its rail, nan
+    outside the samples."""
+    earlier = [row for row in rows if row[0] <= moment]
+    later = [row for row in rows if row[0] >= moment]
+    if not earlier or not later:
+        return math.nan
+    low, high = earlier[-1], later[0]
+    share = 0.0 if high[0] == low[0] else (moment - low[0]) / (high[0] - low[0])
+    distance = 0.0
+    for index, (_, rail_high) in enumerate(band_limits(cell, stored, vdd)):
+        level = low[2 * index + 1] + share * (high[2 * index + 1] - low[2 * index + 1])
+        distance = max(distance, vdd - level if rail_high else level)
+    return distance
 
 
 # charge searches

@@ -1,3 +1,4 @@
+import math
 import resource
 import sys
 from pathlib import Path
@@ -94,8 +95,12 @@ def main(arguments=()):
 
     # every run of a mode is of its own kind: sweeps count against the row, the access window apart
     recoveries = {}
+    off_rail = {}
     for name, outcome in results:
-        detail = f", recovery {outcome.recovery_ns:.2f} ns" if outcome.state == "held" else ""
+        detail = ""
+        if outcome.state == "held":
+            detail = f", recovery {outcome.recovery_ns:.2f} ns, {outcome.off_rail_v:.3f} V off rail at the refresh"
+            off_rail[name] = outcome.off_rail_v
         print(f"run {name}: {outcome.state}{detail}, {outcome.reason}, {outcome.cpu_seconds:.1f} s")
         if outcome.state == "held":
             recoveries[name] = outcome.recovery_ns
@@ -115,6 +120,12 @@ def main(arguments=()):
         worst, value = strike.worst_recovery(recoveries)
         print(f"slowest recovery: {worst}")
         print(f"{'recovery_ns' if mode == 'sweep' else 'access_recovery_ns'} = {value:.3f}")
+        # a node that the strike left floating drifts until the refresh; no row judges that level
+        measured = {name: level for name, level in off_rail.items() if not math.isnan(level)}
+        if measured:
+            name, level = max(sorted(measured.items()), key=lambda item: item[1])
+            print(f"furthest off rail at the following refresh: {name}")
+            print(f"{'off_rail_v' if mode == 'sweep' else 'access_off_rail_v'} = {level:.4f}")
     print(f"cpu_minutes = {cpu_minutes():.2f}")
     return status
 

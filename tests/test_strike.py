@@ -59,13 +59,22 @@ def test_recovery_from_known_crossing():
     # d of a stored 1 dips at 10 ns and crosses 0.9 vdd at 12.45 ns; the refresh blip at 20 ns is ignored
     rows = [[time * 1e-9, level, time * 1e-9, 0.0] for time, level in
             ((0, 1.2), (10, 0.3), (11, 0.8), (12.5, 1.09), (13, 1.2), (20.5, 0.9), (21, 1.2))]
-    assert strike.recovery_ns(rows, "cell13t", 1, VDD, 10e-9, 20e-9) == pytest.approx(2.448, abs=0.01)
+    assert strike.recovery_ns(rows, "cell13t", 1, VDD, 10e-9) == pytest.approx(2.448, abs=0.01)
     # still out at the refresh, so followed through it
     late = [[time * 1e-9, level, time * 1e-9, 0.0] for time, level in ((0, 1.2), (10, 0.3), (19, 0.9), (21, 1.2))]
-    assert strike.recovery_ns(late, "cell13t", 1, VDD, 10e-9, 20e-9) == pytest.approx(10.2, abs=0.01)
+    assert strike.recovery_ns(late, "cell13t", 1, VDD, 10e-9) == pytest.approx(10.2, abs=0.01)
+    # back within 1 ns, so a later drift out of the band is not recovery time but a level at the refresh
+    drift = [[time * 1e-9, level, time * 1e-9, 1.2] for time, level in
+             ((0, 0.0), (10, 0.9), (11, 0.1), (11.5, 0.0), (20, 0.05), (60000, 0.13), (60002, 0.0))]
+    assert strike.recovery_ns(drift, "cell13t", 0, VDD, 10e-9) == pytest.approx(0.975, abs=0.01)
+    assert strike.off_rail_v(drift, "cell13t", 0, VDD, 60000e-9) == pytest.approx(0.13)
+    # a short return into the band is not a recovery
+    ringing = [[time * 1e-9, level, time * 1e-9, 1.2] for time, level in
+               ((0, 0.0), (10, 0.9), (11, 0.1), (11.5, 0.2), (14, 0.12), (15, 0.0), (30, 0.0))]
+    assert strike.recovery_ns(ringing, "cell13t", 0, VDD, 10e-9) == pytest.approx(4.0, abs=0.01)
     # a node beyond its rail counts as recovered
     rows = [[0, 1.2, 0, 0.0], [11e-9, 1.6, 11e-9, -0.3], [12e-9, 1.3, 12e-9, -0.1]]
-    assert strike.recovery_ns(rows, "cell13t", 1, VDD, 10e-9, 20e-9) == 0
+    assert strike.recovery_ns(rows, "cell13t", 1, VDD, 10e-9) == 0
 
 
 def test_strike_polarity_and_charge():
