@@ -157,6 +157,7 @@ Measured figures
 
 The 13T cell carries a 12 fF MIM capacitor on d. Its gate width and area were 5.85 um and 5.14 um2
 before M5 and M8 were narrowed to 0.15 um; the DICE reference has 5.84 um and 0.76 um2 (netlists of
-the schematics). The drawn cell is 5.5 um along the wordline and 9.92 um along the bitline (54.6 um2).
-The drains on d and on a2, the weak pair, are 2.34 um apart, which is the spacing that a DICE cell
-would need on its x1 to x4 pair for the same shared charge (make layout-report).
+the schematics). The drawn cell is 5.5 um along the wordline and 8.63 um along the bitline (47.5 um2).
+d and a2, the weak pair, sit at opposite corners, and their drains are 5.98 um apart in the drawn
+layout, which is the spacing that a DICE cell would need on its x1 to x4 pair for the same shared
+charge (make layout-report).

@@ -2081,23 +2081,42 @@ capacitance-only extraction, with one row, the read current of the extracted cel
 value (at least 2 uA at both temperature ends). A deliberate slip in the script, the via that joins
 the M4 and M12 gates to d left out, is a planted fault that LVS catches.
 
-The cell is 5.5 um along the wordline and 9.92 um along the bitline (54.6 um2) against the 5 x 4 um
-that the first wire-load estimate assumed. The 2 um wide M10 and the 3 um long M3 set the height, and
-each NMOS row needed a wiring channel of its own. The extraction adds 5.5 fF of wiring on d, 4.0 fF
-on db, 1.0 fF on a1 and 1.3 fF on a2, and 2.2 fF on bl and 2.9 fF on blb a cell.
+d and a2 are placed at opposite corners, so that a single particle track must cross most of the cell
+to collect charge on both. a2, the diffusion shared by M8 and M7, is in the lower left corner on the
+bottom NMOS row with M2. M1, M11 and M9 form an NMOS row along the top edge, outside the n-well, and
+M10 is turned a quarter at the top right of the PMOS rows, so that its d diffusion is one strip just
+below that row. M4, M12 and M13, then M3, then the loop devices M6 and M5 fill the rows between.
+Each corner holds a gate of a net that is driven from the other: the gate of M11 is a2, and M1
+shares wl with M7. a2 therefore climbs a Metal2 column of its own to the top row, and wl climbs a
+column at the right edge from its track at the bottom. The two enter the top row from opposite
+sides, because side by side they coupled 1.24 fF of wl onto a2 (0.05 fF now).
+
+The cell is 5.5 um along the wordline and 8.63 um along the bitline (47.5 um2) against the 5 x 4 um
+that the first wire-load estimate assumed and the 5.5 x 9.92 um of the first drawn placement, in
+which d and a2 were 2.34 um apart. The 3 um long M3 and the 2 um wide M10 set the width, and each
+NMOS row needs a wiring channel of its own. The extraction adds 5.8 fF of wiring on d, 3.7 fF on
+db, 2.1 fF on a1 and 2.3 fF on a2, and 2.1 fF on bl and 2.6 fF on blb a cell. The first placement
+had 5.5, 4.0, 1.0 and 1.3 fF on d, db, a1 and a2, so the wires that now cross the cell double a1
+and a2. wl carries 3.6 fF a cell against 2.1 fF, because it climbs to M1.
 
 Every macro bench now simulates the extracted cell through its layout key in signoff/loftra.toml.
 The estimated wire loads keep only the periphery part of each line (20 um of bitline and wcb, 10 um
 of wordline) and the lines across the cells that a bench models as load devices, at the drawn pitch.
-The DICE reference is not drawn and keeps its estimated node wires.
+In those cells wl also counts its 8.8 um climb to M1. The DICE reference is not drawn and keeps its
+estimated node wires.
 
 The read current of the extracted cell is at least 18.1 uA, at ss 85 C (`signoff run
-signoff/cell13t.toml`). `make layout-report` gives the spacing of the weak pair: the drains on d and
-on a2 are 2.34 um apart, so a DICE cell would need its x1 to x4 pair drawn 2.34 um apart for the
-same shared charge. In the proportions of the source's layouts (Lin, Kim and Lombardi, Section V)
-a DICE cell of this area would have that pair 2.05 um apart, and it would need about 65 um2 to reach
-2.34 um. d and a2 do not sit at opposite corners of the cell as the plan asks, and that is on the
-pending list.
+signoff/cell13t.toml`). The spacing of the weak pair is measured on the drawn layout by `make
+layout-report`: the drains on d and on a2 are 5.98 um apart, and the nearest d diffusion is the M10
+strip. A DICE cell would need its x1 to x4 pair drawn 5.98 um apart for the same shared charge. In
+the proportions of the source's layouts (Lin, Kim and Lombardi, Section V) a DICE cell of this area
+would have that pair 5.25 um apart, and it would need about 56.6 um2 to reach 5.98 um.
+
+With this placement extracted, the charge ratio at ss is 1.819 (25.1 fC on the 13T cell against
+13.8 fC on the DICE reference, `signoff sim signoff/loftra.toml strike2 --corner ss`) against 1.797
+with the first placement. rw at tt reads and writes with no error, and the read-disturb rises of db
+and d are 0.260 and 0.242 V against 0.258 and 0.252 V (`signoff sim signoff/loftra.toml rw --corner
+tt`). The supply power was not measured again with this cell.
 
 Layout failures met:
 
@@ -2116,6 +2135,25 @@ Layout failures met:
 - In the tile, vdd and vss of each column meet only in the periphery, so both pieces are labelled
   and joined at the level above.
 - wcb beside bl coupled 2.06 fF a cell onto bl. wcb moved out, and the coupling is now 0.97 fF.
+  In the opposite-corner placement wcb runs left of vss and no longer faces bl.
+- The generator's n-well of M6 reached 0.08 um past the left edge, so the cell measured 5.58 um
+  wide. The loop devices, M3 and the db column moved right by 0.08 um.
+- The pads of n9 and of d in the top row lie between poly contacts and tracks and were under the
+  minimum Metal1 area. n9 is widened, and the d pad grows upwards.
+- The wcb via at the top edge was 0.2 um from its mirror image in the tile, under the 0.22 um Via1
+  space. wcb now ends at the poly contact of M9, away from the edge.
+- The via pads of the a1 jumper over the vdd track of M10 first left a 0.1 um Metal1 notch beside
+  the a1 contact of M5 and then a corner 0.16 um from the db pad. The jumper now continues the line
+  of the db column above its end.
+- Two Via1 cuts 0.22 um apart, at the end of the db column and the foot of the a1 jumper, were read
+  by Magic's GDS input as one via, so LVS found db shorted to a1 while the KLayout DRC passed. The
+  db via sits lower, and the cuts are 0.26 um apart.
+- The a2 and wl wires ran side by side into the top row and coupled 1.24 fF of wl onto a2. wl moved
+  to a column at the right edge and reaches M1 from the right.
+- With wl at the right edge its lower via had its Metal2 pad 0.2 um from its mirror image in the
+  tile. The wl column moved 0.05 um in.
+- The substrate tap of the top row was 0.22 um from the n-well, under the 0.24 um of NW.f. Above the
+  loop devices the n-well covers only M10.
 
 Macro
 -----

@@ -189,6 +189,9 @@ delete
 box position 0 0
 getcell $def 90 child 0 0 parent [format %.3f [expr {$x_m10 + $m10_w / 2.0}]]um [format %.3f $y_m10]um
 identify m10
+
+# a poly contact of its own left of the gate end, because the generator's pad runs the whole gate
+# length and would block the vdd track below it
 set x_pc_10 [expr {$x_m10 - 0.33}]
 rect poly $x_pc_10 [expr {$y_m10 - 0.15}] $x_m10 [expr {$y_m10 + 0.15}]
 polycontact $x_pc_10 $y_m10
