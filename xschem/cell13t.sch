@@ -70,18 +70,18 @@ C {devices/lab_pin.sym} 20 550 0 0 {name=l42 lab=d}
 C {devices/lab_pin.sym} -20 520 0 1 {name=l43 lab=a1}
 C {devices/lab_pin.sym} 20 520 0 0 {name=l44 lab=vdd}
 T {M10 w=2u l=1u: gate area holds a1, wide so a1 must rise far to turn it off, overdrive at fs} -60 570 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 520 0 0 {name=M11 l=0.18u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 520 0 0 {name=M11 l=0.18u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 280 490 0 0 {name=l45 lab=d}
 C {devices/lab_pin.sym} 280 550 0 0 {name=l46 lab=n9}
 C {devices/lab_pin.sym} 240 520 0 1 {name=l47 lab=a2}
 C {devices/lab_pin.sym} 280 520 0 0 {name=l48 lab=vss}
-T {M11 w=0.3u l=0.18u: 0.1 V overdrive at sf -40 C, long nmos leaks 4 nA or more at ff 85 C} 200 570 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 520 0 0 {name=M9 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M11 w=0.5u l=0.18u: d of a stored 0 back from a strike within 10 ns at sf -40 C, long against leakage (2.1 nA with M9 at ff 85 C)} 200 570 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 520 0 0 {name=M9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 490 0 0 {name=l49 lab=n9}
 C {devices/lab_pin.sym} 540 550 0 0 {name=l50 lab=vss}
 C {devices/lab_pin.sym} 500 520 0 1 {name=l51 lab=wcb}
 C {devices/lab_pin.sym} 540 520 0 0 {name=l52 lab=vss}
-T {M9 w=0.3u l=0.13u: in series with M11, off in writes} 460 570 0 0 0.15 0.15 {}
+T {M9 w=0.5u l=0.13u: as wide as M11 in series, off in writes} 460 570 0 0 0.15 0.15 {}
 C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=bl}
 C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=blb}
 C {devices/ipin.sym} -300 80 0 0 {name=p3 lab=wl}
