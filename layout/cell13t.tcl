@@ -10,8 +10,8 @@ set m7_w 0.3;   set m7_l 1.0   ;# long for low threshold, wl pulse is long
 set m5_w 0.15;  set m5_l 0.5   ;# minimum, rfa charges the rfb gates of all rows
 set m8_w 0.15;  set m8_l 0.5   ;# minimum, rfa charges the rf gates of all rows
 set m10_w 2.0;  set m10_l 1.0  ;# gate area holds a1, overdrive at fs
-set m11_w 0.3;  set m11_l 0.18 ;# 0.1 V overdrive at sf -40 C, leakage at ff 85 C
-set m9_w 0.3;   set m9_l 0.13  ;# in series with m11, off in writes
+set m11_w 0.5;  set m11_l 0.18 ;# d of a stored 0 back from a strike within 10 ns at sf, long for leakage
+set m9_w 0.5;   set m9_l 0.13  ;# as wide as m11 in series, off in writes
 
 # mim capacitor on d, about 12 fF for the charge a shared strike must move across the trip
 set c1_side 2.8
@@ -149,10 +149,10 @@ set y_t5 [expr {$row_p2 + 0.37}]
 set y_vdd_10 [expr {$y_t5 + 0.39}]
 set y_m10 [expr {$y_vdd_10 + $m10_l / 2.0 + 0.19}]
 set y_d_10 [expr {$y_m10 + $m10_l / 2.0 + 0.19}]
-set row_t [expr {$y_m10 + 1.63}]
-set y_t6a [expr {$row_t - 0.37}]
-set y_t6b [expr {$row_t + 0.37}]
-set height [expr {$row_t + 0.62}]
+set row_t [expr {$y_m10 + 1.73}]
+set y_t6a [expr {$row_t - 0.47}]
+set y_t6b [expr {$row_t + 0.47}]
+set height [expr {$row_t + 0.72}]
 
 # metal2 columns
 set x_vdd 0.10
@@ -199,7 +199,7 @@ polycontact $x_pc_10 $y_m10
 # top row: m9 takes wcb from above, m11 takes a2 from below on the left and m1 wl from below on
 # the right, so that the a2 and wl wires never run side by side
 lassign [strip n $row_t $x_vsscol [list [list m9 $m9_w $m9_l top] [list m11 $m11_w $m11_l bottom] \
-    [list m1 $m1_w $m1_l bottom]]] x_vss_t g_m9 x_n9 g_m11 x_d_t g_m1 x_bl
+    [list m1 $m1_w $m1_l none]]] x_vss_t g_m9 x_n9 g_m11 x_d_t g_m1 x_bl
 
 # wordline and refresh line, gates reach them through poly
 track $y_wl 0.13 [expr {$width - 0.13}]
@@ -248,6 +248,9 @@ via1 $x_wlcol 0.22 h h
 m2 [expr {$x_wlcol - 0.1}] 0.12 [expr {$x_wlcol + 0.1}] [expr {$y_t6a + 0.15}]
 via1 $x_wlcol $y_t6a
 track $y_t6a $g_m1 $x_wlcol
+# the gate of m1 reaches down past the wide m11, whose diffusion is too near for the generator's contact
+rect poly [expr {$g_m1 - 0.065}] $y_t6a [expr {$g_m1 + 0.065}] $row_t
+polycontact $g_m1 $y_t6a
 
 # d of m11 and m1 to the d column, the pad grown upwards for metal1 area
 via1 $x_d_t $row_t

@@ -7,7 +7,7 @@
 * side) plus both sidewall neighbours taken to ground as oxide plates
 * (metal2 0.49 um thick at 0.21 um spacing gives 80 aF/um a side).
 * The drawn cell (layout/cell13t.tcl) is 5.5 um along the wordline and
-* 8.63 um along the bitline. Its extraction carries the lines across a real
+* 8.83 um along the bitline. Its extraction carries the lines across a real
 * cell, so these loads cover the periphery part of each line and the cells
 * that a bench models as load devices.
 
@@ -25,9 +25,9 @@ cwcb wcb vss {20 * cwire_per_um}
 
 * bitlines and wcb across cells modelled as load devices
 .subckt bitline_cells bl blb wcb vss cells=14
-cbl bl vss {cells * 8.63 * cwire_per_um}
-cblb blb vss {cells * 8.63 * cwire_per_um}
-cwcb wcb vss {cells * 8.63 * cwire_per_um}
+cbl bl vss {cells * 8.83 * cwire_per_um}
+cblb blb vss {cells * 8.83 * cwire_per_um}
+cwcb wcb vss {cells * 8.83 * cwire_per_um}
 .ends
 
 * one row: 10 um from the row driver
@@ -54,9 +54,9 @@ cwen wen vss {138 * cwire_per_um}
 cse se vss {138 * cwire_per_um}
 .ends
 
-* decoder lines along the 16 row drivers, 138 um plus 20 um
+* decoder lines along the 16 row drivers, 141 um plus 20 um
 .subckt decoder_wire line vss
-cline line vss {158 * cwire_per_um}
+cline line vss {161 * cwire_per_um}
 .ends
 
 * inner nodes of the DICE reference, which is not drawn, 3 um of metal1 each
