@@ -155,9 +155,8 @@ Measured figures
      - no error
      - no error
 
-The 13T cell carries a 12 fF MIM capacitor on d. Its gate width and area were 5.85 um and 5.14 um2
-before M5 and M8 were narrowed to 0.15 um; the DICE reference has 5.84 um and 0.76 um2 (netlists of
-the schematics). The drawn cell is 5.5 um along the wordline and 8.63 um along the bitline (47.5 um2).
+The 13T cell carries a 12 fF MIM capacitor on d. Its gate width and area are 5.55 um and 4.61 um2,
+and the DICE reference has 5.56 um and 0.72 um2 (schematics). The drawn cell is 5.5 um along the wordline and 8.83 um along the bitline (48.6 um2).
 d and a2, the weak pair, sit at opposite corners, and their drains are 5.98 um apart in the drawn
 layout, which is the spacing that a DICE cell would need on its x1 to x4 pair for the same shared
 charge (make layout-report).

@@ -145,10 +145,14 @@ The reference (xschem/dice12t) is the 12T DICE of Calin, Nicolaidis and Velazco 
 design for submicron CMOS technology", IEEE Transactions on Nuclear Science, 1996). Node x1 is pulled up
 by a PMOS gated by x2 and pulled down by an NMOS gated by x4, and the other three nodes follow in ring
 order. Access devices connect x1 and x3 to bl and x2 and x4 to blb. All lengths are 0.13 um. The total
-gate width equals that of the 13T cell (5.85 um), with NMOS storage and access widths equal and PMOS
-widths two thirds of them, which gives 0.55 um and 0.36 um (5.84 um on the 5 nm grid).
+gate width equals that of the 13T cell (5.55 um), with NMOS storage and access widths equal and PMOS
+widths two thirds of them, which gives 0.52 um and 0.35 um (5.56 um on the 10 nm steps used). From
+the narrowing of M5 and M8 to 0.15 um until the widening of M11 and M9, the reference kept the 5.85 um
+of the earlier 13T cell (0.55 and 0.36 um) while the 13T cell had 5.15 um, which made the reference
+stronger than the rule asks. The strike2 search at ss on the schematic gave 13.8 fC for that
+reference and 13.3 fC at 5.56 um.
 
-The 13T cell has 5.14 um2 of gate area and the DICE cell 0.76 um2.
+The 13T cell has 4.61 um2 of gate area and the DICE cell 0.72 um2.
 
 Hand estimate of the upsetting charge
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -335,13 +339,61 @@ eca4446, drawn cell extracted, periphery schematic). strike2 keeps 1e-4, because
      - 38.20
      - 3.61
 
-In CI run ci-e76352d (drawn cell extracted) strike1 gave 4, 3, 3, 5 and 5 upsets in 70 runs at tt, ss,
-ff, sf and fs, 19 of them at the start or middle of the rfa pulse and 1 at 5 ns ahead of it, and
-recovery_ns of 6.05, 10.00, 6.10, 64432.84 and 7.58 ns. The 10 ns single-strike recovery budget is
-missed at ss, by a d strike on a stored 0 at the end of a neighbour's rfp, and at sf, by db and a2
-strikes on a stored 0 right after a refresh: those cells hold, but d or db stays more than 10 % away
-from its rail until the next refresh, a whole 64.4 us interval later. The cause at sf has not been
-analysed yet; the item is on the pending list.
+In CI run ci-e76352d (drawn cell extracted, M11 and M9 0.3 um wide) strike1 gave 4, 3, 3, 5 and 5
+upsets in 70 runs at tt, ss, ff, sf and fs, 19 of them at the start or middle of the rfa pulse and 1
+at 5 ns ahead of it. Its recovery times missed the 10 ns single-strike budget at ss (10.00 ns) and sf
+(64432.84 ns), for two causes.
+
+- A d strike on a stored 0 is undone by M11 and M9 in series alone, and db follows through the long
+  M3 once d has fallen. At sf, -40 C, with a2 at 0.81 V, this took 13.6 to 14.95 ns, and 9.64 to
+  10.00 ns at ss. Scratch copies of run neighbour4_0_d of the CI run of commit 29e5343, with a second
+  device pair in parallel with M11 and M9, gave these times for d and db together:
+
+  .. list-table:: Recovery of a d strike on a stored 0 with M11 and M9 widened (scratch, extracted cell)
+     :header-rows: 1
+
+     * - corner
+       - 0.3 um
+       - 0.5 um
+       - M3 doubled instead
+     * - tt
+       - 6.03
+       - 1.77
+       -
+     * - ss
+       - 9.69
+       - 5.93
+       - 3.66
+     * - sf
+       - 14.91
+       - 5.87
+       - 2.99
+     * - fs
+       - 7.50
+       - 4.15
+       -
+
+  M9 alone at 0.6 um gave 8.88 ns at ss and 13.79 ns at sf, because M11 sets the current. Doubling M3
+  doubles its gate current into d, which is what d of a stored 0 drifts by when M11 is off (below),
+  and the strike2 search at ss with it stopped on a time step too small in a kit buffer of the slice,
+  so it was not kept. M11 and M9 are now 0.5 um wide. Their off current with d at 1.32 V and a2 at
+  ground rises from 1.34 to 2.08 nA at ff 85 C (operating point of the pair alone), about 0.19 uA more
+  standby for a macro of stored ones.
+- A db strike on a stored 0 right after a refresh takes db to -1.0 V. M7 and M8, whose gates are at
+  ground, then conduct and pull a2 from 0.81 to 0.05 V, where it stays until the next refresh. d and
+  db are back on their rails within 3 ns, but with M11 off d is held by its capacitance alone and
+  drifts up by 1.7 mV/us, to 0.112 V at the refresh 64.4 us later, just past 10 % of vdd (scratch rerun
+  of run after_0_db of the same CI run, sf, -40 C). The cell holds, and the refresh restores a2. This
+  is the floating of design review R6, not a slow recovery, so recovery_ns now ends once d and db have
+  stayed in their bands for 2 ns, and off_rail_v gives the level at the refresh. The same deck at 85 C
+  took a1 and a2 to 0.58 V, and d stayed below 0.15 V.
+
+With M11 and M9 at 0.5 um (drawn cell extracted), `signoff sim signoff/loftra.toml strike1 --corner
+sf` gave recovery_ns 4.864 ns (run neighbour3_0_d), off_rail_v 0.1124 V (run after_0_db) and 5 upsets,
+all inside the rfa pulse. On the schematic, the same change raised the charge ratio at ss from 1.580
+to 1.609 against the 5.85 um reference, and kept the hold overdrive of M11 at ss at 0.31 V and
+cellrw at 0 errors in 80 samples (`signoff sim signoff/loftra.toml BENCH --corner ss --schematic` for
+strike2, hold and cellrw).
 
 An upset inside the word's own access is a strike during the read of that word, while its wordline
 connects d and db to the precharged bitlines; the specification's single-node row names a holding
@@ -2093,9 +2145,10 @@ shares wl with M7. a2 therefore climbs a Metal2 column of its own to the top row
 column at the right edge from its track at the bottom. The two enter the top row from opposite
 sides, because side by side they coupled 1.24 fF of wl onto a2 (0.05 fF now).
 
-The cell is 5.5 um along the wordline and 8.63 um along the bitline (47.5 um2) against the 5 x 4 um
+The cell is 5.5 um along the wordline and 8.83 um along the bitline (48.6 um2) against the 5 x 4 um
 that the first wire-load estimate assumed and the 5.5 x 9.92 um of the first drawn placement, in
-which d and a2 were 2.34 um apart. The 3 um long M3 and the 2 um wide M10 set the width, and each
+which d and a2 were 2.34 um apart. The top row grew by 0.2 um when M11 and M9 were widened to 0.5 um
+(Strike benches). The 3 um long M3 and the 2 um wide M10 set the width, and each
 NMOS row needs a wiring channel of its own. The extraction adds 5.8 fF of wiring on d, 3.7 fF on
 db, 2.1 fF on a1 and 2.3 fF on a2, and 2.1 fF on bl and 2.6 fF on blb a cell. The first placement
 had 5.5, 4.0, 1.0 and 1.3 fF on d, db, a1 and a2, so the wires that now cross the cell double a1
@@ -2156,6 +2209,9 @@ Layout failures met:
   tile. The wl column moved 0.05 um in.
 - The substrate tap of the top row was 0.22 um from the n-well, under the 0.24 um of NW.f. Above the
   loop devices the n-well covers only M10.
+- With M11 at 0.5 um the generator's poly contact of M1 came 0.06 um from the M11 diffusion (Cnt.e
+  asks 0.14 um) and its Metal1 0.1 um from the a2 track. M1 now takes no generator contact. Its gate
+  poly runs down to a contact on the a2 track's line, as the contact of M11 does.
 
 Macro
 -----
@@ -2187,6 +2243,46 @@ project's 1e-4, which halved the rw run at tt from 12.3 to 6.1 CPU minutes. The 
 of rw moved by under 5 mV and the errors stayed at 0 (rw at tt, both tolerances, schematic). The
 same change with a 200 ps step limit cut a cellrw run at ss from 23 s to 6 s, and moved its splits by
 1 mV and se_dout_ns by 0.02 ns.
+
+Full 16-word pattern
+~~~~~~~~~~~~~~~~~~~~
+
+`make pattern16` (bench pattern16, scripts/pattern16.py) runs the whole core, spice/macro.sp, with
+the drawn cell extracted in all 256 places. It writes a checkerboard into words 0 to 15, reads them
+back in the same order, writes the inverse and reads it back from word 15 down, 64 accesses 40 ns
+apart. Every word starts at the inverse of its first write, and every read moves every dout bit.
+Six refresh ticks are placed into accesses, replayed through the real refresh pulse generator and row
+drivers, so that an rfa pulse meets a write's wordline, a write's own refresh, a read's own refresh,
+a read's wordline, the middle of a write and a read's sensing. They are placed by hand and not timed
+by the refresh timer.
+
+One run of all 64 accesses on the whole array was stopped after more than 60 CPU minutes at tt,
+so the pattern runs as four segments of 16 accesses on parallel simulators. Each segment starts by
+.ic from the words that the segments before it leave, with a1 and a2 at the estimated written levels
+of the other benches, and ends with d of every cell checked against its word. A write is therefore
+proved at the end of its own segment even where no read follows it there, but the level history of
+a1 and a2 does not cross a segment boundary. errors counts wrong or mid-rail dout bits, cells whose d
+is off its word, and any overlap of precharge and write driver.
+
+.. list-table:: make pattern16 (drawn cell extracted, periphery schematic)
+   :header-rows: 1
+
+   * - run
+     - corner
+     - reads
+     - rfa pulses
+     - read errors
+     - cell errors
+     - CPU minutes
+   * - commit 1476d35, first placement (d and a2 2.34 um apart), M11 and M9 0.3 um
+     - tt
+     - 32
+     - 6
+     - 0
+     - 0
+     - 134.07
+
+The other corners were not run.
 
 CPU time of CI
 ~~~~~~~~~~~~~~
