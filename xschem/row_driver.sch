@@ -33,30 +33,30 @@ C {devices/lab_pin.sym} 540 30 0 0 {name=l10 lab=wl_n}
 C {devices/lab_pin.sym} 500 0 0 1 {name=l11 lab=ph}
 C {devices/lab_pin.sym} 540 0 0 0 {name=l12 lab=vdd}
 T {M3 w=0.6u l=0.13u: wordline nand3 pull-up} 460 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=M4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 800 -30 0 0 {name=l13 lab=wl_n}
 C {devices/lab_pin.sym} 800 30 0 0 {name=l14 lab=wl_n_s1}
 C {devices/lab_pin.sym} 760 0 0 1 {name=l15 lab=wl_en}
 C {devices/lab_pin.sym} 800 0 0 0 {name=l16 lab=vss}
-T {M4 w=2u l=0.13u: wordline nand3 stack of three, pulls the 12 um gate of M7 down fast} 720 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=M5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M4 w=1u l=0.13u: wordline nand3 stack of three, pulls the 6 um gate of M7 down within a few hundred ps} 720 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 130 0 0 {name=l17 lab=wl_n_s1}
 C {devices/lab_pin.sym} 20 190 0 0 {name=l18 lab=wl_n_s2}
 C {devices/lab_pin.sym} -20 160 0 1 {name=l19 lab=pl}
 C {devices/lab_pin.sym} 20 160 0 0 {name=l20 lab=vss}
-T {M5 w=2u l=0.13u: wordline nand3 stack of three, pulls the 12 um gate of M7 down fast} -60 210 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 160 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M5 w=1u l=0.13u: wordline nand3 stack of three, pulls the 6 um gate of M7 down within a few hundred ps} -60 210 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 160 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 280 130 0 0 {name=l21 lab=wl_n_s2}
 C {devices/lab_pin.sym} 280 190 0 0 {name=l22 lab=vss}
 C {devices/lab_pin.sym} 240 160 0 1 {name=l23 lab=ph}
 C {devices/lab_pin.sym} 280 160 0 0 {name=l24 lab=vss}
-T {M6 w=2u l=0.13u: wordline nand3 stack of three, pulls the 12 um gate of M7 down fast} 200 210 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 160 0 0 {name=M7 l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {M6 w=1u l=0.13u: wordline nand3 stack of three, pulls the 6 um gate of M7 down within a few hundred ps} 200 210 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 160 0 0 {name=M7 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 130 0 0 {name=l25 lab=wl_en}
 C {devices/lab_pin.sym} 540 190 0 0 {name=l26 lab=wl}
 C {devices/lab_pin.sym} 500 160 0 1 {name=l27 lab=wl_n}
 C {devices/lab_pin.sym} 540 160 0 0 {name=l28 lab=vdd}
-T {M7 w=12u l=0.13u: wl rise near 200 ps at ss through the wl_en driver. The source is on wl_en, so in standby it has no voltage across it and does not leak} 460 210 0 0 0.15 0.15 {}
+T {M7 w=6u l=0.13u: the wl rise is short against the tick, and every row puts this source on wl_en, which every access charges. The source is on wl_en, so in standby it has no voltage across it and does not leak} 460 210 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 160 0 0 {name=M8 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 800 130 0 0 {name=l29 lab=wl}
 C {devices/lab_pin.sym} 800 190 0 0 {name=l30 lab=vss}

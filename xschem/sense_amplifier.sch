@@ -4,12 +4,12 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=M1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 70 0 0 {name=l1 lab=tail}
 C {devices/lab_pin.sym} 280 100 0 0 {name=l2 lab=se}
 C {devices/lab_pin.sym} 320 130 0 0 {name=l3 lab=tail_s}
 C {devices/lab_pin.sym} 320 100 0 0 {name=l4 lab=vss}
-T {M1 w=4u l=0.13u: tail switch, sets the resolution speed. Stacked with M26 because the tail sits near vdd in standby} 240 150 0 0 0.15 0.15 {}
+T {M1 w=2u l=0.13u: tail switch, sets the resolution speed. Half the input width, because its gate is most of the se load of 16 columns. Stacked with M26 because the tail sits near vdd in standby} 240 150 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 100 0 0 {name=M2 l=0.4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 740 70 0 0 {name=l5 lab=left}
 C {devices/lab_pin.sym} 700 100 0 0 {name=l6 lab=bl}
@@ -160,9 +160,9 @@ C {devices/ipin.sym} -200 80 0 0 {name=p3 lab=blb}
 C {devices/opin.sym} -200 120 0 0 {name=p4 lab=dout}
 C {devices/iopin.sym} -200 160 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -200 200 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 1660 0 0 {name=M26 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 1660 0 0 {name=M26 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 580 1630 0 0 {name=l101 lab=tail_s}
 C {devices/lab_pin.sym} 580 1690 0 0 {name=l102 lab=vss}
 C {devices/lab_pin.sym} 540 1660 0 1 {name=l103 lab=se}
 C {devices/lab_pin.sym} 580 1660 0 0 {name=l104 lab=vss}
-T {M26 w=4u l=0.13u: lower tail switch, stacked with M1 against standby leakage} 500 1710 0 0 0.15 0.15 {}
+T {M26 w=2u l=0.13u: lower tail switch, stacked with M1 against standby leakage, matches M1} 500 1710 0 0 0.15 0.15 {}
