@@ -67,13 +67,13 @@ be stable 1 ns before the start edge and held until the end of tick 5.
      - precharge off, rs rises, rf pulse on the addressed word
      - precharge off
    * - 2
-     - wl_en rises (wordline clock edge)
+     - wl_en rises (wordline clock edge) and falls about 1.1 ns later, the split held on the floating bitlines
      - wl_en and wen rise, write drivers act, wcb low
    * - 3
      - se rises, sense amplifier resolves, dout valid
      - cell written
    * - 4
-     - wl_en falls
+     - the wordline is already down
      - wl_en and wen fall
    * - 5
      - se and rs fall, precharge on
@@ -129,11 +129,11 @@ Measured figures
    * - read access
      - ss, 1.08 V, -40 C and 85 C
      - 10 ns
-     - 6.28 ns, 6.30 ns
+     - 6.29 ns, 6.30 ns (85 C before the read wordline pulse)
    * - supply power, vdd only
      - tt, alternating reads and writes every 40 ns
      - 100 uW
-     - 135.05 uW (not met; signoff sim signoff/loftra.toml power --corner tt after the power bench's reads were reordered so that each moves every dout bit, drawn cell extracted)
+     - 121.92 uW (not met; signoff sim signoff/loftra.toml power --corner tt --out build/p3_tt, drawn cell extracted)
    * - standby current, vdd and vddl, refresh running
      - ff, 1.32 V, 85 C, every cell holding 1
      - 1 uA

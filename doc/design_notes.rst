@@ -2218,7 +2218,138 @@ so most of the column energy is the full bitline swing that the precharge restor
 The first attempt took the se buffer from sg13g2_buf_8 to buf_4 and the wen buffer from buf_4 to
 buf_2. The phase buffers fell by 0.45 uA, but the columns rose by 0.74 uA because the slower se edge
 lets the sense amplifiers draw more crossing current, so the total rose. The buffers were left as
-they were. The row stays on the pending list.
+they were.
+
+With the drawn cell the bench gave 135.05 uW (signoff sim signoff/loftra.toml power --corner tt
+--out build/p_base). A second scratch copy of that deck gave a vdd source to each group of devices
+and integrated each current over the eight ticks of the second write and the second read. It is not
+part of the project either. The figures below are from the schematic periphery with the extracted
+cell.
+
+.. list-table:: Energy of the power bench by group, tt, before attempt 2
+   :header-rows: 1
+
+   * - group
+     - write (fJ)
+     - read (fJ)
+     - power (uW)
+   * - precharge (bitline restore in tick 5)
+     - 1208
+     - 1257
+     - 30.6
+   * - write drivers (wcb restore in tick 4, bitline hold in tick 2)
+     - 1712
+     - 29
+     - 21.4
+   * - sense amplifiers and dout buffers
+     - 58
+     - 1340
+     - 17.4
+   * - cells (tick 2 of a write)
+     - 1372
+     - 16
+     - 14.6
+   * - wl_en buffer with the selected wordline
+     - 743
+     - 744
+     - 18.6
+   * - access pulse generator
+     - 447
+     - 451
+     - 11.2
+   * - decoder and row drivers
+     - 311
+     - 301
+     - 8.4
+   * - se buffer
+     - 0
+     - 529
+     - 6.7
+   * - pre_n, wen and rs buffers
+     - 353
+     - 139
+     - 6.2
+   * - refresh pulse generator and timer
+     - 0
+     - 0
+     - under 0.01
+
+A read takes the selected bitline of every column from 1.21 V to 0.11 V within 2.5 ns of the
+wordline rise, so the full swing is reached in tick 2 and the second wordline tick adds nothing. When
+se rises, the input pair kicks the high bitline from 1.17 to 0.94 V. A write spends 1.24 pJ in the
+cells while M1 fights M10 until a1 rises, and 1.19 pJ in the write drivers to recharge the 16 wcb
+lines (about 52 fF each). Both follow from the cell and the wcb wire and were not changed.
+
+Attempt 2 resized the periphery that every access drives. The sense amplifier tail M1 and M26 went
+from 4 um to 2 um, the row driver's M7 from 12 um to 6 um and its NAND3 NMOS M4 to M6 from 2 um to
+1 um, and the wl_en last stage from 24 um and 8 um to 12 um and 4 um, with sg13g2_inv_2 in place of
+inv_4 before it. The power fell to 126.00 uW with read_errors 0 and wl_pulses 8 (signoff sim
+signoff/loftra.toml power --corner tt --out build/p2_tt). The energy per access of the bench's vdd
+current fell from 5.95 to 5.70 pJ in a write and from 4.85 to 4.38 pJ in a read. Wordline 15 now
+crosses vdd/2 0.82 ns after the clock edge of tick 2 against 0.69 ns before. rw at tt gave errors 0,
+read_errors 0, overlap_ns 0, disturb_db_v 0.25734 and disturb_d_v 0.25132 (signoff sim
+signoff/loftra.toml rw --corner tt --out build/rw2_tt).
+
+Attempt 3 ends the read wordline early. The phase buffers drop wl_en three delay cells
+(sg13g2_dlygate4sd3_1) after it rises unless wen is high, so a write keeps both ticks. The bitlines
+then float with their split until se. The power fell to 121.92 uW with read_errors 0 and wl_pulses 8
+(signoff sim signoff/loftra.toml power --corner tt --out build/p3_tt). A read now takes 3.98 pJ and a
+write 5.77 pJ, because the delay cells switch in every access. Wordline 15 of a read stays above vdd/2
+from 10.85 to 11.87 ns of its access. rw at tt gave errors 0, read_errors 0, overlap_ns 0,
+disturb_db_v 0.25596 and disturb_d_v 0.25095 (signoff sim signoff/loftra.toml rw --corner tt --out
+build/rw3_tt).
+
+The pulse was sized on a scratch copy of cellrw whose wl_en came through the new gating, with 15 idle
+row drivers and the decoder wire on it (schematic periphery, extracted cell, not part of the
+project).
+
+.. list-table:: Read wordline pulse of attempt 3, scratch cellrw
+   :header-rows: 1
+
+   * - corner
+     - wordline above vdd/2 (ns)
+     - read1_split_mv
+     - read0_split_mv
+     - se_dout_ns
+   * - tt
+     - 1.07
+     - 454.5
+     - 513.2
+     - 0.478
+   * - ss, 1.08 V, -40 C
+     - 1.45
+     - 308.6
+     - 288.2
+     - 0.732
+   * - ss, 1.08 V, 85 C
+     - 1.65
+     - 355.5
+     - 393.2
+     - 0.754
+   * - fs, 1.08 V, -40 C
+     - 1.20
+     - 394.1
+     - 409.7
+     - 0.586
+   * - fs, 1.08 V, 85 C
+     - 1.40
+     - 444.6
+     - 513.7
+     - 0.609
+
+Two delay cells gave a wordline of 0.71 ns at tt and splits of 152 and 172 mV at ss -40 C, at the
+150 mV of the read budget, so that version was not kept. With three the margin is smaller than
+before: the split at se falls from over 1 V to 288 mV at ss -40 C, which is about twice the budget
+and over twenty times the largest offset sigma, and se to dout at ss 85 C rises from 0.545 ns with
+a full split to 0.754 ns. Read access at ss -40 C stayed at 6.29 ns against 6.28 ns, with
+read_errors 0 (signoff sim signoff/loftra.toml access --corner ss --at temp=-40 --out
+build/acc3_ss_m40). The sense amplifier offset with the 2 um tail was -11 to 15 mV with a sigma of
+8.4 mV over 20 samples at ss -40 C, against -13 to 15 mV and 9.3 mV before (signoff sim
+signoff/loftra.toml sense --corner ss --samples 20 --at temp=-40 --out build/sense3_ss_m40). cellrw
+itself drives wl_en from its own source, so rw_mismatch does not see the shorter read wordline. rw at
+fs, standby and pulse were not run after these attempts.
+
+Both attempts are kept. The row stays on the pending list at 121.92 uW.
 
 Design failures
 ~~~~~~~~~~~~~~~
@@ -2229,6 +2360,9 @@ Design failures
   bit, and the unit test of read order covers the power bench too. supply_power at tt went from
   133.9 uW (CI run ci-e76352d) to 135.05 uW (signoff sim signoff/loftra.toml power --corner tt with
   the new order, drawn cell extracted), read_errors 0.
+- The scratch cellrw deck of attempt 3 aborted in its operating point at ss -40 C once the third
+  delay cell was added. It converged with the gmin stepping that the macro benches use
+  (noopiter gminfactor=2).
 
 The operating point of the macro benches failed at ss, sf and fs, -40 C, with "timestep too
 small". Nodes a1 and a2 of a holding cell touch only off drains and gates, so they have no DC

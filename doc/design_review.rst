@@ -183,7 +183,7 @@ bench or run that covers it. Status figures are from the schematic with estimate
      - rf and rfb are driven to the rail from the supply and only the last part comes from the boost
        capacitors.
      - power at tt with the write refresh and the boost
-     - open: 135.05 uW at tt with the drawn cell (signoff sim signoff/loftra.toml power --corner tt after the power bench's reads were reordered so that each moves every dout bit); pending
+     - open: 121.92 uW at tt with the drawn cell (signoff sim signoff/loftra.toml power --corner tt --out build/p3_tt, after the read wordline pulse and the periphery resizing); pending
    * - R16
      - A 0.1 fC bisection at two strike times and holds of a whole interval would take about 300 CPU
        minutes in all.

@@ -56,7 +56,7 @@ C {devices/lab_pin.sym} 540 130 0 0 {name=l25 lab=wl_en}
 C {devices/lab_pin.sym} 540 190 0 0 {name=l26 lab=wl}
 C {devices/lab_pin.sym} 500 160 0 1 {name=l27 lab=wl_n}
 C {devices/lab_pin.sym} 540 160 0 0 {name=l28 lab=vdd}
-T {M7 w=6u l=0.13u: the wl rise is short against the tick, and every row puts this source on wl_en, which every access charges. The source is on wl_en, so in standby it has no voltage across it and does not leak} 460 210 0 0 0.15 0.15 {}
+T {M7 w=6u l=0.13u: every row hangs this source on wl_en, which every access charges, so only as wide as a wl rise short against the tick needs. In standby it has no voltage across it and does not leak} 460 210 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 160 0 0 {name=M8 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 800 130 0 0 {name=l29 lab=wl}
 C {devices/lab_pin.sym} 800 190 0 0 {name=l30 lab=vss}
