@@ -2347,7 +2347,9 @@ build/acc3_ss_m40). The sense amplifier offset with the 2 um tail was -11 to 15 
 8.4 mV over 20 samples at ss -40 C, against -13 to 15 mV and 9.3 mV before (signoff sim
 signoff/loftra.toml sense --corner ss --samples 20 --at temp=-40 --out build/sense3_ss_m40). cellrw
 itself drives wl_en from its own source, so rw_mismatch does not see the shorter read wordline. rw at
-fs, standby and pulse were not run after these attempts.
+ss gave errors 0, read_errors 0, overlap_ns 0, disturb_db_v 0.20783 and disturb_d_v 0.21397 (signoff
+sim signoff/loftra.toml rw --corner ss --out build/rw3_ss). rw at fs, standby and pulse were not run
+after these attempts.
 
 Both attempts are kept. The row stays on the pending list at 121.92 uW.
 
