@@ -74,7 +74,9 @@ user and 0.7 system CPU minutes and the benches' own reports sum to 183.6, withi
 minutes that CI allows; the CPU time of each bench is printed at the end
 of the CI log. Strikes inside the struck word's own access, which no row judges, run outside CI as
 `make strike1-access` (17.4 CPU minutes for the five corners; results in doc/design_notes.rst,
-Strike benches).
+Strike benches). `make pattern16` writes and reads all 16 words, a checkerboard and its inverse, on
+the whole extracted array, about 134 CPU minutes a corner (results in doc/design_notes.rst, Full
+16-word pattern).
 
 ## Documents
 
