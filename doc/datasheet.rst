@@ -100,7 +100,7 @@ never touches a bitline. A read refreshes its word before the wordline rises, an
 its word after the wordline falls, so every word starts its hold from boosted levels. At power-up
 the contents are undefined until written.
 
-.. list-table:: Refresh (timer, standby and pulse benches, CI run ci-e76352d; drawn cell extracted, periphery schematic)
+.. list-table:: Refresh (timer, standby and pulse benches, CI run ci-fa44e7d; drawn cell extracted, periphery schematic)
    :header-rows: 1
 
    * - Figure
@@ -119,7 +119,7 @@ the contents are undefined until written.
 Measured figures
 ----------------
 
-.. list-table:: Figures from CI run ci-e76352d; drawn cell extracted, periphery schematic with estimated wire loads
+.. list-table:: Figures from CI run ci-fa44e7d; drawn cell extracted, periphery schematic with estimated wire loads
    :header-rows: 1
 
    * - Figure
@@ -129,34 +129,35 @@ Measured figures
    * - read access
      - ss, 1.08 V, -40 C and 85 C
      - 10 ns
-     - 6.29 ns, 6.30 ns (85 C before the read wordline pulse)
+     - 6.30 ns, 6.29 ns
    * - supply power, vdd only
      - tt, alternating reads and writes every 40 ns
      - 100 uW
-     - 121.92 uW (not met; signoff sim signoff/loftra.toml power --corner tt --out build/p3_tt, drawn cell extracted)
+     - 121.60 uW (not met)
    * - standby current, vdd and vddl, refresh running
      - ff, 1.32 V, 85 C, every cell holding 1
      - 1 uA
-     - 1.885 uA (not met)
+     - 2.083 uA (not met)
    * - retention, clock stopped for five intervals
      - every corner
      - no error
-     - no error; lowest restoring overdrive 0.22 V (sf)
+     - no error; lowest restoring overdrive 0.23 V (fs)
    * - single-node strike of 60 fC
      - every node, both values, every corner
      - no upset
-     - 3 to 5 upsets in 70 runs a corner, all in the sweep through a refresh pulse (not met)
+     - 2 to 5 upsets in 70 runs a corner, all inside a refresh pulse (not met); recovery within 5.40 ns
    * - two-node charge ratio against DICE
      - ss, 85 C, secondary 0.15 of primary
      - 1.3
-     - 1.80 (24.8 fC against 13.8 fC)
+     - 1.92 (25.6 fC against 13.3 fC)
    * - write and read
      - every corner, and 40 mismatch samples at ss, -40 C and 85 C
      - no error
      - no error
 
 The 13T cell carries a 12 fF MIM capacitor on d. Its gate width and area are 5.55 um and 4.61 um2,
-and the DICE reference has 5.56 um and 0.72 um2 (schematics). The drawn cell is 5.5 um along the wordline and 8.83 um along the bitline (48.6 um2).
+and the DICE reference has 5.56 um and 0.72 um2 (schematics). The drawn cell is 5.5 um along the
+wordline and 8.83 um along the bitline (48.6 um2).
 d and a2, the weak pair, sit at opposite corners, and their drains are 5.98 um apart in the drawn
 layout, which is the spacing that a DICE cell would need on its x1 to x4 pair for the same shared
 charge (make layout-report).

@@ -391,9 +391,54 @@ at 5 ns ahead of it. Its recovery times missed the 10 ns single-strike budget at
 With M11 and M9 at 0.5 um (drawn cell extracted), `signoff sim signoff/loftra.toml strike1 --corner
 sf` gave recovery_ns 4.864 ns (run neighbour3_0_d), off_rail_v 0.1124 V (run after_0_db) and 5 upsets,
 all inside the rfa pulse. On the schematic, the same change raised the charge ratio at ss from 1.580
-to 1.609 against the 5.85 um reference, and kept the hold overdrive of M11 at ss at 0.31 V and
+to 1.609 against the 5.85 um reference (1.669, 22.2 against 13.3 fC, against the reference at its
+equal width of 5.56 um), and kept the hold overdrive of M11 at ss at 0.31 V and
 cellrw at 0 errors in 80 samples (`signoff sim signoff/loftra.toml BENCH --corner ss --schematic` for
 strike2, hold and cellrw).
+
+.. list-table:: strike1 in CI run ci-fa44e7d (drawn cell extracted, M11 and M9 0.5 um), 70 runs a corner
+   :header-rows: 1
+
+   * - corner
+     - upsets
+     - recovery_ns
+     - slowest run
+     - off_rail_v
+     - furthest run
+   * - tt
+     - 2
+     - 3.35
+     - rfa2_0_db
+     - 0.048
+     - after_0_db
+   * - ss
+     - 5
+     - 5.40
+     - neighbour3_0_d
+     - 0.150
+     - rfa1_0_d
+   * - ff
+     - 2
+     - 3.56
+     - rfa2_0_db
+     - 0.039
+     - after_1_a1
+   * - sf
+     - 5
+     - 4.86
+     - neighbour3_0_d
+     - 0.112
+     - after_0_db
+   * - fs
+     - 5
+     - 4.01
+     - neighbour0_0_d
+     - 0.059
+     - neighbour0_0_x
+
+The single-strike recovery budget of 10 ns is met at every corner. The largest off_rail_v, at ss, is a
+d strike 5 ns ahead of the rfa pulse, whose db is still coming back when the pulse starts. The cell
+holds in that run. Every upset is inside the rfa pulse, the case of the Partial refresh section.
 
 An upset inside the word's own access is a strike during the read of that word, while its wordline
 connects d and db to the precharged bitlines; the specification's single-node row names a holding
@@ -2171,7 +2216,9 @@ With this placement extracted, the charge ratio at ss is 1.819 (25.1 fC on the 1
 13.8 fC on the DICE reference, `signoff sim signoff/loftra.toml strike2 --corner ss`) against 1.797
 with the first placement. rw at tt reads and writes with no error, and the read-disturb rises of db
 and d are 0.260 and 0.242 V against 0.258 and 0.252 V (`signoff sim signoff/loftra.toml rw --corner
-tt`). The supply power was not measured again with this cell.
+tt`), both with M11 and M9 still 0.3 um wide. With them at 0.5 um the extracted charge ratio is 1.925
+(25.6 against 13.3 fC, the reference now at equal width) in CI run ci-fa44e7d, and the extraction
+gives the same wiring on d, db, a1 and a2 to 0.05 fF.
 
 Layout failures met:
 

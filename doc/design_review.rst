@@ -33,7 +33,7 @@ estimated wire loads and name the run that made them.
      - Long pass and restore devices; a hold check prints the overdrive of M10 and M11.
      - hold bench at every corner; strike1 at sf and fs with the refresh 10 ns after the strike; access at
        ss -40 C
-     - hold overdrive of M11 0.10 V and of M10 0.25 V at sf, M10 0.16 V at fs (hold bench, design notes); strike1 recovery 41.8 ns at fs; read access 6.25 ns at ss -40 C
+     - hold overdrive of M11 0.10 V and of M10 0.25 V at sf, M10 0.16 V at fs (hold bench, design notes); strike1 recovery 41.8 ns at fs; read access 6.25 ns at ss -40 C. With the drawn cell and M11 and M9 0.5 um wide, strike1 recovery is 3.35 to 5.40 ns at every corner (ci-fa44e7d)
    * - R3
      - With the primary charge on d and a small secondary on a2 (stored 0) or a1 (stored 1), M11 or M10
        turns off and d floats to the Schmitt threshold with a few fC, a ratio of about 0.1 to an equal-width
@@ -64,7 +64,7 @@ estimated wire loads and name the run that made them.
      - serious
      - The strike evaluation holds the cell for 100 us after an a1 or a2 strike before the refresh.
      - strike1 at every corner
-     - no upset after the 100 us hold at any corner (strike1, ci-b2f737e); see case S2 below
+     - no upset after the 100 us hold at any corner (strike1, ci-b2f737e); see case S2 below. A db strike on a stored 0 right after a refresh also floats d, because M7 and M8 conduct when db falls below ground and discharge a2; strike1 prints that d stands at most 0.112 V from its rail at the next refresh (off_rail_v, sf, ci-fa44e7d), and the cell holds
    * - R7
      - A strike run that stops with a simulator error scored as never flipping, and a read of the value dout
        already held gives no edge to time.
@@ -162,7 +162,7 @@ bench or run that covers it. Status figures are from the schematic with estimate
      - rfa is a partial refresh. strike1 sweeps 60 fC through a whole rfa pulse and a neighbour's rfp
        pulse, and every upset counts; strikes during a word's own access are printed apart.
      - refresh bench (one rfa pulse with db held at the wrong rail); strike1 at every corner
-     - open: the partial refresh was out of reach in three recorded attempts (design notes, Partial refresh); restore margins -0.28 to -0.56 V at every corner and crossing (refresh bench); 3 to 5 upsets in 70 runs at every corner, all in the rfa sweep (strike1, ci-e76352d); pending
+     - open: the partial refresh was out of reach in three recorded attempts (design notes, Partial refresh); restore margins -0.28 to -0.56 V at every corner and crossing (refresh bench); 2 to 5 upsets in 70 runs at every corner, all inside the rfa pulse (strike1, ci-fa44e7d); pending
    * - R13
      - A timer that follows channel or junction leakage spreads by four orders of magnitude over the
        corners, while the drift that it must outrun is mostly gate tunnelling.
@@ -170,20 +170,20 @@ bench or run that covers it. Status figures are from the schematic with estimate
      - The period is set by a self-cascode reference current charging a MIM capacitor.
      - timer bench at every corner and both temperature ends; retention bench with the lowest M10
        and M11 overdrive in the last of five intervals
-     - interval 31.4 to 81.1 us at every corner and both ends (timer, ci-e76352d); retention read no error at every corner, lowest overdrive 0.22 V at sf (ci-e76352d); mismatch open after nine recorded attempts
+     - interval 31.4 to 81.1 us at every corner and both ends (timer, ci-fa44e7d); retention read no error at every corner, lowest overdrive 0.23 V at fs (ci-fa44e7d); mismatch open after nine recorded attempts
    * - R14
      - The standby budget did not add up once the refresh charge and the boost were counted.
      - serious
      - Budget recounted; every part must shrink, and the row stays pending with its best figure.
      - standby at ff over two intervals with the refresh, timer and sequencer parts printed apart
-     - open: 1.885 uA at ff (standby, ci-e76352d); pending
+     - open: 2.083 uA at ff (standby, ci-fa44e7d), 1.885 uA before M11 and M9 were widened and the read wordline gated; pending
    * - R15
      - The write refresh and the boost take the supply power past 100 uW.
      - serious
      - rf and rfb are driven to the rail from the supply and only the last part comes from the boost
        capacitors.
      - power at tt with the write refresh and the boost
-     - open: 121.92 uW at tt with the drawn cell (signoff sim signoff/loftra.toml power --corner tt --out build/p3_tt, after the read wordline pulse and the periphery resizing); pending
+     - open: 121.60 uW at tt with the drawn cell (power, ci-fa44e7d), after the read wordline pulse and the periphery resizing; pending
    * - R16
      - A 0.1 fC bisection at two strike times and holds of a whole interval would take about 300 CPU
        minutes in all.
@@ -201,4 +201,4 @@ bench or run that covers it. Status figures are from the schematic with estimate
      - rfa has its own refresh pulse generator, with its own delay and a driver for 16 rows.
      - pulse bench at every corner and both temperature ends; rfp_row_select row with the planted
        fault that removes the row select
-     - rfa 3.2 to 7.1 ns and rfp 0.9 to 2.0 ns wide (pulse bench); unselected rf 1.6 uV at tt (ci-e76352d); the planted fault was caught (faults, ci-e76352d)
+     - rfa 3.2 to 7.1 ns and rfp 0.9 to 2.0 ns wide (pulse bench); unselected rf 1.7 uV at tt (ci-fa44e7d); the planted fault was caught (faults, ci-fa44e7d)

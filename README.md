@@ -24,19 +24,19 @@ din[15:0] --> [ per column: precharge, write driver, sense amplifier with SR lat
 
 The bit cell is drawn (layout/cell13t.tcl) and every macro bench simulates its extraction; the
 periphery is simulated from its schematic with estimated wire loads. Every figure comes from `.ci/run`
-on a clean clone of commit e76352d beside ../shared with an empty HOME (run ci-e76352d), whose last
+on a clean clone of commit fa44e7d beside ../shared with an empty HOME (run ci-fa44e7d), whose last
 lines were SIGNOFF PASS for signoff/cell13t.toml and SIGNOFF OPEN for signoff/loftra.toml.
 
 | row | limit | measured | where | status |
 |---|---|---|---|---|
 | rw_typical, rw_corners: read and write errors | 0 | 0 at each corner | tt, ss, ff, sf, fs | met |
 | rw_mismatch: cellrw errors, 40 samples | 0 | 0 in 80 runs | ss, -40 and 85 C | met |
-| read_access | at most 10 ns | 6.30 ns at 85 C (before the read wordline pulse), 6.29 ns at -40 C | ss | met |
-| retention: errors after five intervals | 0 | 0 at every corner; lowest M10 / M11 overdrive in the last interval 0.38 / 0.42 V (tt), 0.35 / 0.35 (ss), 0.46 / 0.55 (ff), 0.28 / 0.22 (sf), 0.25 / 0.26 V (fs) | every corner | met |
-| standby_leakage | at most 1 uA | 1.885 uA (quiet 1.645, refresh 0.230, timer 0.010, vddl 0.318 uA) | ff | missed, pending |
-| single_node_60fc | 0 | 4, 3, 3, 5 and 5 upsets in 70 runs at tt, ss, ff, sf and fs, all in the sweep through the rfa pulse | every corner | missed, pending |
-| charge_ratio | at least 1.3 | 1.80 (13T 24.8 fC on d then a2 of a stored 0, extracted; DICE 13.8 fC, schematic) | ss | met |
-| supply_power | at most 100 uW | 121.92 uW, 8 wordline pulses in 8 accesses (power bench alone, after attempts 2 and 3 of the design notes; 135.05 uW before them) | tt | missed, pending |
+| read_access | at most 10 ns | 6.30 ns at -40 C, 6.29 ns at 85 C | ss | met |
+| retention: errors after five intervals | 0 | 0 at every corner; lowest M10 / M11 overdrive in the last interval 0.37 / 0.44 V (tt), 0.33 / 0.39 (ss), 0.46 / 0.53 (ff), 0.27 / 0.26 (sf), 0.23 / 0.25 V (fs) | every corner | met |
+| standby_leakage | at most 1 uA | 2.083 uA (quiet 1.845, refresh 0.229, timer 0.010, vddl 0.318 uA) | ff | missed, pending |
+| single_node_60fc | 0 | 2, 5, 2, 5 and 5 upsets in 70 runs at tt, ss, ff, sf and fs, all inside the rfa pulse; slowest recovery 5.40 ns (ss) | every corner | missed, pending |
+| charge_ratio | at least 1.3 | 1.92 (13T 25.6 fC on d then a2 of a stored 0, extracted; DICE 13.3 fC, schematic) | ss | met |
+| supply_power | at most 100 uW | 121.60 uW, 8 wordline pulses in 8 accesses (135.05 uW before attempts 2 and 3 of the design notes) | tt | missed, pending |
 | timer_start: first tick after the ramp | at most 45 us | 8.1 to 19.1 us | every corner, both ends | met |
 | rfp_row_select: rf of an unselected row during rfp | within 0.12 V | 1.6 uV | tt | met |
 | cell_read_current (signoff/cell13t.toml) | at least 2 uA | 18.1 uA at ss 85 C, extracted | tt, ss, ff, both ends | met, SIGNOFF PASS |
