@@ -2328,8 +2328,23 @@ is off its word, and any overlap of precharge and write driver.
      - 0
      - 0
      - 134.07
+   * - commit fa44e7d, opposite-corner placement, M11 and M9 0.5 um, periphery of supply power attempt 3
+     - tt
+     - failed
+     -
+     -
+     -
+     -
 
-The other corners were not run.
+On commit fa44e7d (`STRIKE_WORKERS=3 signoff sim signoff/loftra.toml pattern16 --corner tt`, which
+shared the machine with a CI run) segments 0 and 2 both stopped at 505 ns with a time step too small,
+reported at the kit buffer that drives clk (segment 0) and rst_n (segment 2). In both segments 505 ns
+is the clock edge of tick 3 in the write of word 12, inside its wordline. The bench counts such a stop
+as a failure. Segments 1 and 3 were stopped by hand after about 40 and 10 CPU minutes, so that a later
+CI run had the machine alone. The run of commit 1476d35, with the same bench, passed the same writes,
+so the cause lies in a change between the two (the wider M11 and M9, the opposite-corner layout, or
+the periphery of supply power attempts 2 and 3) or in the solver alone. It has not been analysed,
+and the item is on the pending list. The other corners were not run.
 
 CPU time of CI
 ~~~~~~~~~~~~~~
