@@ -2343,8 +2343,11 @@ is the clock edge of tick 3 in the write of word 12, inside its wordline. The be
 as a failure. Segments 1 and 3 were stopped by hand after about 40 and 10 CPU minutes, so that a later
 CI run had the machine alone. The run of commit 1476d35, with the same bench, passed the same writes,
 so the cause lies in a change between the two (the wider M11 and M9, the opposite-corner layout, or
-the periphery of supply power attempts 2 and 3) or in the solver alone. It has not been analysed,
-and the item is on the pending list. The other corners were not run.
+the periphery of supply power attempts 2 and 3) or in the solver alone. The raw file of segment 0 up
+to the stop shows the write going on normally: d of word 12 moves from 1.2 to 0.08 V in column 0 and
+from 0 to 0.84 V in column 15, and the supply current falls from 1.5 mA to 0.15 mA. The solver
+reached the clock edge at 505 ns after steps that had grown to 0.8 ns, and the next step collapsed
+there. That points to the solver, but it has not been shown, and the item is on the pending list. The other corners were not run.
 
 CPU time of CI
 ~~~~~~~~~~~~~~
