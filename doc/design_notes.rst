@@ -2378,6 +2378,12 @@ at one corner against the bench before it, cut the benches without changing what
   for the whole of .ci/run, while the CPU minutes that the benches report sum to 183.6; the two are
   counted differently (the benches' own rusage against the shell's children), and both are under
   200.
+- On a fresh clone of commit b3144d3, with the machine otherwise idle, .ci/run took 33 minutes, 211.9
+  user and 0.7 system CPU minutes, and the benches report 213.8 (rw 55.5, retention 43.0, strike1
+  31.1, access 18.7, strike2 16.8, standby 12.7, cellrw 12.0, power 10.3, timer 8.9, pulse 4.7). That
+  is over the 200 allowed, mostly in rw and retention after the read wordline gating and the cell
+  changes, and is on the pending list. The run of commit fa44e7d before it shared the machine with a
+  pattern16 run and reported 274.8 user minutes, which is not a measure of CI alone.
 
 The macro benches' time goes into the kit's PSP model evaluation of 2837 devices in the critical
 path (16 row drivers of 56 devices, 896 in all, the sequencer 434, the columns 1283): at tt rw spent

@@ -69,10 +69,10 @@ python3 with numpy and pytest, the IHP SG13G2 kit under PDK_ROOT, and `signoff`,
 sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN
 means that every failed item is on the list in signoff/pending.
 
-The CI run ci-e76352d took 28 minutes of wall time on 8 cores; the shell's `times` printed 180.5
-user and 0.7 system CPU minutes and the benches' own reports sum to 183.6, within the 200 CPU
-minutes that CI allows; the CPU time of each bench is printed at the end
-of the CI log. Strikes inside the struck word's own access, which no row judges, run outside CI as
+The last CI run, on a fresh clone of commit b3144d3 with the machine otherwise idle, took 33 minutes
+of wall time on 8 cores; the shell's `times` printed 211.9 user and 0.7 system CPU minutes and the
+benches' own reports sum to 213.8, over the 200 CPU minutes that CI allows (on the pending list).
+The CPU time of each bench is printed at the end of the CI log. Strikes inside the struck word's own access, which no row judges, run outside CI as
 `make strike1-access` (17.4 CPU minutes for the five corners; results in doc/design_notes.rst,
 Strike benches). `make pattern16` writes and reads all 16 words, a checkerboard and its inverse, on
 the whole extracted array, about 134 CPU minutes a corner (results in doc/design_notes.rst, Full
