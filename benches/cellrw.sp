@@ -3,6 +3,7 @@ cellrw: critical cell writes and reads both values through its column
 .include $ROOT/spice/wire_loads.sp
 .include $ROOT/spice/cell_loads.sp
 .include $ROOT/spice/column.sp
+.include $ROOT/spice/phase_buffers.sp
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -18,13 +19,11 @@ Vse se_source 0 PULSE(0 {vdd} 65n 100p 100p 9.9n 80n)
 Vdin din_source 0 PULSE(0 {vdd} 8n 100p 100p 79.9n 160n)
 Vrfa rfa_source 0 0
 
-Xbuffer_pre pre_n pre_n_source vdd vss sg13g2_buf_4
-Xbuffer_wl_en wl_en wl_en_source vdd vss sg13g2_buf_4
-Xbuffer_wen wen wen_source vdd vss sg13g2_buf_4
-Xbuffer_rs rs rs_source vdd vss sg13g2_buf_4
+* the macro's phase buffers, so a read has its short wordline pulse
+Xphase pre_n_source wen_source rs_source wl_en_source se_source pre_n wen rs wl_en se vdd vss phase_buffers
+Xwl_en_wire wl_en vss decoder_wire
 Xpulse rs rfp vdd vss pulse_generator
 Xrfp_wire rfp vss decoder_wire
-Xbuffer_se se se_source vdd vss sg13g2_buf_4
 Xbuffer_din din din_source vdd vss sg13g2_buf_1
 Xbuffer_rfa rfa rfa_source vdd vss sg13g2_buf_1
 Xphase_wire pre_n wen se vss phase_wire

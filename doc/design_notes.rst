@@ -1473,8 +1473,10 @@ Testbench cellrw
 
 The testbench places the critical cell (row 15) in a column_edge, with one row_driver, a wordline_load and
 the wordline wire on row 15. Row 14 is held idle. The phases come from pulse sources with 100 ps edges
-through kit buffer cells and follow the access sequence at 5 ns a tick, with accesses 40 ns apart starting
-at 10 ns. rs drives the real pulse generator in ticks 1 to 4 of a read and ticks 5 and 6 of a write. The sequence is write 1, read, write 0, read, repeated once. The cell starts at 0 and dout starts
+through the macro's phase buffers (spice/phase_buffers.sp), so a read has the short wordline pulse of
+the macro and a write keeps both ticks, and follow the access sequence at 5 ns a tick, with accesses
+40 ns apart starting at 10 ns. Until commit c90cb45 the phases went through plain kit buffers, which
+gave reads a wordline of two ticks. rs drives the real pulse generator in ticks 1 to 4 of a read and ticks 5 and 6 of a write. The sequence is write 1, read, write 0, read, repeated once. The cell starts at 0 and dout starts
 low, so each read follows a read of the other value and every read has a dout edge.
 
 .. table:: Figures
@@ -1510,6 +1512,21 @@ Schematic, `signoff sim signoff/loftra.toml cellrw --corner NAME --samples 0`, a
    ss, -40 C, 3 samples 0      1056.8..1057.4 775.8..959.5   0.547 max
    ss, 85 C, 3 samples  0      1054.8..1055.5 1043.1..1051.9 0.550 max
    ==================== ====== ============== ============== ==========
+
+With the phase buffers and the read wordline pulse (`signoff sim signoff/loftra.toml cellrw --corner
+ss`, 40 samples at each temperature, drawn cell extracted, periphery schematic):
+
+.. table:: cellrw through the phase buffers, ss 1.08 V, 40 samples each
+
+   ============ ====== ============== ============== ==========
+   temperature  errors read1_split_mv read0_split_mv se_dout_ns
+   ============ ====== ============== ============== ==========
+   -40 C        0      262.8..379.3   286.8..480.9   0.720 max
+   85 C         0      324.3..441.6   411.9..645.6   0.737 max
+   ============ ====== ============== ============== ==========
+
+The lowest split, 262.8 mV, is 1.75 times the 150 mV of the read budget. The table above it and the
+paragraph below were measured with the two-tick wordline.
 
 The bitline that is read falls close to vss before se in every run, so cellrw exercises the sense
 amplifier at a full split. The sense amplifier was therefore also characterised alone at ss, 1.08 V, with
@@ -2385,6 +2402,23 @@ at one corner against the bench before it, cut the benches without changing what
   changes, and is on the pending list. The run of commit fa44e7d before it shared the machine with a
   pattern16 run and reported 274.8 user minutes, which is not a measure of CI alone.
 
+The rw deck that signoff sim wrote at tt on commit c90cb45, run by hand with `rusage all` (drawn
+cell extracted, periphery schematic), showed the following.
+
+- The transient's operating point took 147 s, against 21 s for `op` on the same deck, with the same
+  1040 gmin-stepping iterations. With the .ic lines taken out it took 21 s. ngspice applies each .ic
+  node in every operating-point iteration by a search over every node of the matrix, so the 262 .ic
+  nodes of rw cost about 0.12 s an iteration on its 10904 equations. Source stepping in place of gmin
+  stepping took 108 s, a direct operating point fell back to gmin stepping and took 165 s, and a gmin
+  factor of 4 took 183 s.
+- With the KLU solver (`.option klu`) the whole rw run took 473 s against 656 s, over the same 5706
+  time points, and gave the same errors and read-disturb rises (0.25625 and 0.18081 V). The
+  operating point took 85 s of that, the matrix factor time fell from 52 to 15 s and the load time
+  from 442 to 366 s. KLU is now an option of every bench of the macro configuration. The timer bench
+  at ff gave the same intervals with it (31.5 and 81.1 us at 85 and -40 C).
+- A maximum step of 500 ps or 1 ns in rw at tt cut the transient from 522 to 452 s and moved the
+  read-disturb rises by under 1 mV; it was not kept.
+
 The macro benches' time goes into the kit's PSP model evaluation of 2837 devices in the critical
 path (16 row drivers of 56 devices, 896 in all, the sequencer 434, the columns 1283): at tt rw spent
 437 of its 496 s loading the matrix over 5645 time points.
@@ -2553,7 +2587,8 @@ read_errors 0 (signoff sim signoff/loftra.toml access --corner ss --at temp=-40 
 build/acc3_ss_m40). The sense amplifier offset with the 2 um tail was -11 to 15 mV with a sigma of
 8.4 mV over 20 samples at ss -40 C, against -13 to 15 mV and 9.3 mV before (signoff sim
 signoff/loftra.toml sense --corner ss --samples 20 --at temp=-40 --out build/sense3_ss_m40). cellrw
-itself drives wl_en from its own source, so rw_mismatch does not see the shorter read wordline. rw at
+then drove wl_en from its own source, so rw_mismatch did not see the shorter read wordline; it now
+takes its phases through the phase buffers (Testbench cellrw above). rw at
 ss gave errors 0, read_errors 0, overlap_ns 0, disturb_db_v 0.20783 and disturb_d_v 0.21397 (signoff
 sim signoff/loftra.toml rw --corner ss --out build/rw3_ss). rw at fs, standby and pulse were not run
 after these attempts.
