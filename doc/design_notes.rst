@@ -262,7 +262,9 @@ neighbour pair needs C x 0.54 V / 0.15 = 12.7 fC, close to the 14.6 fC found.
 
 A DICE cell of equal gate area instead of equal width would be 6.8 times as wide. Its upsetting charge
 grows at least in proportion (5.84 um to 6.84 um raised it from 12.7 fC to 16.6 fC), so it would need
-about 100 fC and the ratio against it would be about 0.15.
+about 100 fC and the ratio against it would be about 0.15. strike2 now searches that cell (Strike
+benches below): it found 71.2 fC and a ratio of 0.36, so the estimate was pessimistic by a factor
+of 2.4.
 
 Strike benches
 ~~~~~~~~~~~~~~
@@ -447,8 +449,41 @@ cell, and these are printed apart.
 strike2 scans every ordered pair at both strike times on a coarse grid of 21 charges from 2 to
 500 fC, then bisects to 0.1 fC the pairs whose bracket starts below 1.3 times the lowest upsetting
 charge, in each cell. Every pair's bracket is printed. ratio_equal_cap repeats the search on the
-weakest DICE pair with the cell's MIM capacitor added to each of x1 to x4. A unit test shows that two
+weakest DICE pair with the cell's MIM capacitor added to each of x1 to x4, and ratio_equal_area on
+the same pair of a DICE whose widths are all scaled by the ratio of the two cells' gate areas (W x L
+of every MOS of each netlist), with every length still 0.13 um. A unit test shows that two
 pairs 0.3 fC apart that share a coarse bracket come out different after the fine bisection.
+
+strike2 at ss on commit cc72b7d with the equal-area search (`STRIKE_WORKERS=3 signoff sim
+signoff/loftra.toml strike2 --corner ss`, drawn 13T cell extracted, DICE schematic) gave:
+
+.. list-table:: Charge ratio against three DICE references, ss, 1.08 V, 85 C
+   :header-rows: 1
+
+   * - reference
+     - gate area (um2)
+     - weakest pair
+     - upsetting charge (fC)
+     - ratio of 25.6 fC to it
+   * - DICE of equal total width (the specification's)
+     - 0.723
+     - stored 0, x1 then x4
+     - 13.3
+     - 1.925
+   * - same, with the 13T cell's 2.8 x 2.8 um MIM on each node
+     - 0.723
+     - stored 0, x1 then x4
+     - 51.6
+     - 0.496
+   * - same, widths scaled 6.37 times to the 13T cell's 4.605 um2
+     - 4.605
+     - stored 0, x1 then x4
+     - 71.2
+     - 0.360
+
+The bracket of the equal-area pair was (71.1, 71.2) fC. The 13T cell's margin over DICE comes from
+its MIM capacitor and its long devices, which a DICE of the same gate area or added capacitance would
+also have. The run took 19.84 CPU minutes.
 
 The tables below are from the first circuit, before the refresh path, with the 37-run plan of that
 time.

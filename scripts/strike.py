@@ -11,6 +11,7 @@ import refresh
 import spiceraw
 
 ROOT = Path(__file__).resolve().parent.parent
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 RISE, FALL = 5e-12, 50e-12
 SECONDARY = 0.15
@@ -57,6 +58,8 @@ CELLS = {
         "state": ("x1", "x2", "x3", "x4"),
     },
 }
+# the DICE reference scaled to the 13T cell's gate area, for the equal-area ratio
+CELLS["dice12t_area"] = CELLS["dice12t"]
 SIGNALS = ("plt", "pln", "ph", "rs", "pre", "wl_en", "wen", "se", "tick")
 
 ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|error:|timestep too small|simulation\(s\) aborted|"
@@ -199,7 +202,7 @@ def level_schedule(cell, stored, interval, tick_width):
     access(windows, WRITE_TARGET, "target", True)
     # din returns low after the writes, as the strike runs hold it
     din = [(0.0, 1 - stored), (WRITE_TARGET, stored), (READ_TARGET, 0)]
-    if cell == "dice12t":
+    if cell != "cell13t":
         return Schedule(windows, din, stop=SETTLE)
     access(windows, READ_TARGET, "target", False)
     ticks(windows, [FIRST_TICK], tick_width)
@@ -318,8 +321,8 @@ def driven_nodes():
     return {"0", "vdd"} | {f"{signal}_src" for signal in SIGNALS + ("din",)}
 
 
-def mim_on_d(netlist):
-    """(w, l, other node) of the cap_cmim on d of cell13t in a netlist, None without one."""
+def subckt_lines(netlist, name):
+    """The lines of one subcircuit of a netlist, header and .ends included, continuations joined."""
     lines = []
     for line in Path(netlist).read_text().splitlines():
         if line.startswith("+") and lines:
@@ -329,16 +332,58 @@ def mim_on_d(netlist):
     inside, found = False, []
     for line in lines:
         fields = line.split()
-        if not fields:
+        if fields and fields[0].lower() == ".subckt" and len(fields) > 1:
+            inside = fields[1] == name
+        if inside:
+            found.append(line)
+            if fields and fields[0].lower().startswith(".ends"):
+                return found
+    raise StrikeError(f"no subcircuit {name} in {netlist}")
+
+
+def parameters_of(fields):
+    return dict(field.lower().split("=", 1) for field in fields if "=" in field)
+
+
+def gate_area_um2(netlist, name):
+    """Summed W x L of the MOS devices of one subcircuit."""
+    area = 0.0
+    for line in subckt_lines(netlist, name)[1:-1]:
+        fields = line.split()
+        if not any(field.lower() in MOS_MODELS for field in fields):
             continue
-        if fields[0].lower() == ".subckt" and len(fields) > 1:
-            inside = fields[1] == "cell13t"
-            continue
-        if fields[0].lower().startswith(".ends"):
-            inside = False
-            continue
-        if inside and "cap_cmim" in (field.lower() for field in fields) and "d" in fields[1:3]:
-            parameters = dict(field.lower().split("=", 1) for field in fields if "=" in field)
+        parameters = parameters_of(fields)
+        if "w" not in parameters or "l" not in parameters:
+            raise StrikeError(f"MOS device without w or l: {line}")
+        count = spice_number(parameters.get("m", "1"))
+        area += spice_number(parameters["w"]) * spice_number(parameters["l"]) * count * 1e12
+    if area <= 0:
+        raise StrikeError(f"no MOS device in {name}")
+    return area
+
+
+def equal_area_dice(netlist):
+    """dice12t as dice12t_area, every width scaled so that its gate area is that of cell13t."""
+    scale = gate_area_um2(netlist, "cell13t") / gate_area_um2(netlist, "dice12t")
+    lines = [f"* dice12t widened {scale:.3f} times to the gate area of cell13t"]
+    for line in subckt_lines(netlist, "dice12t"):
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            fields[1] = "dice12t_area"
+        elif any(field.lower() in MOS_MODELS for field in fields):
+            fields = [f"w={spice_number(field[2:]) * scale:.4e}" if field.lower().startswith("w=") else field
+                      for field in fields]
+        lines.append(" ".join(fields))
+    return lines
+
+
+def mim_on_d(netlist):
+    """(w, l, other node) of the cap_cmim on d of cell13t in a netlist, None without one."""
+    found = []
+    for line in subckt_lines(netlist, "cell13t")[1:-1]:
+        fields = line.split()
+        if "cap_cmim" in (field.lower() for field in fields) and "d" in fields[1:3]:
+            parameters = parameters_of(fields)
             if "w" not in parameters or "l" not in parameters:
                 raise StrikeError(f"cap_cmim on d without w or l: {line}")
             other = fields[2] if fields[1] == "d" else fields[1]
@@ -389,9 +434,11 @@ def slice_deck(cell, stored, schedule, environment, strikes=(), levels=None, mim
     if cell == "cell13t":
         lines.append("xcell bl blb wl_t wlb_t rf_t rfb_t wcb vdd 0 cell13t")
     else:
-        lines.append("xcell bl blb wl_t vdd 0 dice12t")
+        if cell == "dice12t_area":
+            lines += equal_area_dice(environment["netlist"])
+        lines.append(f"xcell bl blb wl_t vdd 0 {cell}")
     # the drawn 13T cell carries its own wiring in its extraction
-    if cell == "dice12t":
+    if cell != "cell13t":
         for node in CELLS[cell]["nodes"]:
             lines.append(f"xwire_{node} xcell.{node} 0 cell_node_wire")
     if mim:

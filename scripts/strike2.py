@@ -71,12 +71,12 @@ def main():
 
     # the DICE with the 13T cell's MIM on each of its four nodes, on its weakest pair alone
     status = 0
+    stored = int(worstdice.split("stored ")[1][0])
+    pair = next(pair for pair in strike.ordered_pairs("dice12t", stored)
+                if pair_name("dice12t", stored, *pair) == worstdice)
     if mim:
         width, length, _ = mim
         print(f"mim_area_um2 = {width * length * 1e12:.3f}")
-        stored = int(worstdice.split("stored ")[1][0])
-        pair = next(pair for pair in strike.ordered_pairs("dice12t", stored)
-                    if pair_name("dice12t", stored, *pair) == worstdice)
         try:
             with concurrent.futures.ProcessPoolExecutor(max_workers=1) as pool:
                 capped, _ = strike.search({"dice12t": {worstdice: dice_run(environment, prepared, stored, *pair, mim)}},
@@ -93,6 +93,29 @@ def main():
         print("no cap_cmim on d of cell13t, so the equal-capacitance DICE is the DICE above")
         print("mim_area_um2 = 0")
         print(f"ratio_equal_cap = {q13 / qdice:.4f}")
+
+    # the DICE widened to the 13T cell's gate area, on the weakest pair of the DICE above
+    try:
+        area13 = strike.gate_area_um2(environment["netlist"], "cell13t")
+        area_dice = strike.gate_area_um2(environment["netlist"], "dice12t")
+        print(f"gate_area_13t_um2 = {area13:.3f}")
+        print(f"gate_area_dice_um2 = {area_dice:.3f}")
+        folder = environment["folder"] / "strike2" / (worstdice.replace(" ", "_").replace(",", "") + "_area")
+        levels, _, _ = strike.settle_levels(folder.parent / f"levels_dice12t_area_{stored}", "dice12t_area", stored,
+                                            environment)
+        run = strike.PairRun(worstdice, folder, "dice12t_area", stored, *pair, strike.dice_strike(), levels,
+                             environment)
+        with concurrent.futures.ProcessPoolExecutor(max_workers=1) as pool:
+            wide, _ = strike.search({"dice12t_area": {worstdice: run}},
+                                    lambda function, *jobs: list(pool.map(function, *jobs)))
+    except strike.StrikeError as error:
+        print(f"strike2: equal-area DICE: {error}", file=sys.stderr)
+        wide, status = None, 1
+    if wide:
+        low, high = wide["dice12t_area"][worstdice]
+        print(f"pair {worstdice} at equal gate area: ({low:g}, {high:g}) fC")
+        print(f"qdice_area_fc = {high:.2f}")
+        print(f"ratio_equal_area = {q13 / high:.4f}")
     print(f"cpu_minutes = {cpu_minutes():.2f}")
     return status
 

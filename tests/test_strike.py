@@ -300,3 +300,30 @@ def test_extension_waits_for_the_next_refresh():
     dice = strike.extended(strike.dice_strike(), 1)
     assert dice.judge == pytest.approx(strike.BEFORE + strike.DICE_JUDGE + strike.DICE_EXTEND)
     assert "tick" not in dice.windows
+
+
+def test_gate_area_and_equal_area_dice(tmp_path):
+    path = tmp_path / "cells.spice"
+    cell = (".subckt cell13t bl blb wl wlb rf rfb wcb vdd vss\n"
+            "X0 bl wl d vss sg13_lv_nmos ad=0.1p w=0.2u l=0.13u\n"
+            "X1 a1 rfb db vdd sg13_lv_pmos w=2u\n+ l=1u\n"
+            "X2 d vss cap_cmim w=3u l=3u\n.ends\n")
+    dice = (".subckt dice12t bl blb wl vdd vss\n"
+            "XMP1 x1 x2 vdd vdd sg13_lv_pmos w=0.35u l=0.13u ng=1 m=1\n"
+            "XMN1 x1 x4 vss vss sg13_lv_nmos w=0.52u l=0.13u ng=1 m=2\n.ends\n")
+    path.write_text(cell + dice)
+    # the MIM capacitor is no gate; m counts
+    assert strike.gate_area_um2(path, "cell13t") == pytest.approx(0.026 + 2.0)
+    assert strike.gate_area_um2(path, "dice12t") == pytest.approx(0.35 * 0.13 + 2 * 0.52 * 0.13)
+    scale = 2.026 / (0.35 * 0.13 + 2 * 0.52 * 0.13)
+    lines = strike.equal_area_dice(path)
+    assert lines[1].split()[:2] == [".subckt", "dice12t_area"]
+    widths = [strike.spice_number(field[2:]) for line in lines for field in line.split() if field.startswith("w=")]
+    assert widths == [pytest.approx(0.35e-6 * scale, rel=1e-3), pytest.approx(0.52e-6 * scale, rel=1e-3)]
+    assert lines[-1] == ".ends"
+    path.write_text(dice)
+    with pytest.raises(strike.StrikeError):
+        strike.gate_area_um2(path, "cell13t")
+    path.write_text(".subckt cell13t a b\nX0 a b b b sg13_lv_nmos w=1u\n.ends\n")
+    with pytest.raises(strike.StrikeError):
+        strike.gate_area_um2(path, "cell13t")
