@@ -2387,6 +2387,13 @@ is off its word, and any overlap of precharge and write driver.
      -
      -
      -
+   * - commit c90cb45 with the 100 ps step limit of the commit that follows it, before the KLU solver
+     - tt
+     - 32
+     - 6
+     - 0
+     - 0
+     - 160.87
 
 On commit fa44e7d (`STRIKE_WORKERS=3 signoff sim signoff/loftra.toml pattern16 --corner tt`, which
 shared the machine with a CI run) segments 0 and 2 both stopped at 505 ns with a time step too small,
@@ -2399,7 +2406,19 @@ the periphery of supply power attempts 2 and 3) or in the solver alone. The raw 
 to the stop shows the write going on normally: d of word 12 moves from 1.2 to 0.08 V in column 0 and
 from 0 to 0.84 V in column 15, and the supply current falls from 1.5 mA to 0.15 mA. The solver
 reached the clock edge at 505 ns after steps that had grown to 0.8 ns, and the next step collapsed
-there. That points to the solver, but it has not been shown, and the item is on the pending list. The other corners were not run.
+there. That points to the solver, but it has not been shown.
+
+The segments then ran with a time step of at most 100 ps, as in rw, in place of a whole tick
+(`STRIKE_WORKERS=4 signoff sim signoff/loftra.toml pattern16 --corner tt`, 43 minutes on four
+simulators) and passed, with every read right and every cell holding its word at the end of each
+segment. A run with the tick as the step limit and the hold benches' 1e13 ohm node shunt stopped
+sooner, at 45 ns in segment 0 and 25 ns in segment 1, again with a time step too small at the kit
+buffer that drives clk, so the shunt was not kept. A short copy of segment 0 with the writes of words
+10 to 12 alone and the tick as the step limit passed, so the stop depends on the solver's history and
+not on the write of word 12. ngspice applies every .ic node in each operating-point iteration by a
+search over every node, which cost rw 0.12 s an iteration (CPU time of CI below); a segment carries
+1312 .ic nodes on the whole array, so its operating point is likely a large share of its time, but
+that was not measured.
 
 CPU time of CI
 ~~~~~~~~~~~~~~

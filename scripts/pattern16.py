@@ -16,6 +16,9 @@ from waveform import crossings, value_at  # noqa: E402
 WORDS = 16
 # macro benches' operating point, as in rw (gmin stepping from the start)
 OPTIONS = ".option noopiter gminfactor=2"
+# rw's step limit; with a whole tick the clock buffer's input edge stopped segments with a time step
+# too small, and the hold benches' node shunt made that come sooner (design notes, Full 16-word pattern)
+MAXIMUM_STEP = 100e-12
 # (access index, tick rise after its start); the ticks are placed by hand, not timed by the refresh
 # timer, whose interval is 30 us or more
 TICKS = [(5, 2 * TICK + 1e-9),     # write of word 5: its wordline
@@ -72,7 +75,7 @@ def segment_job(arguments):
     extra = ["v(xmacro.pre_n)", "v(xmacro.wen)"] + nodes
     name = f"pattern16_{index}"
     data = run_macro(env, name, deck(env, name, "macro", stimulus, [], tick_pwl(env, ticks, width), stop,
-                                     maximum_step=TICK, options=OPTIONS, extra=extra))
+                                     maximum_step=MAXIMUM_STEP, options=OPTIONS, extra=extra))
 
     lines = []
     pulses = list(crossings(data["time"], data["v(xmacro.rfa)"], env.vdd / 2, "rise", 0, stop))
