@@ -2387,7 +2387,7 @@ is off its word, and any overlap of precharge and write driver.
      -
      -
      -
-   * - commit c90cb45 with the 100 ps step limit of the commit that follows it, before the KLU solver
+   * - commit c90cb45 with the 100 ps step limit of commit 62269d8, before the KLU solver
      - tt
      - 32
      - 6
