@@ -2215,8 +2215,15 @@ leaves the wcb node of its bitline load floating, and both were rerun with
 Three findings are kept open. At ss -40 C a flipping write leaves M10 with 18 mV of overdrive, as at
 the ss corner's own cold end (rfp_boost on the pending list). At ff 85 C and 1.08 V the timer's
 interval falls to 28.3 us, below the 30 us that the standby budget assumed. The idle row driver
-leaks 21.0 nA at ff 85 C and 1.08 V, twice its figure at 1.32 V, and the cause has not been
-looked for. The passives were not run against the transistors at crossed corners (res and cap of
+leaked 21.0 nA at ff 85 C and 1.08 V, twice its figure at 1.32 V. That figure is the larger of the
+two measured row drivers' supply currents averaged from 70 to 90 ns, after rfa and rfp have pulsed
+both, and is not their DC leakage. A DC operating point of one row driver at ff 85 C (ngspice op by
+hand, schematic, inputs held at the rails) gives 6.2 nA unaddressed and 9.3 nA addressed at 1.08 V,
+against 8.9 and 12.4 nA at 1.32 V, so the leakage itself follows the supply. The window therefore
+still holds the settling of the boosted nodes after the pulses, which is slower at 1.08 V; the
+waveforms were not examined. The pulse bench at ff 85 C and 1.08 V on commit 9cac1d1 gave 16.6 nA
+for the addressed and 7.1 nA for the unaddressed driver in that window (signoff sim
+signoff/loftra.toml pulse --corner ff --at vdd=1.08). The passives were not run against the transistors at crossed corners (res and cap of
 one corner with the devices of another), because the signoff corners fix both together.
 
 Cell layout
