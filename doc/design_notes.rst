@@ -2223,8 +2223,46 @@ against 8.9 and 12.4 nA at 1.32 V, so the leakage itself follows the supply. The
 still holds the settling of the boosted nodes after the pulses, which is slower at 1.08 V; the
 waveforms were not examined. The pulse bench at ff 85 C and 1.08 V on commit 9cac1d1 gave 16.6 nA
 for the addressed and 7.1 nA for the unaddressed driver in that window (signoff sim
-signoff/loftra.toml pulse --corner ff --at vdd=1.08). The passives were not run against the transistors at crossed corners (res and cap of
-one corner with the devices of another), because the signoff corners fix both together.
+signoff/loftra.toml pulse --corner ff --at vdd=1.08).
+
+The signoff corners fix the passives with the transistors, so the passives were crossed by hand for
+the timer alone, whose interval is set by a MIM capacitor. The timer deck that signoff sim wrote at
+ff 85 C on commit cc72b7d was run with the library sections of the other passive corner (ngspice by
+hand, schematic):
+
+.. list-table:: Refresh timer with crossed passives
+   :header-rows: 1
+
+   * - devices
+     - passives
+     - first tick (us)
+     - interval (us)
+     - current (nA)
+   * - ff, 1.32 V, 85 C
+     - bcs (the signoff corner)
+     - 10.9
+     - 31.5
+     - 9.5
+   * - ff, 1.32 V, 85 C
+     - wcs
+     - 17.7
+     - 36.4
+     - 9.3
+   * - ss, 1.08 V, -40 C
+     - bcs
+     - 9.6
+     - 31.3
+     - 3.0
+   * - ss, 1.08 V, -40 C
+     - wcs
+     - 12.0
+     - 34.4
+     - 2.9
+
+The interval moves by up to 16 % with the capacitor. At ff 85 C, where a1 and a2 drift fastest,
+retention kept 0.46 and 0.53 V of M10 and M11 overdrive at the 31.5 us interval (CI run
+ci-fa44e7d); retention with the 36.4 us interval of wcs passives was not run. The macro benches
+were not run with crossed passives.
 
 Cell layout
 -----------
