@@ -454,7 +454,7 @@ the same pair of a DICE whose widths are all scaled by the ratio of the two cell
 of every MOS of each netlist), with every length still 0.13 um. A unit test shows that two
 pairs 0.3 fC apart that share a coarse bracket come out different after the fine bisection.
 
-strike2 at ss on commit cc72b7d with the equal-area search (`STRIKE_WORKERS=3 signoff sim
+strike2 at ss on commit 32b5ef0 (`STRIKE_WORKERS=3 signoff sim
 signoff/loftra.toml strike2 --corner ss`, drawn 13T cell extracted, DICE schematic) gave:
 
 .. list-table:: Charge ratio against three DICE references, ss, 1.08 V, 85 C
@@ -2467,8 +2467,8 @@ segment. `PATTERN_CORNERS=ss make pattern16` on commit 9cac1d1 passed as well, i
 with the tick as the step limit and the hold benches' 1e13 ohm node shunt stopped
 sooner, at 45 ns in segment 0 and 25 ns in segment 1, again with a time step too small at the kit
 buffer that drives clk, so the shunt was not kept. A short copy of segment 0 with the writes of words
-10 to 12 alone and the tick as the step limit passed, so the stop depends on the solver's history and
-not on the write of word 12. ngspice applies every .ic node in each operating-point iteration by a
+10 to 12 alone and the tick as the step limit passed, which points to the solver's history rather
+than to the write of word 12. ngspice applies every .ic node in each operating-point iteration by a
 search over every node, which cost rw 0.12 s an iteration (CPU time of CI below); a segment carries
 1312 .ic nodes on the whole array, so its operating point is likely a large share of its time, but
 that was not measured.
@@ -2513,7 +2513,7 @@ The rw deck that signoff sim wrote at tt on commit c90cb45, run by hand with `ru
 cell extracted, periphery schematic), showed the following.
 
 - The transient's operating point took 147 s, against 21 s for `op` on the same deck, with the same
-  1040 gmin-stepping iterations. With the .ic lines taken out it took 21 s. ngspice applies each .ic
+  1040 gmin-stepping iterations. With the .ic lines taken out it took 24 s. ngspice applies each .ic
   node in every operating-point iteration by a search over every node of the matrix, so the 262 .ic
   nodes of rw cost about 0.12 s an iteration on its 10904 equations. Source stepping in place of gmin
   stepping took 108 s, a direct operating point fell back to gmin stepping and took 165 s, and a gmin
