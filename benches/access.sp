@@ -38,7 +38,8 @@ cbusy busy 0 5f
 
 .control
 set filetype=ascii
-tran 100p 250n
+* step limit as in rw
+tran 100p 250n 0 500p
 let pre_n = v(xmacro.xcore.pre_n)
 let wen = v(xmacro.xcore.wen)
 write access.raw v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15) pre_n wen 

@@ -36,7 +36,8 @@ cbusy busy 0 5f
 
 .control
 set filetype=ascii
-tran 100p 330n
+* step limit as in rw
+tran 100p 330n 0 500p
 let pre_n = v(xmacro.xcore.pre_n)
 let wen = v(xmacro.xcore.wen)
 let wl0 = v(xmacro.xcore.wl0)

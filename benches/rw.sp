@@ -35,7 +35,9 @@ cbusy busy 0 5f
 
 .control
 set filetype=ascii
-tran 100p 330n
+* a 500 ps step limit in place of the 100 ps that tran 100p implies cut the transient of rw at tt
+* by 13 % and moved its read-disturb rises by under 1 mV
+tran 100p 330n 0 500p
 let pre_n = v(xmacro.xcore.pre_n)
 let wen = v(xmacro.xcore.wen)
 let d15 = v(xmacro.xcore.xcolumn15.xcell15.d)

@@ -2524,7 +2524,27 @@ cell extracted, periphery schematic), showed the following.
   from 442 to 366 s. KLU is now an option of every bench of the macro configuration. The timer bench
   at ff gave the same intervals with it (31.5 and 81.1 us at 85 and -40 C).
 - A maximum step of 500 ps or 1 ns in rw at tt cut the transient from 522 to 452 s and moved the
-  read-disturb rises by under 1 mV; it was not kept.
+  read-disturb rises by under 1 mV.
+
+The CI run of commit e3d3f0a (`.ci/run` on a fresh clone beside ../shared, empty HOME, nothing else
+running) still took 201.5 user and 0.8 system CPU minutes, with the KLU solver, the equal-area DICE
+search in strike2 and the phase buffers in cellrw. The benches' own report, 205.2 minutes (rw 44.5,
+retention 39.7, strike1 35.3, strike2 19.9, access 16.1, cellrw 15.1, timer 12.5, power 10.5,
+standby 5.8, pulse 5.7), takes the elapsed time of every deck run, which exceeds its CPU time while
+more runs than cores share the machine. Two more changes followed, each compared at one corner:
+
+- rw, access and power step at most 500 ps. access at ss -40 C gave 6.2982 ns against 6.29889 ns,
+  read_errors 0, in 347 s against 465 s (signoff sim signoff/loftra.toml access --corner ss --at
+  temp=-40), and power at tt 121.37 uW against 121.604 uW, read_errors 0 and 8 wordline pulses, in
+  422 s against 629 s (signoff sim signoff/loftra.toml power --corner tt). The second figures of
+  each pair are from the CI run above, under its load.
+- The strike slices step at most a 250th of their length in place of a 1000th; every strike,
+  tick and refresh pulse already has its own time points, so the limit only serves the float
+  between them. strike1 at sf (`STRIKE_WORKERS=3 signoff sim signoff/loftra.toml strike1 --corner
+  sf`) gave the same 70 outcomes, upsets 5, recovery_ns 4.857 and off_rail_v 0.1124, with single
+  recoveries moved by at most 0.01 ns, in 3.80 s a run against 4.89 s (5.49 CPU minutes against
+  6.86). strike2 at ss gave the same 62 pair brackets and the same ratios (1.9248, 0.4961 and
+  0.3596) in 16.62 CPU minutes against 19.84.
 
 The macro benches' time goes into the kit's PSP model evaluation of 2837 devices in the critical
 path (16 row drivers of 56 devices, 896 in all, the sequencer 434, the columns 1283): at tt rw spent

@@ -485,7 +485,9 @@ def run_deck(folder, text, name="strike"):
 
 
 def max_step(stop):
-    return max(200e-12, stop / 1000)
+    # the strike, the ticks and the refresh pulses have their own time points, so the limit serves only
+    # the float between them
+    return max(200e-12, stop / 250)
 
 
 # the refresh timer alone
