@@ -100,7 +100,7 @@ never touches a bitline. A read refreshes its word before the wordline rises, an
 its word after the wordline falls, so every word starts its hold from boosted levels. At power-up
 the contents are undefined until written.
 
-.. list-table:: Refresh (timer, standby and pulse benches, CI run ci-fa44e7d; drawn cell extracted, periphery schematic)
+.. list-table:: Refresh (timer, standby and pulse benches, CI run ci-820fcf6; drawn cell extracted, periphery schematic)
    :header-rows: 1
 
    * - Figure
@@ -110,7 +110,7 @@ the contents are undefined until written.
    * - first refresh after power-up
      - 8.1 to 19.1 us
    * - timer current
-     - 9.1 nA at ff 85 C
+     - 9.5 nA at ff 85 C
    * - energy of one refresh of all words
      - 7.8 pJ at ff 85 C (signoff sim pulse --corner ff at commit 92324f0, a commit of work that landed later, whole, as commit 132d29f; schematic, before the cell was drawn)
    * - refresh share of standby current
@@ -119,7 +119,7 @@ the contents are undefined until written.
 Measured figures
 ----------------
 
-.. list-table:: Figures from CI run ci-fa44e7d; drawn cell extracted, periphery schematic with estimated wire loads
+.. list-table:: Figures from CI run ci-820fcf6; drawn cell extracted, periphery schematic with estimated wire loads
    :header-rows: 1
 
    * - Figure
@@ -129,11 +129,11 @@ Measured figures
    * - read access
      - ss, 1.08 V, -40 C and 85 C
      - 10 ns
-     - 6.30 ns, 6.29 ns
+     - 6.30 ns, 6.30 ns
    * - supply power, vdd only
      - tt, alternating reads and writes every 40 ns
      - 100 uW
-     - 121.60 uW (not met)
+     - 121.37 uW (not met)
    * - standby current, vdd and vddl, refresh running
      - ff, 1.32 V, 85 C, every cell holding 1
      - 1 uA

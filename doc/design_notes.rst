@@ -2546,6 +2546,13 @@ more runs than cores share the machine. Two more changes followed, each compared
   6.86). strike2 at ss gave the same 62 pair brackets and the same ratios (1.9248, 0.4961 and
   0.3596) in 16.62 CPU minutes against 19.84.
 
+The CI run of commit 820fcf6 (run ci-820fcf6, a fresh clone beside ../shared, empty HOME, nothing else
+running) took 28 minutes, and the shell's `times` printed 175.9 user and 0.7 system CPU minutes, under
+the 200 allowed. The benches reported 177.1 minutes: rw 39.1, retention 36.7, strike1 29.0, cellrw
+15.8, strike2 15.3, access 12.7, timer 9.5, power 8.5, standby 5.6 and pulse 4.8. Its row figures
+match those of the run of commit e3d3f0a except supply_power, 121.37 against 121.60 uW, and read
+access at ss, 6.298 and 6.296 ns against 6.299 and 6.294 ns at -40 and 85 C.
+
 The macro benches' time goes into the kit's PSP model evaluation of 2837 devices in the critical
 path (16 row drivers of 56 devices, 896 in all, the sequencer 434, the columns 1283): at tt rw spent
 437 of its 496 s loading the matrix over 5645 time points.

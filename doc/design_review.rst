@@ -162,7 +162,7 @@ bench or run that covers it. Status figures are from the schematic with estimate
      - rfa is a partial refresh. strike1 sweeps 60 fC through a whole rfa pulse and a neighbour's rfp
        pulse, and every upset counts; strikes during a word's own access are printed apart.
      - refresh bench (one rfa pulse with db held at the wrong rail); strike1 at every corner
-     - open: the partial refresh was out of reach in three recorded attempts (design notes, Partial refresh); restore margins -0.28 to -0.56 V at every corner and crossing (refresh bench); 2 to 5 upsets in 70 runs at every corner, all inside the rfa pulse (strike1, ci-fa44e7d); pending
+     - open: the partial refresh was out of reach in three recorded attempts (design notes, Partial refresh); restore margins -0.28 to -0.56 V at every corner and crossing (refresh bench); 2 to 5 upsets in 70 runs at every corner, all inside the rfa pulse (strike1, ci-820fcf6); pending
    * - R13
      - A timer that follows channel or junction leakage spreads by four orders of magnitude over the
        corners, while the drift that it must outrun is mostly gate tunnelling.
@@ -170,20 +170,20 @@ bench or run that covers it. Status figures are from the schematic with estimate
      - The period is set by a self-cascode reference current charging a MIM capacitor.
      - timer bench at every corner and both temperature ends; retention bench with the lowest M10
        and M11 overdrive in the last of five intervals
-     - interval 31.4 to 81.1 us at every corner and both ends (timer, ci-fa44e7d); retention read no error at every corner, lowest overdrive 0.23 V at fs (ci-fa44e7d); mismatch open after nine recorded attempts
+     - interval 31.4 to 81.1 us at every corner and both ends (timer, ci-820fcf6); retention read no error at every corner, lowest overdrive 0.23 V at fs (ci-820fcf6); mismatch open after nine recorded attempts
    * - R14
      - The standby budget did not add up once the refresh charge and the boost were counted.
      - serious
      - Budget recounted; every part must shrink, and the row stays pending with its best figure.
      - standby at ff over two intervals with the refresh, timer and sequencer parts printed apart
-     - open: 2.083 uA at ff (standby, ci-fa44e7d), 1.885 uA before M11 and M9 were widened and the read wordline gated; pending
+     - open: 2.083 uA at ff (standby, ci-820fcf6), 1.885 uA before M11 and M9 were widened and the read wordline gated; pending
    * - R15
      - The write refresh and the boost take the supply power past 100 uW.
      - serious
      - rf and rfb are driven to the rail from the supply and only the last part comes from the boost
        capacitors.
      - power at tt with the write refresh and the boost
-     - open: 121.60 uW at tt with the drawn cell (power, ci-fa44e7d), after the read wordline pulse and the periphery resizing; pending
+     - open: 121.37 uW at tt with the drawn cell (power, ci-820fcf6), after the read wordline pulse and the periphery resizing; pending
    * - R16
      - A 0.1 fC bisection at two strike times and holds of a whole interval would take about 300 CPU
        minutes in all.
@@ -192,13 +192,12 @@ bench or run that covers it. Status figures are from the schematic with estimate
        strike2 scans coarsely and bisects only the pairs near the lowest; the macro benches run at the
        default tolerance.
      - the CPU minutes of each bench in the log of a clean CI run
-     - 181 CPU minutes, 28 minutes on 8 cores (ci-e76352d), after the strike runs moved to the
-       default tolerance, the access window moved to `make strike1-access` and the timer runs ended at
-       their fourth tick (design notes, CPU time of CI); met
+     - 176.6 CPU minutes, 28 minutes on 8 cores (ci-820fcf6), with the KLU solver and the step limits
+       of the design notes (CPU time of CI), after 211.9 minutes on commit b3144d3; met
    * - R17
      - One pulse generator cannot make both the short rfp and the longer rfa into 16 rows.
      - minor
      - rfa has its own refresh pulse generator, with its own delay and a driver for 16 rows.
      - pulse bench at every corner and both temperature ends; rfp_row_select row with the planted
        fault that removes the row select
-     - rfa 3.2 to 7.1 ns and rfp 0.9 to 2.0 ns wide (pulse bench); unselected rf 1.7 uV at tt (ci-fa44e7d); the planted fault was caught (faults, ci-fa44e7d)
+     - rfa 3.2 to 7.1 ns and rfp 0.9 to 2.0 ns wide (pulse bench); unselected rf 1.7 uV at tt (ci-820fcf6); the planted fault was caught (faults, ci-820fcf6)

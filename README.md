@@ -24,26 +24,26 @@ din[15:0] --> [ per column: precharge, write driver, sense amplifier with SR lat
 
 The bit cell is drawn (layout/cell13t.tcl) and every macro bench simulates its extraction; the
 periphery is simulated from its schematic with estimated wire loads. Every figure comes from `.ci/run`
-on a clean clone of commit fa44e7d beside ../shared with an empty HOME (run ci-fa44e7d), whose last
+on a clean clone of commit 820fcf6 beside ../shared with an empty HOME (run ci-820fcf6), whose last
 lines were SIGNOFF PASS for signoff/cell13t.toml and SIGNOFF OPEN for signoff/loftra.toml.
 
 | row | limit | measured | where | status |
 |---|---|---|---|---|
 | rw_typical, rw_corners: read and write errors | 0 | 0 at each corner | tt, ss, ff, sf, fs | met |
 | rw_mismatch: cellrw errors, 40 samples | 0 | 0 in 80 runs | ss, -40 and 85 C | met |
-| read_access | at most 10 ns | 6.30 ns at -40 C, 6.29 ns at 85 C | ss | met |
+| read_access | at most 10 ns | 6.30 ns at -40 C and at 85 C | ss | met |
 | retention: errors after five intervals | 0 | 0 at every corner; lowest M10 / M11 overdrive in the last interval 0.37 / 0.44 V (tt), 0.33 / 0.39 (ss), 0.46 / 0.53 (ff), 0.27 / 0.26 (sf), 0.23 / 0.25 V (fs) | every corner | met |
 | standby_leakage | at most 1 uA | 2.083 uA (quiet 1.845, refresh 0.229, timer 0.010, vddl 0.318 uA) | ff | missed, pending |
 | single_node_60fc | 0 | 2, 5, 2, 5 and 5 upsets in 70 runs at tt, ss, ff, sf and fs, all inside the rfa pulse; slowest recovery 5.40 ns (ss) | every corner | missed, pending |
-| charge_ratio | at least 1.3 | 1.92 (13T 25.6 fC on d then a2 of a stored 0, extracted; DICE 13.3 fC, schematic) | ss | met |
-| supply_power | at most 100 uW | 121.60 uW, 8 wordline pulses in 8 accesses (135.05 uW before attempts 2 and 3 of the design notes) | tt | missed, pending |
+| charge_ratio | at least 1.3 | 1.92 (13T 25.6 fC on d then a2 of a stored 0, extracted; DICE 13.3 fC, schematic); 0.50 against a DICE with the 13T cell's MIM on each node, 0.36 against a DICE of equal gate area | ss | met |
+| supply_power | at most 100 uW | 121.37 uW, 8 wordline pulses in 8 accesses (135.05 uW before attempts 2 and 3 of the design notes) | tt | missed, pending |
 | timer_start: first tick after the ramp | at most 45 us | 8.1 to 19.1 us | every corner, both ends | met |
 | rfp_row_select: rf of an unselected row during rfp | within 0.12 V | 1.6 uV | tt | met |
 | cell_read_current (signoff/cell13t.toml) | at least 2 uA | 18.1 uA at ss 85 C, extracted | tt, ss, ff, both ends | met, SIGNOFF PASS |
 | model_access, logic and flow rows | as locked | not built | | pending |
 
 The refresh interval is 31.4 to 81.1 us over the corners and temperature ends (timer bench), and the
-timer draws 9.1 nA at ff 85 C. Strikes during rfa upset the cell because one rfa pulse copies a struck
+timer draws 9.5 nA at ff 85 C. Strikes during rfa upset the cell because one rfa pulse copies a struck
 db into a1 and a2. The partial refresh that the plan asks for to close this was out of reach in three
 recorded attempts (doc/design_notes.rst, Partial refresh).
 
@@ -69,14 +69,14 @@ python3 with numpy and pytest, the IHP SG13G2 kit under PDK_ROOT, and `signoff`,
 sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN
 means that every failed item is on the list in signoff/pending.
 
-The last CI run, on a fresh clone of commit b3144d3 with the machine otherwise idle, took 33 minutes
-of wall time on 8 cores; the shell's `times` printed 211.9 user and 0.7 system CPU minutes and the
-benches' own reports sum to 213.8, over the 200 CPU minutes that CI allows (on the pending list).
-The CPU time of each bench is printed at the end of the CI log. Strikes inside the struck word's own access, which no row judges, run outside CI as
+The last CI run, ci-820fcf6, on a fresh clone with the machine otherwise idle, took 28 minutes of
+wall time on 8 cores; the shell's `times` printed 175.9 user and 0.7 system CPU minutes, under the
+200 that CI allows. The CPU time of each bench is printed at the end of the CI log. Strikes inside
+the struck word's own access, which no row judges, run outside CI as
 `make strike1-access` (17.4 CPU minutes for the five corners; results in doc/design_notes.rst,
 Strike benches). `make pattern16` writes and reads all 16 words, a checkerboard and its inverse, on
-the whole extracted array, about 134 CPU minutes a corner (results in doc/design_notes.rst, Full
-16-word pattern).
+the whole extracted array, 119 to 161 CPU minutes a corner; it passed at tt and ss, and ff, sf and fs
+were not run (results in doc/design_notes.rst, Full 16-word pattern).
 
 ## Documents
 
