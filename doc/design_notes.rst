@@ -2460,6 +2460,13 @@ is off its word, and any overlap of precharge and write driver.
      - 0
      - 0
      - 113.54
+   * - commit 427f050, with the same code as commit 820fcf6
+     - sf
+     - 32
+     - 6
+     - 0
+     - 0
+     - 104.49
 
 On commit fa44e7d (`STRIKE_WORKERS=3 signoff sim signoff/loftra.toml pattern16 --corner tt`, which
 shared the machine with a CI run) segments 0 and 2 both stopped at 505 ns with a time step too small,
@@ -2479,7 +2486,8 @@ The segments then ran with a time step of at most 100 ps, as in rw, in place of 
 simulators) and passed, with every read right and every cell holding its word at the end of each
 segment. `PATTERN_CORNERS=ss make pattern16` on commit 9cac1d1 passed as well, in 35 minutes, and so did
 ff and fs on commit 2d61767 (`STRIKE_WORKERS=4 signoff sim signoff/loftra.toml pattern16 --corner
-C`, the two corners at once, 30 to 38 minutes). A run
+C`, the two corners at once, 30 to 38 minutes), and sf on commit 427f050 (27 minutes), so the
+pattern has passed at every corner. A run
 with the tick as the step limit and the hold benches' 1e13 ohm node shunt stopped
 sooner, at 45 ns in segment 0 and 25 ns in segment 1, again with a time step too small at the kit
 buffer that drives clk, so the shunt was not kept. A short copy of segment 0 with the writes of words

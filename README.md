@@ -75,8 +75,8 @@ wall time on 8 cores; the shell's `times` printed 175.9 user and 0.7 system CPU 
 the struck word's own access, which no row judges, run outside CI as
 `make strike1-access` (17.4 CPU minutes for the five corners; results in doc/design_notes.rst,
 Strike benches). `make pattern16` writes and reads all 16 words, a checkerboard and its inverse, on
-the whole extracted array, 114 to 161 CPU minutes a corner; it passed at tt, ss, ff and fs, and sf
-was not run (results in doc/design_notes.rst, Full 16-word pattern).
+the whole extracted array, 104 to 161 CPU minutes a corner; it passed at every
+corner (results in doc/design_notes.rst, Full 16-word pattern).
 
 ## Documents
 
