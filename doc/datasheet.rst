@@ -158,7 +158,8 @@ Measured figures
 The 13T cell carries a 12 fF MIM capacitor on d. Its gate width and area are 5.55 um and 4.61 um2,
 and the DICE reference has 5.56 um and 0.72 um2 (schematics). Against a DICE cell with the 13T
 cell's MIM capacitor on each node the ratio is 0.50 (51.6 fC), and against a DICE cell widened to
-the same gate area it is 0.36 (71.2 fC), both on the weakest DICE pair (strike2 at ss, 85 C). The drawn cell is 5.5 um along the
+the same gate area it is 0.36 (71.2 fC), both on the weakest DICE pair (strike2 at ss, 85 C, CI run ci-820fcf6; 13T cell extracted, DICE
+schematic). The drawn cell is 5.5 um along the
 wordline and 8.83 um along the bitline (48.6 um2).
 d and a2, the weak pair, sit at opposite corners, and their drains are 5.98 um apart in the drawn
 layout, which is the spacing that a DICE cell would need on its x1 to x4 pair for the same shared

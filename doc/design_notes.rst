@@ -2223,7 +2223,7 @@ against 8.9 and 12.4 nA at 1.32 V, so the leakage itself follows the supply. The
 still holds the settling of the boosted nodes after the pulses, which is slower at 1.08 V; the
 waveforms were not examined. The pulse bench at ff 85 C and 1.08 V on commit 9cac1d1 gave 16.6 nA
 for the addressed and 7.1 nA for the unaddressed driver in that window (signoff sim
-signoff/loftra.toml pulse --corner ff --at vdd=1.08).
+signoff/loftra.toml pulse --corner ff --at vdd=1.08, schematic).
 
 The signoff corners fix the passives with the transistors, so the passives were crossed by hand for
 the timer alone, whose interval is set by a MIM capacitor. The timer deck that signoff sim wrote at
@@ -2555,7 +2555,8 @@ running) still took 201.5 user and 0.8 system CPU minutes, with the KLU solver, 
 search in strike2 and the phase buffers in cellrw. The benches' own report, 205.2 minutes (rw 44.5,
 retention 39.7, strike1 35.3, strike2 19.9, access 16.1, cellrw 15.1, timer 12.5, power 10.5,
 standby 5.8, pulse 5.7), takes the elapsed time of every deck run, which exceeds its CPU time while
-more runs than cores share the machine. Two more changes followed, each compared at one corner:
+more runs than cores share the machine. Two more changes followed, each compared at one corner
+(drawn cell extracted, periphery and DICE schematic):
 
 - rw, access and power step at most 500 ps. access at ss -40 C gave 6.2982 ns against 6.29889 ns,
   read_errors 0, in 347 s against 465 s (signoff sim signoff/loftra.toml access --corner ss --at
@@ -2571,8 +2572,8 @@ more runs than cores share the machine. Two more changes followed, each compared
   0.3596) in 16.62 CPU minutes against 19.84.
 
 The CI run of commit 820fcf6 (run ci-820fcf6, a fresh clone beside ../shared, empty HOME, nothing else
-running) took 28 minutes, and the shell's `times` printed 175.9 user and 0.7 system CPU minutes, under
-the 200 allowed. The benches reported 177.1 minutes: rw 39.1, retention 36.7, strike1 29.0, cellrw
+running; drawn cell extracted, periphery schematic) took 28 minutes, and the shell's `times`
+printed 175.9 user and 0.7 system CPU minutes, under the 200 allowed. The benches reported 177.1 minutes: rw 39.1, retention 36.7, strike1 29.0, cellrw
 15.8, strike2 15.3, access 12.7, timer 9.5, power 8.5, standby 5.6 and pulse 4.8. Its row figures
 match those of the run of commit e3d3f0a except supply_power, 121.37 against 121.60 uW, and read
 access at ss, 6.298 and 6.296 ns against 6.299 and 6.294 ns at -40 and 85 C.

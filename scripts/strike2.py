@@ -37,6 +37,18 @@ def dice_run(environment, prepared, stored, primary, secondary, mim=None):
                           prepared.levels[("dice12t", stored, bool(mim))], environment, mim)
 
 
+def single_pair(run, what):
+    """(low, high) bracket of one pair run searched on its own worker, None after a failed run."""
+    try:
+        with concurrent.futures.ProcessPoolExecutor(max_workers=1) as pool:
+            brackets, _ = strike.search({run.cell: {run.name: run}},
+                                        lambda function, *jobs: list(pool.map(function, *jobs)))
+    except strike.StrikeError as error:
+        print(f"strike2: {what}: {error}", file=sys.stderr)
+        return None
+    return brackets[run.cell][run.name]
+
+
 def cpu_minutes():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return (usage.ru_utime + usage.ru_stime) / 60
@@ -77,45 +89,37 @@ def main():
     if mim:
         width, length, _ = mim
         print(f"mim_area_um2 = {width * length * 1e12:.3f}")
-        try:
-            with concurrent.futures.ProcessPoolExecutor(max_workers=1) as pool:
-                capped, _ = strike.search({"dice12t": {worstdice: dice_run(environment, prepared, stored, *pair, mim)}},
-                                          lambda function, *jobs: list(pool.map(function, *jobs)))
-        except strike.StrikeError as error:
-            print(f"strike2: equal-capacitance DICE: {error}", file=sys.stderr)
-            capped, status = None, 1
-        if capped:
-            low, high = capped["dice12t"][worstdice]
-            print(f"pair {worstdice} with MIM: ({low:g}, {high:g}) fC")
-            print(f"qdice_cap_fc = {high:.2f}")
-            print(f"ratio_equal_cap = {q13 / high:.4f}")
+        capped = single_pair(dice_run(environment, prepared, stored, *pair, mim), "equal-capacitance DICE")
+        if capped is None:
+            status = 1
+        else:
+            print(f"pair {worstdice} with MIM: ({capped[0]:g}, {capped[1]:g}) fC")
+            print(f"qdice_cap_fc = {capped[1]:.2f}")
+            print(f"ratio_equal_cap = {q13 / capped[1]:.4f}")
     else:
         print("no cap_cmim on d of cell13t, so the equal-capacitance DICE is the DICE above")
         print("mim_area_um2 = 0")
         print(f"ratio_equal_cap = {q13 / qdice:.4f}")
 
     # the DICE widened to the 13T cell's gate area, on the weakest pair of the DICE above
+    run = None
     try:
-        area13 = strike.gate_area_um2(environment["netlist"], "cell13t")
-        area_dice = strike.gate_area_um2(environment["netlist"], "dice12t")
-        print(f"gate_area_13t_um2 = {area13:.3f}")
-        print(f"gate_area_dice_um2 = {area_dice:.3f}")
+        print(f"gate_area_13t_um2 = {strike.gate_area_um2(environment['netlist'], 'cell13t'):.3f}")
+        print(f"gate_area_dice_um2 = {strike.gate_area_um2(environment['netlist'], 'dice12t'):.3f}")
         folder = environment["folder"] / "strike2" / (worstdice.replace(" ", "_").replace(",", "") + "_area")
         levels, _, _ = strike.settle_levels(folder.parent / f"levels_dice12t_area_{stored}", "dice12t_area", stored,
                                             environment)
         run = strike.PairRun(worstdice, folder, "dice12t_area", stored, *pair, strike.dice_strike(), levels,
                              environment)
-        with concurrent.futures.ProcessPoolExecutor(max_workers=1) as pool:
-            wide, _ = strike.search({"dice12t_area": {worstdice: run}},
-                                    lambda function, *jobs: list(pool.map(function, *jobs)))
     except strike.StrikeError as error:
         print(f"strike2: equal-area DICE: {error}", file=sys.stderr)
-        wide, status = None, 1
-    if wide:
-        low, high = wide["dice12t_area"][worstdice]
-        print(f"pair {worstdice} at equal gate area: ({low:g}, {high:g}) fC")
-        print(f"qdice_area_fc = {high:.2f}")
-        print(f"ratio_equal_area = {q13 / high:.4f}")
+    wide = single_pair(run, "equal-area DICE") if run else None
+    if wide is None:
+        status = 1
+    else:
+        print(f"pair {worstdice} at equal gate area: ({wide[0]:g}, {wide[1]:g}) fC")
+        print(f"qdice_area_fc = {wide[1]:.2f}")
+        print(f"ratio_equal_area = {q13 / wide[1]:.4f}")
     print(f"cpu_minutes = {cpu_minutes():.2f}")
     return status
 

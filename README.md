@@ -35,7 +35,7 @@ lines were SIGNOFF PASS for signoff/cell13t.toml and SIGNOFF OPEN for signoff/lo
 | retention: errors after five intervals | 0 | 0 at every corner; lowest M10 / M11 overdrive in the last interval 0.37 / 0.44 V (tt), 0.33 / 0.39 (ss), 0.46 / 0.53 (ff), 0.27 / 0.26 (sf), 0.23 / 0.28 V (fs) | every corner | met |
 | standby_leakage | at most 1 uA | 2.083 uA (quiet 1.845, refresh 0.229, timer 0.010, vddl 0.318 uA) | ff | missed, pending |
 | single_node_60fc | 0 | 2, 5, 2, 5 and 5 upsets in 70 runs at tt, ss, ff, sf and fs, all inside the rfa pulse; slowest recovery 5.40 ns (ss) | every corner | missed, pending |
-| charge_ratio | at least 1.3 | 1.92 (13T 25.6 fC on d then a2 of a stored 0, extracted; DICE 13.3 fC, schematic); 0.50 against a DICE with the 13T cell's MIM on each node, 0.36 against a DICE of equal gate area | ss | met |
+| charge_ratio | at least 1.3 | 1.92 (13T 25.6 fC on d then a2 of a stored 0, extracted; DICE 13.3 fC, schematic); 0.50 against a DICE with the 13T cell's MIM on each node, 0.36 against a DICE of equal gate area (both DICE schematic) | ss | met |
 | supply_power | at most 100 uW | 121.37 uW, 8 wordline pulses in 8 accesses (135.05 uW before attempts 2 and 3 of the design notes) | tt | missed, pending |
 | timer_start: first tick after the ramp | at most 45 us | 8.1 to 19.1 us | every corner, both ends | met |
 | rfp_row_select: rf of an unselected row during rfp | within 0.12 V | 1.7 uV | tt | met |
