@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all build packages netlist synth stimulus layout layout-report layout-plot test bench signoff characterise strike2-corners strike1-access sense-offset crossings pattern16 clean
+.PHONY: all build packages netlist synth stimulus layout layout-report layout-plot test bench signoff characterise strike2-corners strike1-access sense-offset crossings pattern16 flow clean
 
 all: build
 
@@ -38,6 +38,10 @@ netlist:
 
 synth:
 	bash scripts/synth.sh
+
+# the sequencer through the kit's stock OpenROAD flow, in build/flow
+flow:
+	$(PYTHON) scripts/flow.py
 
 test: packages
 	$(PYTHON) -m pytest -q tests

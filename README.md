@@ -61,12 +61,15 @@ make test
 sign-off, `make sense-offset` the sense-amplifier offset with 20 mismatch samples at every corner
 and temperature end, and `make characterise` the device table in doc/device_characterisation.rst.
 
+`make flow` takes the sequencer through the kit's stock OpenROAD flow into build/flow and prints its
+routing violations, slacks, derate and clock period (the design notes, section Logic flow).
+
 `make layout` draws the bit cell and its mirrored 2 by 2 tile with Magic into build/layout, and
 `signoff run signoff/cell13t.toml` judges the drawn cell by DRC, LVS, extraction and its read current.
 
-The project needs these tools on the path: ngspice, xschem, yosys (with read_slang built in), magic, make,
-python3 with numpy and pytest, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the project's
-sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN
+The project needs these tools on the path: ngspice, xschem, yosys (with read_slang built in), magic,
+openroad, klayout, make, python3 with numpy and pytest, the IHP SG13G2 kit under PDK_ROOT,
+OpenROAD-flow-scripts under FLOW_HOME, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN
 means that every failed item is on the list in signoff/pending.
 
 The last CI run, ci-820fcf6, on a fresh clone with the machine otherwise idle, took 28 minutes of
