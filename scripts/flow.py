@@ -106,11 +106,14 @@ def main():
 
     reports = work / "reports" / STAGE
     logs = work / "logs" / STAGE
-    figures = {"route_violations": route_violations(reports, logs)}
-    figures.update(timing(reports, logs))
-    print(f"route_violations = {figures.pop('route_violations')}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
+    violations = route_violations(reports, logs)
+    figures = timing(reports, logs)
+    print(f"route_violations = {violations}")
+    print(f"setup_slack_ns = {figures['setup_slack_ns']:.4f}")
+    print(f"hold_slack_ns = {figures['hold_slack_ns']:.4f}")
+    # the timer keeps arrivals in single precision, about 1e-4 % of a 5 ns arrival, so the derate is printed to 0.01 %
+    print(f"derate_pct = {figures['derate_pct']:.2f}")
+    print(f"period_ns = {figures['period_ns']:.4f}")
 
 
 if __name__ == "__main__":
