@@ -1880,6 +1880,136 @@ Icarus does not support the SystemVerilog inside operator, so the output decode 
 The Yosys write_spice backend lists cell pins in Liberty order and omits the supply pins, which does not match the kit's SPICE subcircuits.
 The SPICE netlist is therefore written from the JSON netlist with the kit's own pin order.
 
+Logic flow
+----------
+
+Flow
+~~~~
+
+The sequencer is taken from RTL to a routed block by the stock OpenROAD-flow-scripts flow of the ihp-sg13g2 platform.
+flow/config.mk is its design configuration and flow/sequencer.sdc its constraints.
+Yosys reads rtl/sequencer.sv with its built-in read_slang front end and maps it at the slow Liberty corner.
+The flow then floorplans, places, builds the clock tree, repairs setup and hold, routes, fills and writes the final GDS, and OpenRCX extracts the routed parasitics with the platform's rules.
+
+`python3 scripts/flow.py` (also `make flow`) runs the flow on one thread in a clean folder, build/flow, or in the bench folder that signoff gives it.
+It then times the final database again in OpenROAD with flow/sta.tcl, reads the reports and prints the figures in the table below.
+It exits non-zero when a step fails, a report is missing or a value cannot be read.
+The signoff bench flow runs the same command once, because the flow names its own libraries, and the rows flow_routing, flow_setup, flow_hold, flow_derate and flow_period judge it.
+The routing violations are counted in the detailed router's report and must agree with the router's metrics.
+
+Libraries and constraints
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both ends of the kit's Liberty are defined as corners of one timing session through the whole flow, so setup and hold are repaired at both, and every figure takes the worse of the two.
+The files come from the kit (libs.ref/sg13g2_stdcell/lib under PDK_ROOT).
+The platform carries older copies of them (revision 0.1.3 against the kit's 0.1.4), which are not used.
+One set of parasitics, extracted at nominal, serves both corners.
+
+.. list-table:: Timing corners
+   :header-rows: 1
+
+   * - corner
+     - Liberty
+     - supply
+     - temperature
+   * - slow
+     - sg13g2_stdcell_slow_1p08V_125C.lib
+     - 1.08 V
+     - 125 C
+   * - fast
+     - sg13g2_stdcell_fast_1p32V_m40C.lib
+     - 1.32 V
+     - -40 C
+
+.. list-table:: Constraints
+   :header-rows: 1
+
+   * - item
+     - value
+   * - clk
+     - 5.0 ns (200 MHz), propagated after clock tree synthesis
+   * - input delay of req, we and rst_n
+     - at most 4.0 ns, at least 0 ns
+   * - output delay of every output
+     - at most 4.0 ns, at least 0 ns
+   * - drive of every input, clk included
+     - sg13g2_buf_4
+   * - output load
+     - 10 fF on pre_n, wen, rs and busy, 15 fF on se and wl_en
+   * - derate
+     - 0.95 early and 1.05 late, on cells and nets of clock and data paths
+
+The input delays give the 1 ns setup time at the pins that the datasheet asks for, and no hold time.
+The outputs must settle within 1 ns of the edge, which leaves the rest of the tick to the phase buffers and the lines they drive.
+Each output load is the input capacitance of the line's phase buffer (2.1 to 10.6 fF at slow) with room for its wire.
+The reset is timed as an input, by the recovery and removal checks of the flip-flops.
+
+Floorplan
+~~~~~~~~~
+
+The die is 94 um square and the core 59 um square, inside the platform's 17.5 um margin that holds the TopMetal power ring.
+The platform's power grid places TopMetal1 and TopMetal2 straps 75.6 um apart from a 13.6 um offset and cannot place them in a core narrower than 53.6 um.
+Cores of 30 and 40 um stopped at the power grid with PDN-0185, so the core is far larger than the cells need.
+The core is snapped to the rows at (17.76, 18.90) um and holds 15 rows.
+The flow places the pins on Metal2 and Metal3 and routes signals on Metal2 to Metal5.
+The routed block has 43 cells of 804 um2 (24% of the core), with fill in the rest of the rows.
+They are 10 sg13g2_dfrbpq_1 flip-flops, 18 logic cells, 3 clock buffers and 12 cells from timing repair (3 input and 6 output buffers, a buffer on the reset net and 2 delay cells).
+
+Results
+~~~~~~~
+
+The figures below come from `python3 scripts/flow.py` at commit 79338e0, on the routed layout with its extracted parasitics.
+That run took 44.0 s of user and 11.0 s of system CPU time on one thread, 51 s of wall time (`/usr/bin/time -v`).
+`signoff sim signoff/loftra.toml flow` printed the same figures.
+
+.. list-table:: Logic flow figures (python3 scripts/flow.py, commit 79338e0, routed and extracted)
+   :header-rows: 1
+
+   * - figure
+     - value
+     - limit
+     - worst case
+   * - route_violations
+     - 0
+     - at most 0
+     - after detailed routing
+   * - setup_slack_ns
+     - 0.0550
+     - at least 0
+     - slow, req to busy (0.617 at fast)
+   * - hold_slack_ns
+     - 0.0117
+     - at least 0
+     - fast, req to tick[2] (0.0306 at slow)
+   * - derate_pct
+     - 5.00
+     - at least 5
+     - late at slow on req to busy, early at fast on req to tick[2]
+   * - period_ns
+     - 5.0000
+     - at most 5.0
+     - clk
+
+derate_pct is measured on the routed design.
+Once the slacks are read, the worst setup path and the worst hold path are timed again through the same pins and edges with the derate removed.
+Their delay from the startpoint, without the input delay, grew by 4.99998% late and shrank by 5.00000% early, and the smaller of the two is printed.
+The timer keeps arrivals in single precision, good to about 1e-4 % of a 5 ns arrival, so the figure is printed to 0.01 %.
+
+Design notes
+~~~~~~~~~~~~
+
+Hold repair places sg13g2_dlygate4sd3_1 delay cells on the paths from req and we, because an input may change at the clock edge while the clock tree delays the capturing clock by 0.10 to 0.12 ns at fast.
+At slow one such cell adds 0.65 ns to the path from req to busy, within the 1 ns that the input delay leaves, and so the setup slack is only 55 ps.
+Hold repair stops at 13 ps on the path from req to tick[2] (RSZ-0064), short of its 50 ps target, because a delay cell there would take more than the 0.61 ns of setup slack that the path has at slow.
+Both margins are small, so a change to the RTL, the constraints or the flow version can make one negative, and the bench will then fail.
+
+The first configuration kept the period in a Tcl variable named period.
+The platform takes the synthesis target from a variable named clk_period or a literal -period, so ABC mapped the design for a 0 ps clock ("Setting clock period to 0" in the Yosys log).
+That run, of a configuration that was not committed, still met timing (setup 36 ps, hold 26 ps).
+The variable is now clk_period, and ABC maps for 5000 ps.
+
+Not run: KLayout DRC and LVS of the final GDS (the flow's drc and lvs targets), timing at the typical Liberty or with minimum and maximum RC extraction, and any simulation of the routed netlist.
+
 Periphery standby leakage
 -------------------------
 
