@@ -204,6 +204,12 @@ module loftra_model (
         end
     end
 
+    // A reset in tick 2 before the mid-tick sample ends a wordline pulse that the block above never
+    // sees, so the addressed word is spoiled here. wl_en and wen still hold their values before the reset.
+    always @(negedge rst_n)
+        if (wl_en && wen && !open)
+            word[addr] = 'x;
+
     // the access refresh rewrites the word as rs falls
     always @(negedge rs) refresh_word(row_open);
 
