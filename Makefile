@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all build packages netlist synth stimulus layout layout-report layout-plot test bench signoff characterise strike2-corners strike1-access sense-offset crossings pattern16 clean
+.PHONY: all build packages netlist synth stimulus layout layout-report layout-plot test bench signoff characterise strike2-corners strike1-access sense-offset crossings pattern16 logic clean
 
 all: build
 
@@ -41,6 +41,10 @@ synth:
 
 test: packages
 	$(PYTHON) -m pytest -q tests
+
+# the logic testbench and the reset test in Icarus, once, into build/logic
+logic:
+	$(PYTHON) scripts/logic_bench.py
 
 # one bench at one corner, e.g. make bench BENCH=access CORNER=ss
 bench: build

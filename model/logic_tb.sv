@@ -156,15 +156,19 @@ module logic_tb;
         check(tick == at, $sformatf("bench waited 16 ticks for tick %0d", at));
     endtask
 
-    // Raise req in tick raise of the running access (a negative raise takes it at once), and move addr
-    // and din only once the running access has closed its wordline. Returns after the start edge.
+    // Drop req and raise it again in tick raise of the running access (a negative raise keeps it high),
+    // and move addr and din only once the running access has closed its wordline. Returns after the
+    // start edge.
     task automatic issue(input bit writing, input int target, input logic [15:0] value, input int raise,
                          input bit lower);
         int earlier;
 
         earlier = starts;
-        if (raise >= 0 && tick != 7)
-            wait_tick(raise);
+        if (raise >= 0) begin
+            req = 0;
+            if (tick != 7)
+                wait_tick(raise);
+        end
         req = 1;
         we = writing;
         for (int count = 0; count < 16 && tick >= 0 && tick <= 3; count++)
