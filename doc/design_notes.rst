@@ -1880,6 +1880,112 @@ Icarus does not support the SystemVerilog inside operator, so the output decode 
 The Yosys write_spice backend lists cell pins in Liberty order and omits the supply pins, which does not match the kit's SPICE subcircuits.
 The SPICE netlist is therefore written from the JSON netlist with the kit's own pin order.
 
+Logic testbench
+~~~~~~~~~~~~~~~
+
+The logic testbench (model/logic_tb.sv) runs the RTL sequencer inside the real-number model of the
+macro (model/loftra_model.sv) in Icarus Verilog with a 200 MHz clock. A reference sequencer and a
+reference memory in the testbench follow every clock edge and reset. Every failed check prints one
+line, and the testbench always runs to its end and prints failures as its last figure. The model reads
+its block figures from tests/cases/model_figures_tt.txt, the figures file that
+`signoff sim signoff/loftra.toml model --corner tt` wrote at commit 9d6ca63 (schematic periphery,
+drawn cell extracted).
+
+Inputs change 1 ns after a rising clk edge. addr and din of the next access are changed only from
+tick 4 of the running access, after its wordline has closed. The stimulus runs in this order:
+
+- A power-up reset, then nine data patterns written into all 16 words and read back, with req held
+  high through each group of 16 accesses.
+- req raised in each of the eight ticks of a running read or write, ahead of a second read or write
+  (32 cases).
+- A reset in each tick of a read and of a write (16 cases), low from 1 ns to 3 ns after the edge.
+  Every word is read after each one.
+- Random reads and writes from a fixed seed through three and a half intervals of the refresh timer.
+  req is held, dropped and raised again in a random tick, or dropped for up to 11 idle ticks.
+- An idle stretch of the retention time plus two timer intervals with the clock running, after which
+  every word is read again.
+
+.. list-table:: Checks of the logic testbench
+   :header-rows: 1
+
+   * - check
+     - when
+     - rule
+   * - phase outputs
+     - every falling clk edge
+     - pre_n, wen, rs, wl_en, se and busy equal the tick table of the Sequencer section, with rs in
+       ticks 5 and 6 of a write. An unknown value fails.
+   * - start spacing
+     - every start seen on busy
+     - at least eight ticks after the start before it, and exactly eight when req was high on the
+       eighth edge
+   * - read data
+     - tick 5 of every read
+     - dout equals the last value written to the word
+   * - cut write
+     - tick 5 of a read of a word whose write was reset in tick 2 or 3
+     - dout is unknown. Such a word is not checked as data until it is written again, and the reads
+       of the other words are checked as usual.
+   * - refresh timer
+     - end of the run
+     - the number of timer ticks follows from first_tick_us and interval_us
+   * - stimulus
+     - ticks 2 and 3
+     - addr and din hold the values taken at the start
+
+The reset test (model/reset_tb.sv) applies 17 resets, one at power-up and one in each tick of a
+read and of a write, with req low afterwards. pre_n, wen, rs, wl_en, se and busy must be 0 as reset
+is released and after each of the next four rising edges. An output that is unknown or high counts
+once per reset in unknown_outputs. dout is held by the sense latch and is not reset, so the test
+reads word 5 after each reset and also counts dout if it is unknown after that read.
+
+`make logic` runs both testbenches through scripts/logic_bench.py into build/logic, and the signoff
+bench logic runs the same script in its own run folder. The script fails when a compile fails, a
+simulation ends without $finish or passes 300 s, a log line is not understood, a figure is missing
+or repeated, or the number of FAIL lines differs from the figure that counts them.
+
+.. list-table:: Logic figures (`signoff sim signoff/loftra.toml logic`, commit c0779af, model)
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - checks
+     - 1426523
+   * - accesses
+     - 4650
+   * - reads_checked
+     - 2813
+   * - cut_writes
+     - 2
+   * - timer_ticks
+     - 22
+   * - failures
+     - 0
+   * - resets
+     - 17
+   * - unknown_outputs
+     - 0
+
+Both testbenches together took 8.4 s of CPU time (`make logic`, commit c0779af).
+
+The fault sequencer_write_refresh_short (tests/faults/sequencer_write_refresh_short.patch) decodes rs
+of a write for tick 5 alone. With it applied to a clone at commit c0779af, the testbench gave 1825
+failures, each one rs low in tick 6 of a write.
+
+The first run found a gap in the model. A reset in tick 2 of a write before the falling clk edge,
+where the model first samples wl_en, left the word unchanged, although the wordline had risen with
+wen high. The model now makes the addressed word unknown when rst_n falls with wl_en and wen high and
+no access open.
+
+The testbench does not check:
+
+- Delays within a tick, because the RTL outputs change at the clock edge with no delay.
+- The synthesised or a placed netlist.
+- A change of addr or din inside an access, which the model turns into a spoiled word.
+- req or rst_n edges within 1 ns of a clock edge, and a reset held across a clock edge after power-up.
+- The timing of dout, which the model bench compares with a transistor read.
+- Strikes, and the model figures at corners other than tt.
+
 Periphery standby leakage
 -------------------------
 

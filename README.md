@@ -60,12 +60,14 @@ make test
 `make bench BENCH=NAME CORNER=NAME` runs one bench at one corner, `make signoff` the whole
 sign-off, `make sense-offset` the sense-amplifier offset with 20 mismatch samples at every corner
 and temperature end, and `make characterise` the device table in doc/device_characterisation.rst.
+`make logic` runs the logic testbench and the reset test of the sequencer inside the real-number
+model in Icarus Verilog, in about 8 CPU seconds (the design notes, section Logic testbench).
 
 `make layout` draws the bit cell and its mirrored 2 by 2 tile with Magic into build/layout, and
 `signoff run signoff/cell13t.toml` judges the drawn cell by DRC, LVS, extraction and its read current.
 
 The project needs these tools on the path: ngspice, xschem, yosys (with read_slang built in), magic, make,
-python3 with numpy and pytest, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the project's
+Icarus Verilog (iverilog and vvp), python3 with numpy and pytest, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the project's
 sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN
 means that every failed item is on the list in signoff/pending.
 
