@@ -133,7 +133,8 @@ module logic_tb;
             if (started) begin
                 check(edges >= 8, $sformatf("access started %0d ticks after the access before it", edges));
                 if (eighth_req)
-                    check(edges == 8, $sformatf("access with req held started %0d ticks after the access before it", edges));
+                    check(edges == 8, $sformatf("access with req held started %0d ticks after the access before it",
+                                                edges));
             end
             started = 1;
             edges = 0;
