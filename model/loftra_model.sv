@@ -16,18 +16,15 @@ module loftra_model (
     real interval_us, first_tick_us, timer_na;
     real clock_to_wordline_ns, wordline_ns, clock_to_se_ns, se_edge_ns;
     real periphery_idle_ua, sequencer_idle_ua, rows_idle_ua, refresh_charge_pc;
-    real read_current_ua, read_conductance_us, bitline_ff, column_idle_ua;
+    real read_charge_fc, read_fall_ff, bitline_ff, column_idle_ua;
     real sense_ref_mv, sense_ref_ns, sense_slope_ns;
     real retention_us, qcrit_fc, rfa_ns;
 
     // read path
-    // The cell discharges its bitline through the wordline pulse with a current that falls linearly
-    // with the bitline level.
+    // The charge that the cell draws through the wordline pulse falls linearly with the bitline level,
+    // which adds read_fall_ff to the bitline.
     function automatic real split_mv();
-        real settle_ns;
-
-        settle_ns = bitline_ff / read_conductance_us;
-        return 1000.0 * read_current_ua / read_conductance_us * (1.0 - $exp(-wordline_ns / settle_ns));
+        return 1000.0 * read_charge_fc / (bitline_ff + read_fall_ff);
     endfunction
 
     function automatic real sense_ns(input real split);
@@ -50,7 +47,7 @@ module loftra_model (
         "vdd", "interval_us", "first_tick_us", "timer_na",
         "clock_to_wordline_ns", "wordline_ns", "clock_to_se_ns", "se_edge_ns",
         "rfa_ns", "periphery_idle_ua", "sequencer_idle_ua", "rows_idle_ua",
-        "refresh_charge_pc", "read_current_ua", "read_conductance_us", "bitline_ff",
+        "refresh_charge_pc", "read_charge_fc", "read_fall_ff", "bitline_ff",
         "column_idle_ua", "sense_ref_mv", "sense_ref_ns", "sense_slope_ns",
         "retention_us", "qcrit_fc"
     };
@@ -71,8 +68,8 @@ module loftra_model (
         sequencer_idle_ua = figure[10];
         rows_idle_ua = figure[11];
         refresh_charge_pc = figure[12];
-        read_current_ua = figure[13];
-        read_conductance_us = figure[14];
+        read_charge_fc = figure[13];
+        read_fall_ff = figure[14];
         bitline_ff = figure[15];
         column_idle_ua = figure[16];
         sense_ref_mv = figure[17];
@@ -112,7 +109,7 @@ module loftra_model (
             if (!given[i])
                 $fatal(1, "loftra_model: no figure %s in %s", NAMES[i], path);
         take_figures();
-        if (read_conductance_us <= 0.0 || split_mv() <= 0.0 || interval_us <= 0.0 || retention_us <= 0.0)
+        if (split_mv() <= 0.0 || interval_us <= 0.0 || retention_us <= 0.0)
             $fatal(1, "loftra_model: figures out of range");
     end
 

@@ -19,9 +19,12 @@ MACRO_OPTIONS = [".option rshunt=1e13", ".option reltol=1e-3", ".option noopiter
 SPLITS_MV = (150.0, 450.0)
 # bitline levels at which the read current is taken, below vdd
 READ_DROPS = (0.0, 0.3)
+WAVE_STEP = 20e-12
 PRECHARGE_DROP = 0.3
-TICK_AT = 46e-9
+TICK_AT = 15e-9
 IDLE_WINDOW = (1e-9, 4.5e-9)
+# a read is timed up to the specification's access limit
+READ_LIMIT = 10e-9
 CELLS_PER_ROW = 16
 HOLD_STOP = 4e-3
 STRIKE_RISE, STRIKE_FALL = 5e-12, 50e-12
@@ -49,44 +52,43 @@ def run_deck(env, name, lines):
         raise refresh.SimulationError(str(error)) from None
 
 
-def periphery(env, tick_width):
-    """Sequencer, phase buffers, decoder with every row's load and one drawn cell a row, and the sense
-    amplifiers on se, around one read of word 15 and one tick of the refresh timer."""
+def rows(tick):
+    """Refresh pulse generator, decoder and every row with its wire, 15 load cells and one drawn cell;
+    the rows on vrows and the drawn cells on vcells."""
+    lines = [f"xrefresh {tick} rfa vrows 0 refresh_pulse_generator", "xrfp_wire rfp 0 decoder_wire",
+             "xwl_en_wire wl_en 0 decoder_wire", "vrows vrows 0 {vdd}", "vcellbl vcellbl 0 {vdd}", "vcells vcells 0 {vdd}"]
+    lines.append("xdecoder a0 a1 a2 a3 wl_en rfp rfa " + " ".join(
+        f"{line}{row}" for line in ("wl", "wlb", "rf", "rfb") for row in range(16)) + " vrows 0 decoder")
+    for row in range(16):
+        nets = f"wl{row} wlb{row} rf{row} rfb{row}"
+        lines += [f"xrow_wire{row} {nets} 0 wordline_wire", f"xrow_load{row} {nets} vrows 0 wordline_load",
+                  f"xrow_cells{row} {nets} 0 wordline_cells cells=15",
+                  f"xcell{row} vcellbl vcellbl {nets} vcellbl vcells 0 cell13t", cell_ic(f"xcell{row}", (row + 1) % 2)]
+    return lines
+
+
+def periphery(env):
+    """Sequencer, phase buffers, decoder with its rows, and the sense amplifiers on se, through one read
+    of word 15."""
     vdd = env.vdd
     schedule = [Access(False, 15, CHECKER)]
     stimulus = timed_stimulus("model periphery", [FIRST_START], schedule, initial=[])
     lines = ["* model periphery"] + refresh.includes(env) + MACRO_OPTIONS
     lines += spice_files("wire_loads.sp", "cell_loads.sp", "decoder.sp", "phase_buffers.sp")
     lines += [f".include {ROOT}/build/rtl/sequencer.spice", stimulus,
-              "vvdd vdd 0 {vdd}", "vvddl vddl 0 {vddl}", "vrows vrows 0 {vdd}",
+              "vvdd vdd 0 {vdd}", "vvddl vddl 0 {vddl}", "vtick tick 0 0",
               "xsequencer clk rst_n req we pre_n_q wen_q rs_q wl_en_q se_q busy vddl 0 sequencer",
               "xphase pre_n_q wen_q rs_q wl_en_q se_q pre_n wen rs wl_en se vdd 0 phase_buffers",
               "xphase_wire pre_n wen se 0 phase_wire", "cbusy busy 0 5f",
-              "xpulse rs rfp vdd 0 pulse_generator",
-              f"vtick tick 0 pwl(0 0 {TICK_AT:.4e} 0 {TICK_AT + 300e-12:.4e} {vdd} "
-              f"{TICK_AT + 300e-12 + tick_width:.4e} {vdd} {TICK_AT + 600e-12 + tick_width:.4e} 0)",
-              "xrefresh tick rfa vrows 0 refresh_pulse_generator",
-              "xrfp_wire rfp 0 decoder_wire", "xwl_en_wire wl_en 0 decoder_wire"]
-    rows = range(16)
-    lines.append("xdecoder a0 a1 a2 a3 wl_en rfp rfa " + " ".join(
-        f"{line}{row}" for line in ("wl", "wlb", "rf", "rfb") for row in rows) + " vrows 0 decoder")
-
-    # every row with its wire, 15 load cells and one drawn cell
-    for row in rows:
-        nets = f"wl{row} wlb{row} rf{row} rfb{row}"
-        value = (row + 15) % 2
-        lines += [f"xrow_wire{row} {nets} 0 wordline_wire", f"xrow_load{row} {nets} vrows 0 wordline_load",
-                  f"xrow_cells{row} {nets} 0 wordline_cells cells=15",
-                  f"xcell{row} vcellbl vcellbl {nets} vcellbl vcells 0 cell13t", cell_ic(f"xcell{row}", value)]
-    lines += ["vcellbl vcellbl 0 {vdd}", "vcells vcells 0 {vdd}"]
+              "xpulse rs rfp vdd 0 pulse_generator"] + rows("tick")
 
     # sense amplifiers as the load of se, on held bitlines and their own supply
     lines += ["vsense vsense 0 {vdd}", "vsense_bl sense_bl 0 {vdd}", f"vsense_blb sense_blb 0 {vdd - 0.05:.4f}"]
     for column in range(BITS):
         lines += [f"xsense{column} se sense_bl sense_blb dout{column} vsense 0 sense_amplifier",
                   f".ic v(xsense{column}.q)={vdd} v(xsense{column}.q_n)=0"]
-    saves = ["v(clk)", "v(wl15)", "v(se)", "v(tick)", "v(rf0)", "i(vvdd)", "i(vvddl)", "i(vrows)", "i(vcells)"]
-    stop = TICK_AT + tick_width + 12e-9
+    saves = ["v(clk)", "v(wl15)", "v(wlb15)", "v(se)", "i(vvdd)", "i(vvddl)"]
+    stop = FIRST_START + 5 * TICK
     data = run_deck(env, "periphery", lines + control(lines, stop, 200e-12, saves, "periphery"))
 
     time = data["time"]
@@ -99,37 +101,63 @@ def periphery(env, tick_width):
     se_low = first_crossing(time, data["v(se)"], 0.2 * vdd, "rise", clock_se, clock_se + TICK)
     se_high = first_crossing(time, data["v(se)"], 0.8 * vdd, "rise", clock_se, clock_se + TICK)
 
-    rf_rise = first_crossing(time, data["v(rf0)"], half, "rise", TICK_AT, stop)
-    rf_fall = first_crossing(time, data["v(rf0)"], half, "fall", rf_rise, stop)
+    # the wordline pulse as the cell sees it, from 1 ns ahead of its rise to 1 ns after its fall
+    wordline = {}
+    for line in ("wl", "wlb"):
+        moments = np.arange(wl_rise - 1e-9, wl_fall + 1e-9, WAVE_STEP)
+        levels = np.interp(moments, time, data[f"v({line}15)"])
+        wordline[line] = [(0.0, float(levels[0]))] + [(float(moment - wl_rise + 2e-9), float(level))
+                                                      for moment, level in zip(moments, levels)]
 
     # idle currents in reset, before the clock starts
-    idle = {source: -average_current(data, f"i({source})", *IDLE_WINDOW) for source in ("vvdd", "vvddl", "vrows")}
-
-    # charge of one rfa pulse over the currents just before it; the drawn cell stands for its row
-    window = (TICK_AT, stop)
-    pulse = 0.0
-    for source, share in (("vrows", 1), ("vcells", CELLS_PER_ROW)):
-        before = -average_current(data, f"i({source})", TICK_AT - 4e-9, TICK_AT - 0.5e-9)
-        pulse += (-average_current(data, f"i({source})", *window) - before) * share
-    return {"clock_to_wordline_ns": (wl_rise - clock_wl) * 1e9,
+    idle = {source: -average_current(data, f"i({source})", *IDLE_WINDOW) for source in ("vvdd", "vvddl")}
+    return wordline, {"clock_to_wordline_ns": (wl_rise - clock_wl) * 1e9,
             "wordline_ns": (wl_fall - wl_rise) * 1e9,
             "clock_to_se_ns": (se_rise - clock_se) * 1e9,
             "se_edge_ns": (se_high - se_low) / 0.6 * 1e9,
-            "rfa_ns": (rf_fall - rf_rise) * 1e9,
             "periphery_idle_ua": idle["vvdd"] * 1e6,
-            "sequencer_idle_ua": idle["vvddl"] * 1e6,
-            "rows_idle_ua": idle["vrows"] * 1e6,
-            "refresh_charge_pc": pulse * (window[1] - window[0]) * 1e12}
+            "sequencer_idle_ua": idle["vvddl"] * 1e6}
 
 
-def cell(env):
-    """Read current of the drawn cell with its bitline at vdd, and its fall with the bitline level, in
-    the weaker of the two stored values."""
+def refresh_pulse(env, tick_width):
+    """One tick of the timer's width into the refresh pulse generator and every row: rfa width, idle
+    current of the rows and the charge of the pulse."""
+    vdd = env.vdd
+    lines = ["* model refresh"] + refresh.includes(env) + [".option rshunt=1e13"]
+    lines += spice_files("wire_loads.sp", "cell_loads.sp", "decoder.sp")
+    lines += [f"v{name} {name} 0 0" for name in ("a0", "a1", "a2", "a3", "wl_en", "rfp")]
+    lines += [f"vtick tick_src 0 pwl(0 0 {TICK_AT:.4e} 0 {TICK_AT + 300e-12:.4e} {vdd} "
+              f"{TICK_AT + 300e-12 + tick_width:.4e} {vdd} {TICK_AT + 600e-12 + tick_width:.4e} 0)",
+              "vbench vbench 0 {vdd}", "xtick tick tick_src vbench 0 sg13g2_buf_1"] + rows("tick")
+    stop = TICK_AT + tick_width + 12e-9
+    data = run_deck(env, "refresh", lines + control(lines, stop, 100e-12, ["v(rf0)", "i(vrows)", "i(vcells)"],
+                                                    "refresh"))
+
+    time = data["time"]
+    rf_rise = first_crossing(time, data["v(rf0)"], vdd / 2, "rise", TICK_AT, stop)
+    rf_fall = first_crossing(time, data["v(rf0)"], vdd / 2, "fall", rf_rise, stop)
+
+    # charge over the currents just before the tick; the drawn cell stands for its row
+    idle = -average_current(data, "i(vrows)", *IDLE_WINDOW)
+    charge = 0.0
+    for source, share in (("vrows", 1), ("vcells", CELLS_PER_ROW)):
+        before = -average_current(data, f"i({source})", TICK_AT - 4e-9, TICK_AT - 0.5e-9)
+        charge += (-average_current(data, f"i({source})", TICK_AT, stop) - before) * share * (stop - TICK_AT)
+    return {"rfa_ns": (rf_fall - rf_rise) * 1e9, "rows_idle_ua": idle * 1e6, "refresh_charge_pc": charge * 1e12}
+
+
+def wordline_pwl(name, node, wave):
+    points = " ".join(f"{time:.5e} {level:.4f}" for time, level in wave)
+    return f"v{name} {node} 0 pwl({points})"
+
+
+def cell(env, wordline):
+    """Charge that the drawn cell draws from its bitline through the wordline pulse that the periphery
+    gives, with the bitline held at vdd and below it, in the weaker of the two stored values."""
     vdd = env.vdd
     lines = ["* model cell"] + refresh.includes(env) + [".option rshunt=1e13"]
     lines += ["vdd vdd 0 {vdd}", "vrf rf 0 0", "vrfb rfb 0 {vdd}", "vwcb wcb 0 {vdd}",
-              "vwl_source wl_source 0 pwl(0 0 1n 0 1.1n {vdd})", "vwlb_source wlb_source 0 pwl(0 {vdd} 1n {vdd} 1.1n 0)",
-              "rwl wl_source wl 2k", "rwlb wlb_source wlb 2k"]
+              wordline_pwl("wl", "wl", wordline["wl"]), wordline_pwl("wlb", "wlb", wordline["wlb"])]
     saves = []
     for value in (0, 1):
         for index, drop in enumerate(READ_DROPS):
@@ -138,17 +166,22 @@ def cell(env):
             lines += [f"v{read} {read} 0 {vdd - drop:.4f}", f"v{other} {other} 0 {vdd:.4f}",
                       f"x{name} {name}_bl {name}_blb wl wlb rf rfb wcb vdd 0 cell13t", cell_ic(f"x{name}", value)]
             saves.append(f"i(v{read})")
-    data = run_deck(env, "cell", lines + control(lines, 3e-9, 20e-12, saves, "cell"))
+    stop = wordline["wl"][-1][0]
+    data = run_deck(env, "cell", lines + control(lines, stop, 20e-12, saves, "cell"))
 
-    time = data["time"]
+    # charge over the leakage before the pulse
+    start = wordline["wl"][1][0]
     figures = {}
     for value in (0, 1):
         read = "bl" if value == 0 else "blb"
-        full, dropped = (-float(np.interp(2.1e-9, time, data[f"i(vread{value}_{index}_{read})"]))
-                         for index in range(len(READ_DROPS)))
-        figures[value] = (full, (full - dropped) / (READ_DROPS[1] - READ_DROPS[0]))
+        charges = []
+        for index in range(len(READ_DROPS)):
+            source = f"i(vread{value}_{index}_{read})"
+            before = -average_current(data, source, 0.2 * start, 0.9 * start)
+            charges.append((-average_current(data, source, start, stop) - before) * (stop - start))
+        figures[value] = (charges[0], (charges[0] - charges[1]) / (READ_DROPS[1] - READ_DROPS[0]))
     weaker = min(figures.values())
-    return {"read_current_ua": weaker[0] * 1e6, "read_conductance_us": weaker[1] * 1e6}
+    return {"read_charge_fc": weaker[0] * 1e15, "read_fall_ff": weaker[1] * 1e15}
 
 
 def column(env):
@@ -276,7 +309,7 @@ def transistor_read(env):
     lines += [f".include {ROOT}/build/rtl/sequencer.spice", f".include {ROOT}/spice/macro_critical.sp", stimulus,
               "vvdd vdd 0 {vdd}", "vvddl vddl 0 {vddl}", f"xmacro {MACRO_PORTS} macro_critical", "cbusy busy 0 5f"]
     saves = ["v(clk)"] + [f"v(dout{position})" for position in range(BITS)]
-    stop = FIRST_START + 5 * TICK
+    stop = FIRST_START + 2 * TICK + READ_LIMIT
     data = run_deck(env, "read", lines + control(lines, stop, 500e-12, saves, "read"))
 
     time = data["time"]
@@ -316,8 +349,10 @@ def main():
         figures = {"vdd": env.vdd, "interval_us": timer["interval"] * 1e6,
                    "first_tick_us": (timer["ticks"][0] - refresh.RAMP_END) * 1e6,
                    "timer_na": timer["current"] * 1e9}
-        figures.update(periphery(env, timer["width"]))
-        figures.update(cell(env))
+        wordline, found = periphery(env)
+        figures.update(found)
+        figures.update(refresh_pulse(env, timer["width"]))
+        figures.update(cell(env, wordline))
         figures.update(column(env))
         figures.update(sense(env, figures["bitline_ff"], figures["se_edge_ns"]))
         figures.update(hold(env))
