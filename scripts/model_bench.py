@@ -301,13 +301,18 @@ def qcrit(env):
 
 def transistor_read(env):
     """A read of word 15 on the critical macro slice, its cells and dout set by .ic so that every dout
-    bit moves; timed from the wordline clock edge to the last dout crossing, as in the access bench."""
+    bit moves; timed from the wordline clock edge to the last dout crossing, as in the access bench.
+
+    The core runs without its refresh timer, with tick held low: the read ends some 10 us before the
+    timer's first tick, and the timer's reference held the operating point for 50 of its 60 s at tt."""
     schedule = [Access(False, 15, CHECKER)]
-    stimulus = timed_stimulus("model read", [FIRST_START], schedule, initial=initial_state(schedule, critical=True))
+    initial = initial_state(schedule, critical=True, core="xmacro")
+    stimulus = timed_stimulus("model read", [FIRST_START], schedule, initial=initial)
     lines = ["* model transistor read"] + refresh.includes(env) + MACRO_OPTIONS
     lines += spice_files("wire_loads.sp", "cell_loads.sp", "column.sp", "decoder.sp", "phase_buffers.sp")
     lines += [f".include {ROOT}/build/rtl/sequencer.spice", f".include {ROOT}/spice/macro_critical.sp", stimulus,
-              "vvdd vdd 0 {vdd}", "vvddl vddl 0 {vddl}", f"xmacro {MACRO_PORTS} macro_critical", "cbusy busy 0 5f"]
+              "vvdd vdd 0 {vdd}", "vvddl vddl 0 {vddl}", "vtick tick 0 0", f"xmacro tick {MACRO_PORTS} macro_critical_core",
+              "cbusy busy 0 5f"]
     saves = ["v(clk)"] + [f"v(dout{position})" for position in range(BITS)]
     stop = FIRST_START + 2 * TICK + READ_LIMIT
     data = run_deck(env, "read", lines + control(lines, stop, 500e-12, saves, "read"))
