@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all build packages netlist synth stimulus layout layout-report layout-plot test bench signoff characterise strike2-corners strike1-access sense-offset crossings pattern16 clean
+.PHONY: all build packages netlist synth stimulus layout layout-report layout-plot test bench signoff characterise strike2-corners strike1-access sense-offset crossings pattern16 plots clean
 
 all: build
 
@@ -12,7 +12,7 @@ build: packages netlist synth stimulus layout
 
 # the python packages that the scripts and tests import, installed only where one is missing
 packages:
-	$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet -r requirements.txt
+	$(PYTHON) -c "import numpy, pytest, matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet -r requirements.txt
 
 stimulus:
 	$(PYTHON) scripts/stimulus.py
@@ -68,6 +68,32 @@ PATTERN_WORKERS ?= 4
 pattern16: build
 	for corner in $(PATTERN_CORNERS); do \
 	    STRIKE_WORKERS=$(PATTERN_WORKERS) signoff sim $(CONFIG) pattern16 --corner $$corner --out build/pattern16/$$corner || exit 1; done
+
+# plots in doc/ from the run folders under build/plots; a run is made once, and deleting its folder
+# makes it again
+PLOTS = doc/read_ss.png doc/strike_curve_ss.png doc/retention_ff.png
+plots: layout-plot $(PLOTS)
+
+build/plots/access_waves-ss/done: | build
+	signoff sim $(CONFIG) access_waves --corner ss --out $(@D)
+	touch $@
+
+build/plots/strike_curve-ss/done: | build
+	signoff sim $(CONFIG) strike_curve --corner ss --out $(@D)
+	touch $@
+
+build/plots/retention-ff/done: | build
+	signoff sim $(CONFIG) retention --corner ff --out $(@D)
+	touch $@
+
+doc/read_ss.png: build/plots/access_waves-ss/done scripts/plots.py
+	$(PYTHON) scripts/plots.py read build/plots/access_waves-ss $@
+
+doc/strike_curve_ss.png: build/plots/strike_curve-ss/done scripts/plots.py
+	$(PYTHON) scripts/plots.py strike-curve build/plots/strike_curve-ss $@
+
+doc/retention_ff.png: build/plots/retention-ff/done scripts/plots.py
+	$(PYTHON) scripts/plots.py retention build/plots/retention-ff $@
 
 clean:
 	rm -rf build

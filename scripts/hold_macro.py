@@ -174,9 +174,11 @@ def retention(env):
                               initial=initial_state(schedule, critical=True, core="xmacro"))
     cells = watched_cells(critical=True)
     stop = read_starts[-1] + ACCESS_TIME
+    # d and db of both stored values, saved for the retention plot
+    extra = [f"v(xmacro.xcolumn15.xcell{row}.{node})" for row in (14, 15) for node in ("d", "db")]
     data = run_macro(env, "retention", deck(env, "retention", "macro_critical", stimulus, cells,
                                             tick_source(env, interval, width, read_start), stop,
-                                            maximum_step=interval / 50, options=HOLD_OPTIONS))
+                                            maximum_step=interval / 50, options=HOLD_OPTIONS, extra=extra))
 
     # words 14 and 15 on every bit, word 0 on column 15, the only column with a cell in that row
     masks = read_masks(reads)

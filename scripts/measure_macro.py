@@ -131,6 +131,16 @@ def access_times(data, schedule, vdd):
     return results
 
 
+def bit_access(data, schedule, index, position, vdd):
+    """(clock edge, dout crossing) of one bit in one read, in seconds."""
+    time = data["time"]
+    start = start_of(index)
+    edge = first_crossing(time, data["v(clk)"], vdd / 2, "rise", start + 2 * TICK - TICK / 2,
+                          start + 2 * TICK + TICK / 2)
+    direction = "rise" if bit(schedule[index].data, position) else "fall"
+    return edge, first_crossing(time, data[f"v(dout{position})"], vdd / 2, direction, edge, start + ACCESS)
+
+
 def overlap_time(data, vdd):
     """Time with precharge and write driver both on."""
     time = data["time"]
@@ -178,7 +188,8 @@ def report(bench, folder, vdd):
     # ngspice writes vectors made by let under v(...) or i(...)
     data.update({name[2:-1]: values for name, values in list(data.items())
                  if name[:2] in ("v(", "i(") and name[2:-1] not in data})
-    schedule = SCHEDULES[bench]
+    # access_waves is the access deck with column 15 saved, up to its read 3 of word 15
+    schedule = SCHEDULES["access" if bench == "access_waves" else bench]
     figures = {}
     if bench == "rw":
         errors, lines = read_results(data, schedule, vdd)
@@ -199,6 +210,9 @@ def report(bench, folder, vdd):
             print(f"{name}: {value * 1e9:.3f} ns")
         figures["read_errors"] = errors
         figures["access_ns"] = worst(times)[1] * 1e9
+    elif bench == "access_waves":
+        edge, valid = bit_access(data, schedule, 3, BITS - 1, vdd)
+        figures["access15_ns"] = (valid - edge) * 1e9
     elif bench == "power":
         errors, lines = read_results(data, schedule, vdd)
         for line in lines:

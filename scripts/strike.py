@@ -786,10 +786,11 @@ class PairRun:
     levels: dict
     environment: dict
     mim: tuple = None
+    ratio: float = SECONDARY
 
     def __call__(self, charge):
         strikes = [Strike(self.primary[0], charge, self.primary[1]),
-                   Strike(self.secondary[0], charge * SECONDARY, self.secondary[1])]
+                   Strike(self.secondary[0], charge * self.ratio, self.secondary[1])]
         outcome = simulate(self.folder, self.cell, self.stored, strikes, self.schedule, self.levels,
                            self.environment, self.mim)
         if outcome.state == "failed":
