@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all build packages netlist synth stimulus layout layout-report layout-plot test bench signoff characterise strike2-corners strike1-access sense-offset crossings pattern16 plots clean
+.PHONY: all build packages netlist synth stimulus layout layout-report layout-plot test bench signoff characterise strike2-corners strike1-access sense-offset crossings pattern16 plots reset-run clean
 
 all: build
 
@@ -94,6 +94,14 @@ doc/strike_curve_ss.png: build/plots/strike_curve-ss/done scripts/plots.py
 
 doc/retention_ff.png: build/plots/retention-ff/done scripts/plots.py
 	$(PYTHON) scripts/plots.py retention build/plots/retention-ff $@
+
+# reset at each tick of a write and of a read, each corner into build/reset-run/CORNER; every corner
+# runs before a miss or a failed case fails the target
+RESET_CORNERS ?= tt ss
+reset-run: build
+	status=0; for corner in $(RESET_CORNERS); do \
+	    signoff sim $(CONFIG) reset_run --corner $$corner --out build/reset-run/$$corner || status=1; done; \
+	exit $$status
 
 clean:
 	rm -rf build

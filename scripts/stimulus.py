@@ -53,15 +53,16 @@ def sense_ic(column, value, core=CORE):
     return f".ic v({core}.xcolumn{column}.xsense.q)={high} v({core}.xcolumn{column}.xsense.q_n)={low}"
 
 
-def initial_state(schedule, critical, core=CORE):
+def initial_state(schedule, critical, core=CORE, dout=None):
     """Every cell, and every sense amplifier's output latch, starts from .ic.
 
     The operating point at -40 C fails with floating a1 and a2, so each holding cell is given its
     levels. A written word starts at the inverse of its first write and dout at the inverse of the
-    first read; other cells start as a checkerboard.
+    first read, unless dout is given; other cells start as a checkerboard.
     """
     words = initial_words(schedule)
-    dout = initial_dout(schedule)
+    if dout is None:
+        dout = initial_dout(schedule)
     out = []
     for column in range(BITS):
         rows = (14, 15) if critical and column < BITS - 1 else range(16)
@@ -82,11 +83,12 @@ def clock_pwl(windows):
     return pwl("clk", "clk_src", changes)
 
 
-def timed_stimulus(title, starts, schedule, clock=None, initial=None):
+def timed_stimulus(title, starts, schedule, clock=None, initial=None, requests=None, resets=()):
     """Stimulus of accesses that start at the given times, each set up two ticks before its start.
 
     clock is None for a free-running clock from the first start, or (start, cycles) windows outside
-    which the clock is held low; req is high in every window up to the fourth tick of its last access.
+    which the clock is held low; req is high in every window up to the fourth tick of its last access,
+    unless requests gives its own (time, level) changes. resets adds (fall, rise) pulses of rst_n.
     """
     count = len(schedule)
     setup = [moment - 2 * TICK for moment in starts]
@@ -94,17 +96,22 @@ def timed_stimulus(title, starts, schedule, clock=None, initial=None):
     if clock is None:
         source = (f"vclk_src clk_src 0 pulse(0 {{vdd}} {starts[0] * 1e9:g}n 50p 50p "
                   f"{TICK / 2 * 1e9 - 0.05:g}n {TICK * 1e9:g}n)")
-        requests = [(0, 1), (starts[-1] + 4 * TICK, 0)]
+        default = [(0, 1), (starts[-1] + 4 * TICK, 0)]
     else:
         source = clock_pwl(clock)
-        requests = [(0, 0)]
+        default = [(0, 0)]
         for first, cycles in clock:
             inside = [moment for moment in starts if first <= moment < first + cycles * TICK]
-            requests += [(max(first - 2 * TICK, 0), 1), (inside[-1] + 4 * TICK, 0)]
+            default += [(max(first - 2 * TICK, 0), 1), (inside[-1] + 4 * TICK, 0)]
+    if requests is None:
+        requests = default
+    reset = [(0, 0), (RESET_RELEASE, 1)]
+    for fall, rise in resets:
+        reset += [(fall, 0), (rise, 1)]
     out = [f"* stimulus of the {title} bench, written by scripts/stimulus.py from its access schedule",
            "vbench vbench 0 {vdd}",
            source,
-           pwl("rst_n", "rst_n_src", [(0, 0), (RESET_RELEASE, 1)]),
+           pwl("rst_n", "rst_n_src", reset),
            pwl("req", "req_src", requests),
            pwl("we", "we_src", [(moment, int(access.write)) for moment, access in zip(setup, schedule)])]
     for position in range(4):
