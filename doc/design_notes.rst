@@ -2497,6 +2497,174 @@ search over every node, which cost rw 0.12 s an iteration (CPU time of CI below)
 1312 .ic nodes on the whole array, so its operating point is likely a large share of its time, but
 that was not measured.
 
+Reset during an access
+~~~~~~~~~~~~~~~~~~~~~~
+
+`make reset-run` (bench reset_run, scripts/reset_run.py) drives rst_n low for one clock at each
+tick of a write and of a read on spice/macro_critical.sp, the access benches' slice with its refresh
+timer, with the drawn cell extracted in every place. Each of the 16 cases writes the checkerboard
+(5555) into word 15 and its inverse (aaaa) into word 14, then starts a third access on word 15 at
+90 ns, a write of aaaa or a read. rst_n falls 1.25 ns after the clock edge that starts the tick and
+rises 5 ns later. req falls after the start edge of that access, so that no access follows the
+reset, and the clock stops after 130 ns. The quiet current is the vdd and vddl supply current
+averaged from 145 to 185 ns with the clock held low. At 185 ns every watched node must be outside
+0.1 to 0.9 vdd: the phase lines, rfp and rfa, busy and the sequencer's inner flip-flops, wl, wlb,
+rf and rfb of rows 14 and 15, bl, blb and wcb of columns 0 and 15, every dout, and d and db of the
+32 cells of words 14 and 15. The clock restarts at 200 ns for reads of words 15 and 14. After a cut
+read, word 14 is read first and dout starts at the checkerboard, so that every read-back moves every
+dout bit whether or not the cut read reached se.
+
+errors counts the read-back bits that differ from the words written before the cut access, and the
+cell count takes d at 185 ns against the same words. A case misses on any error or node between the
+rails, and the run then exits with 1 after printing every case.
+
+.. list-table:: make reset-run at tt, 1.2 V, 25 C (drawn cell extracted, periphery schematic)
+   :header-rows: 1
+
+   * - cut access
+     - reset at tick
+     - word 15 reads
+     - read-back errors
+     - cells off the old words
+     - nodes between the rails
+     - quiet current (uA)
+   * - write
+     - 0
+     - 5555 (old)
+     - 0
+     - 0
+     - 0
+     - 0.049
+   * - write
+     - 1
+     - 5555 (old)
+     - 0
+     - 0
+     - 0
+     - 0.050
+   * - write
+     - 2
+     - aaaa (new)
+     - 16
+     - 16
+     - 9
+     - 154.98
+   * - write
+     - 3
+     - aaaa (new)
+     - 16
+     - 16
+     - 0
+     - 0.050
+   * - write
+     - 4
+     - aaaa (new)
+     - 16
+     - 16
+     - 0
+     - 0.051
+   * - write
+     - 5
+     - aaaa (new)
+     - 16
+     - 16
+     - 0
+     - 0.056
+   * - write
+     - 6
+     - aaaa (new)
+     - 16
+     - 16
+     - 0
+     - 0.056
+   * - write
+     - 7
+     - aaaa (new)
+     - 16
+     - 16
+     - 0
+     - 0.056
+   * - read
+     - 0
+     - 5555
+     - 0
+     - 0
+     - 0
+     - 0.049
+   * - read
+     - 1
+     - 5555
+     - 0
+     - 0
+     - 0
+     - 0.049
+   * - read
+     - 2
+     - 5555
+     - 0
+     - 0
+     - 0
+     - 0.048
+   * - read
+     - 3
+     - 5555
+     - 0
+     - 0
+     - 0
+     - 0.109
+   * - read
+     - 4
+     - 5555
+     - 0
+     - 0
+     - 0
+     - 0.117
+   * - read
+     - 5
+     - 5555
+     - 0
+     - 0
+     - 0
+     - 0.122
+   * - read
+     - 6
+     - 5555
+     - 0
+     - 0
+     - 0
+     - 0.122
+   * - read
+     - 7
+     - 5555
+     - 0
+     - 0
+     - 0
+     - 0.122
+
+`make reset-run` with RESET_CORNERS=tt, on the code of commit 6fc8149, simulated all 16 cases in
+73.0 CPU minutes, two at a time. It was not run at ss or any other corner.
+
+Every read case passed. The read-backs return both words, every watched node sits at a rail and the
+quiet current is 0.048 to 0.122 uA. A read cut at tick 3 or later draws about 0.12 uA against
+0.05 uA for the earlier ones, and the cause was not looked into.
+
+The write cases at ticks 2 to 7 miss by the rule above, because the write had reached the cell
+before the reset, and word 15 reads back the new word aaaa in full. At ticks 3 to 7 every node is
+at a rail and the quiet current is that of the idle slice, so the word simply holds the new data.
+At tick 7 the write had already ended. A write cut at tick 0 or 1 leaves the old word.
+
+The reset at tick 2 is the case of review finding R10, and it is a real miss. rst_n falls 1.25 ns
+after wl_en rises, so the wordline is cut after the write driver has moved d, and the write's own
+refresh in ticks 5 and 6 never comes. In the eight cells that went from 1 to 0 (the even columns),
+d stays at 0.690 V, and in column 15, which went from 0 to 1, d stays at 1.079 V with a1 at 0.863 V
+(0.598 V after a whole write) and a2 at 0.03 V. The slice draws 155 uA in standby, against
+0.05 uA in the other write cases. The read-back refreshes the word and returns aaaa. In the run the
+state lasts until that read, and without an access it would last until the next tick of the refresh
+timer, up to one interval. a1 and a2 of the even columns were not saved, so the device that holds d
+at 0.69 V has not been identified. No circuit change was made. The datasheet already allows rst_n
+only while busy is low or at power-up, and asks for a word cut by a reset to be rewritten, which
+this run bears out.
+
 CPU time of CI
 ~~~~~~~~~~~~~~
 

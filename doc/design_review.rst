@@ -90,8 +90,11 @@ estimated wire loads and name the run that made them.
      - A reset during a write can freeze db mid-swing into a1 and a2, leaving M10 and M11 both on.
      - minor
      - Reset only while busy is low or at power-up; a word cut by reset must be rewritten.
-     - the reset run at each tick is not built yet
-     - not built; pending
+     - make reset-run, rst_n low for one clock at each tick of a write and of a read, then standby
+       current, node levels and read-back
+     - at tt, a write cut at tick 2 leaves 9 cells of word 15 off the rails and draws 155 uA until the
+       word is refreshed; the other 15 cases hold the old or the new word at the rails (design notes,
+       Reset during an access); not run at other corners
    * - R11
      - The CI time recounted with corners, samples and faults is 45 to 60 minutes on 8 cores.
      - minor
