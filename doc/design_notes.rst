@@ -3000,3 +3000,111 @@ The refresh path brought these failures, each recorded here with its fix.
 - The strike slice at ff stopped with 'timestep too small' at the refresh that ends an interval,
   in the run that strikes d just after a refresh (CI run of commit 91ff455). The slice now carries
   the same 1e13 ohm shunt, and the run completes.
+
+Plots
+-----
+
+`make plots` runs each bench that a plot needs once, as `signoff sim signoff/loftra.toml BENCH
+--corner C --out build/plots/BENCH-C`, and draws the plot from that run folder with
+scripts/plots.py (matplotlib). A kept run folder is drawn again without a new run, until it is
+deleted. The layout plot is made by `make layout-plot` (scripts/plot_layout.py, KLayout), which
+`make plots` includes. Every PNG is committed with its generator. The runs were made with the
+benches of commit fc59af6, and the PNGs were drawn by the script of the commit that adds them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - plot
+     - run
+     - netlist
+     - shows
+   * - read_ss.png
+     - access_waves at ss, 1.08 V, 85 C
+     - drawn cell extracted, periphery schematic
+     - clk, wl15, pre_n, se, bl and blb of column 15 and dout15 in the read of word 15 that follows a
+       read of word 14, with the access time of bit 15 marked
+   * - strike_curve_ss.png
+     - strike_curve at ss, 1.08 V, 85 C
+     - 13T cell extracted, DICE schematic
+     - upsetting primary charge against the ratio of secondary to primary charge, and the charge
+       ratio against the same axis
+   * - retention_ff.png
+     - retention at ff, 1.32 V, 85 C
+     - drawn cell extracted, periphery schematic
+     - a1, a2, d and db of word 15 (stored 0) and word 14 (stored 1) in column 15 over the last
+       interval of the hold and its refresh
+   * - cell13t_layout.png
+     - make layout-plot
+     - drawn cell (GDS)
+     - the drawn 13T cell
+
+access_waves is the access deck up to the end of that read, with column 15 saved and a step of at
+most 100 ps against the access bench's 500 ps. Its post script prints access15_ns, the time from the
+clock edge that starts tick 2 to dout15 at vdd/2: 6.285 ns (4.6 CPU minutes). The access bench
+times the last of the 16 bits instead.
+
+.. image:: read_ss.png
+
+strike_curve searches the weakest ordered pair of each cell that strike2 found at ss, d then a2 of
+a stored 0 in the 13T cell and x1 then x4 of a stored 0 in the DICE, at secondary ratios of 0, 0.15,
+0.3, 0.5, 0.75 and 1. The 13T pair is struck 10 ns before a refresh and right after one, as in
+strike2. Each search is the coarse grid of strike2 followed by a bisection to 1 fC, in place of
+strike2's 0.1 fC, so each point is the upper end of a 1 fC bracket. The run took 6.64 CPU minutes
+on two simulators, with 18 pair folders. The ratio panel takes the lower of the two 13T strike
+times at each ratio and leaves out ratio 0, where no cell flips below the 500 fC ceiling. The
+charge_ratio limit of 1.3 is drawn across the panel, but it applies at a secondary of 0.15 alone.
+
+.. list-table:: strike_curve at ss, upper end of each bracket (fC)
+   :header-rows: 1
+
+   * - secondary / primary
+     - 13T, before a refresh
+     - 13T, after a refresh
+     - DICE
+     - 13T over DICE
+   * - 0
+     - never flips
+     - never flips
+     - never flips
+     -
+   * - 0.15
+     - 28
+     - 26
+     - 14
+     - 1.86
+   * - 0.3
+     - 27
+     - 26
+     - 8
+     - 3.25
+   * - 0.5
+     - 24
+     - 25
+     - 6
+     - 4.00
+   * - 0.75
+     - 24
+     - 25
+     - 5
+     - 4.80
+   * - 1
+     - 24
+     - 25
+     - 4
+     - 6.00
+
+The 13T cell's upsetting charge hardly changes with the secondary charge once there is any, while
+the DICE pair needs less primary charge the larger the secondary. At 0.15 the run agrees with strike2 (25.6 and 13.3 fC, ratio 1.925)
+within its 1 fC resolution.
+
+.. image:: strike_curve_ss.png
+
+The retention plot is from the bench as CI runs it (errors 0, interval 31.51 us, lowest M10 and M11
+overdrive in the last interval 0.461 and 0.526 V, 6.52 CPU minutes). The bench saves d and db of
+column 15 in words 14 and 15 for the plot. The dashed lines are where the restoring device turns
+off: a2 at n9 plus the M11 threshold (0.275 V) for a stored 0, and a1 at vdd less the M10 threshold
+(1.043 V) for a stored 1, both from the bench's own threshold run.
+
+.. image:: retention_ff.png
+
+.. image:: cell13t_layout.png

@@ -150,6 +150,7 @@ def strike_curve_plot(folder, png):
                   label=f"secondary {strike.SECONDARY:g} of the limit")
     lower.set_xlabel("secondary charge / primary charge")
     lower.set_ylabel("charge ratio")
+    lower.set_ylim(bottom=0)
     lower.grid(True, alpha=0.3)
     lower.legend(fontsize=7)
     upper.set_title(f"13T d then a2, DICE x1 then x4, stored 0, {corner_label(path.parent)}", fontsize=9)
