@@ -2733,6 +2733,174 @@ search over every node, which cost rw 0.12 s an iteration (CPU time of CI below)
 1312 .ic nodes on the whole array, so its operating point is likely a large share of its time, but
 that was not measured.
 
+Reset during an access
+~~~~~~~~~~~~~~~~~~~~~~
+
+`make reset-run` (bench reset_run, scripts/reset_run.py) drives rst_n low for one clock at each
+tick of a write and of a read on spice/macro_critical.sp, the access benches' slice with its refresh
+timer, with the drawn cell extracted in every place. Each of the 16 cases writes the checkerboard
+(5555) into word 15 and its inverse (aaaa) into word 14, then starts a third access on word 15 at
+90 ns, a write of aaaa or a read. rst_n falls 1.25 ns after the clock edge that starts the tick and
+rises 5 ns later. req falls after the start edge of that access, so that no access follows the
+reset, and the clock stops after 130 ns. The quiet current is the vdd and vddl supply current
+averaged from 145 to 185 ns with the clock held low. At 185 ns every watched node must be outside
+0.1 to 0.9 vdd: the phase lines, rfp and rfa, busy and the sequencer's inner flip-flops, wl, wlb,
+rf and rfb of rows 14 and 15, bl, blb and wcb of columns 0 and 15, every dout, and d and db of the
+32 cells of words 14 and 15. The clock restarts at 200 ns for reads of words 15 and 14. After a cut
+read, word 14 is read first and dout starts at the checkerboard, so that every read-back moves every
+dout bit whether or not the cut read reached se.
+
+errors counts the read-back bits that differ from the words written before the cut access, and the
+cell count takes d at 185 ns against the same words. A case misses on any error or node between the
+rails, and the run then exits with 1 after printing every case.
+
+.. list-table:: make reset-run at tt, 1.2 V, 25 C (drawn cell extracted, periphery schematic)
+   :header-rows: 1
+
+   * - cut access
+     - reset at tick
+     - word 15 reads
+     - read-back errors
+     - cells off the old words
+     - nodes between the rails
+     - quiet current (uA)
+   * - write
+     - 0
+     - 5555 (old)
+     - 0
+     - 0
+     - 0
+     - 0.049
+   * - write
+     - 1
+     - 5555 (old)
+     - 0
+     - 0
+     - 0
+     - 0.050
+   * - write
+     - 2
+     - aaaa (new)
+     - 16
+     - 16
+     - 9
+     - 154.98
+   * - write
+     - 3
+     - aaaa (new)
+     - 16
+     - 16
+     - 0
+     - 0.050
+   * - write
+     - 4
+     - aaaa (new)
+     - 16
+     - 16
+     - 0
+     - 0.051
+   * - write
+     - 5
+     - aaaa (new)
+     - 16
+     - 16
+     - 0
+     - 0.056
+   * - write
+     - 6
+     - aaaa (new)
+     - 16
+     - 16
+     - 0
+     - 0.056
+   * - write
+     - 7
+     - aaaa (new)
+     - 16
+     - 16
+     - 0
+     - 0.056
+   * - read
+     - 0
+     - 5555
+     - 0
+     - 0
+     - 0
+     - 0.049
+   * - read
+     - 1
+     - 5555
+     - 0
+     - 0
+     - 0
+     - 0.049
+   * - read
+     - 2
+     - 5555
+     - 0
+     - 0
+     - 0
+     - 0.048
+   * - read
+     - 3
+     - 5555
+     - 0
+     - 0
+     - 0
+     - 0.109
+   * - read
+     - 4
+     - 5555
+     - 0
+     - 0
+     - 0
+     - 0.117
+   * - read
+     - 5
+     - 5555
+     - 0
+     - 0
+     - 0
+     - 0.122
+   * - read
+     - 6
+     - 5555
+     - 0
+     - 0
+     - 0
+     - 0.122
+   * - read
+     - 7
+     - 5555
+     - 0
+     - 0
+     - 0
+     - 0.122
+
+`make reset-run` with RESET_CORNERS=tt, on the code of commit 6fc8149, simulated all 16 cases in
+73.0 CPU minutes, two at a time. It was not run at ss or any other corner.
+
+Every read case passed. The read-backs return both words, every watched node sits at a rail and the
+quiet current is 0.048 to 0.122 uA. A read cut at tick 3 or later draws about 0.12 uA against
+0.05 uA for the earlier ones, and the cause was not looked into.
+
+The write cases at ticks 2 to 7 miss by the rule above, because the write had reached the cell
+before the reset, and word 15 reads back the new word aaaa in full. At ticks 3 to 7 every node is
+at a rail and the quiet current is that of the idle slice, so the word simply holds the new data.
+At tick 7 the write had already ended. A write cut at tick 0 or 1 leaves the old word.
+
+The reset at tick 2 is the case of review finding R10, and it is a real miss. rst_n falls 1.25 ns
+after wl_en rises, so the wordline is cut after the write driver has moved d, and the write's own
+refresh in ticks 5 and 6 never comes. In the eight cells that went from 1 to 0 (the even columns),
+d stays at 0.690 V, and in column 15, which went from 0 to 1, d stays at 1.079 V with a1 at 0.863 V
+(0.598 V after a whole write) and a2 at 0.03 V. The slice draws 155 uA in standby, against
+0.05 uA in the other write cases. The read-back refreshes the word and returns aaaa. In the run the
+state lasts until that read, and without an access it would last until the next tick of the refresh
+timer, up to one interval. a1 and a2 of the even columns were not saved, so the device that holds d
+at 0.69 V has not been identified. No circuit change was made. The datasheet already allows rst_n
+only while busy is low or at power-up, and asks for a word cut by a reset to be rewritten, which
+this run bears out.
+
 CPU time of CI
 ~~~~~~~~~~~~~~
 
@@ -3068,3 +3236,111 @@ The refresh path brought these failures, each recorded here with its fix.
 - The strike slice at ff stopped with 'timestep too small' at the refresh that ends an interval,
   in the run that strikes d just after a refresh (CI run of commit 91ff455). The slice now carries
   the same 1e13 ohm shunt, and the run completes.
+
+Plots
+-----
+
+`make plots` runs each bench that a plot needs once, as `signoff sim signoff/loftra.toml BENCH
+--corner C --out build/plots/BENCH-C`, and draws the plot from that run folder with
+scripts/plots.py (matplotlib). A kept run folder is drawn again without a new run, until it is
+deleted. The layout plot is made by `make layout-plot` (scripts/plot_layout.py, KLayout), which
+`make plots` includes. Every PNG is committed with its generator. The runs were made with the
+benches of commit fc59af6, and the PNGs were drawn by the script of the commit that adds them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - plot
+     - run
+     - netlist
+     - shows
+   * - read_ss.png
+     - access_waves at ss, 1.08 V, 85 C
+     - drawn cell extracted, periphery schematic
+     - clk, wl15, pre_n, se, bl and blb of column 15 and dout15 in the read of word 15 that follows a
+       read of word 14, with the access time of bit 15 marked
+   * - strike_curve_ss.png
+     - strike_curve at ss, 1.08 V, 85 C
+     - 13T cell extracted, DICE schematic
+     - upsetting primary charge against the ratio of secondary to primary charge, and the charge
+       ratio against the same axis
+   * - retention_ff.png
+     - retention at ff, 1.32 V, 85 C
+     - drawn cell extracted, periphery schematic
+     - a1, a2, d and db of word 15 (stored 0) and word 14 (stored 1) in column 15 over the last
+       interval of the hold and its refresh
+   * - cell13t_layout.png
+     - make layout-plot
+     - drawn cell (GDS)
+     - the drawn 13T cell
+
+access_waves is the access deck up to the end of that read, with column 15 saved and a step of at
+most 100 ps against the access bench's 500 ps. Its post script prints access15_ns, the time from the
+clock edge that starts tick 2 to dout15 at vdd/2: 6.285 ns (4.6 CPU minutes). The access bench
+times the last of the 16 bits instead.
+
+.. image:: read_ss.png
+
+strike_curve searches the weakest ordered pair of each cell that strike2 found at ss, d then a2 of
+a stored 0 in the 13T cell and x1 then x4 of a stored 0 in the DICE, at secondary ratios of 0, 0.15,
+0.3, 0.5, 0.75 and 1. The 13T pair is struck 10 ns before a refresh and right after one, as in
+strike2. Each search is the coarse grid of strike2 followed by a bisection to 1 fC, in place of
+strike2's 0.1 fC, so each point is the upper end of a 1 fC bracket. The run took 6.64 CPU minutes
+on two simulators, with 18 pair folders. The ratio panel takes the lower of the two 13T strike
+times at each ratio and leaves out ratio 0, where no cell flips below the 500 fC ceiling. The
+charge_ratio limit of 1.3 is drawn across the panel, but it applies at a secondary of 0.15 alone.
+
+.. list-table:: strike_curve at ss, upper end of each bracket (fC)
+   :header-rows: 1
+
+   * - secondary / primary
+     - 13T, before a refresh
+     - 13T, after a refresh
+     - DICE
+     - 13T over DICE
+   * - 0
+     - never flips
+     - never flips
+     - never flips
+     -
+   * - 0.15
+     - 28
+     - 26
+     - 14
+     - 1.86
+   * - 0.3
+     - 27
+     - 26
+     - 8
+     - 3.25
+   * - 0.5
+     - 24
+     - 25
+     - 6
+     - 4.00
+   * - 0.75
+     - 24
+     - 25
+     - 5
+     - 4.80
+   * - 1
+     - 24
+     - 25
+     - 4
+     - 6.00
+
+The 13T cell's upsetting charge hardly changes with the secondary charge once there is any, while
+the DICE pair needs less primary charge the larger the secondary. At 0.15 the run agrees with strike2 (25.6 and 13.3 fC, ratio 1.925)
+within its 1 fC resolution.
+
+.. image:: strike_curve_ss.png
+
+The retention plot is from the bench as CI runs it (errors 0, interval 31.51 us, lowest M10 and M11
+overdrive in the last interval 0.461 and 0.526 V, 6.52 CPU minutes). The bench saves d and db of
+column 15 in words 14 and 15 for the plot. The dashed lines are where the restoring device turns
+off: a2 at n9 plus the M11 threshold (0.275 V) for a stored 0, and a1 at vdd less the M10 threshold
+(1.043 V) for a stored 1, both from the bench's own threshold run.
+
+.. image:: retention_ff.png
+
+.. image:: cell13t_layout.png
