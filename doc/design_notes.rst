@@ -2750,9 +2750,11 @@ rf and rfb of rows 14 and 15, bl, blb and wcb of columns 0 and 15, every dout, a
 read, word 14 is read first and dout starts at the checkerboard, so that every read-back moves every
 dout bit whether or not the cut read reached se.
 
-errors counts the read-back bits that differ from the words written before the cut access, and the
-cell count takes d at 185 ns against the same words. A case misses on any error or node between the
-rails, and the run then exits with 1 after printing every case.
+A cut read must leave both words as they were written. A cut write may leave word 15 old or new,
+but whole, and word 14 old. errors counts the read-back bits that differ from those words, taking for
+word 15 of a write the one of its two words that it is nearer to, and the cell count takes d at 185 ns
+against the same words. A case misses on any error, cell off its word or node between the rails, and
+the run then exits with 1 after printing every case.
 
 .. list-table:: make reset-run at tt, 1.2 V, 25 C (drawn cell extracted, periphery schematic)
    :header-rows: 1
@@ -2761,7 +2763,7 @@ rails, and the run then exits with 1 after printing every case.
      - reset at tick
      - word 15 reads
      - read-back errors
-     - cells off the old words
+     - cells off the word read back
      - nodes between the rails
      - quiet current (uA)
    * - write
@@ -2781,43 +2783,43 @@ rails, and the run then exits with 1 after printing every case.
    * - write
      - 2
      - aaaa (new)
-     - 16
-     - 16
+     - 0
+     - 9
      - 9
      - 154.98
    * - write
      - 3
      - aaaa (new)
-     - 16
-     - 16
+     - 0
+     - 0
      - 0
      - 0.050
    * - write
      - 4
      - aaaa (new)
-     - 16
-     - 16
+     - 0
+     - 0
      - 0
      - 0.051
    * - write
      - 5
      - aaaa (new)
-     - 16
-     - 16
+     - 0
+     - 0
      - 0
      - 0.056
    * - write
      - 6
      - aaaa (new)
-     - 16
-     - 16
+     - 0
+     - 0
      - 0
      - 0.056
    * - write
      - 7
      - aaaa (new)
-     - 16
-     - 16
+     - 0
+     - 0
      - 0
      - 0.056
    * - read
@@ -2884,10 +2886,12 @@ Every read case passed. The read-backs return both words, every watched node sit
 quiet current is 0.048 to 0.122 uA. A read cut at tick 3 or later draws about 0.12 uA against
 0.05 uA for the earlier ones, and the cause was not looked into.
 
-The write cases at ticks 2 to 7 miss by the rule above, because the write had reached the cell
-before the reset, and word 15 reads back the new word aaaa in full. At ticks 3 to 7 every node is
-at a rail and the quiet current is that of the idle slice, so the word simply holds the new data.
-At tick 7 the write had already ended. A write cut at tick 0 or 1 leaves the old word.
+The table was first judged by a rule that asked every write case for the old word, so the six write
+cases that had reached the cell missed although their word reads back the new data in full. The rule
+is now the one above, and the same raw files judged again by scripts/reset_run.py at commit
+9ec5fad leave one miss, the write cut at tick 2. At ticks 3 to 7 every node is at a rail and the
+quiet current is that of the idle slice, so the word simply holds the new data. At tick 7 the write
+had already ended. A write cut at tick 0 or 1 leaves the old word.
 
 The reset at tick 2 is the case of review finding R10, and it is a real miss. rst_n falls 1.25 ns
 after wl_en rises, so the wordline is cut after the write driver has moved d, and the write's own

@@ -136,19 +136,22 @@ def judge(env, kind, tick):
     moment = QUIET[1]
     figures = {}
 
+    # a cut write may leave its word old or new, but whole, and its neighbour old
     starts = [READ_START + index * ACCESS for index in range(len(reads))]
     errors = 0
     notes = []
+    expected = {15: CHECKER, 14: INVERSE}
     for access, start in zip(reads, starts):
         found, line = word_errors(data, access, start, vdd)
-        errors += found
         notes.append(line)
+        if kind == "write" and access.word == 15:
+            figures["new_errors"], _ = word_errors(data, Access(False, 15, accesses[-1].data), start, vdd)
+            if figures["new_errors"] < found:
+                found = figures["new_errors"]
+                expected[15] = accesses[-1].data
+        errors += found
     figures["errors"] = errors
-    if kind == "write":
-        index = [access.word for access in reads].index(15)
-        figures["new_errors"], _ = word_errors(data, Access(False, 15, accesses[-1].data), starts[index], vdd)
 
-    expected = {15: CHECKER, 14: INVERSE}
     cell_errors = 0
     for row, word in expected.items():
         for column in range(BITS):
