@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all build packages netlist synth stimulus layout layout-report layout-plot test bench signoff characterise strike2-corners strike1-access sense-offset crossings pattern16 flow logic plots reset-run clean
+.PHONY: all build packages netlist synth stimulus layout layout-report layout-plot test bench signoff characterise strike2-corners strike1-access sense-offset crossings pattern16 flow logic model-corners plots reset-run clean
 
 all: build
 
@@ -110,6 +110,14 @@ reset-run: build
 	status=0; for corner in $(RESET_CORNERS); do \
 	    signoff sim $(CONFIG) reset_run --corner $$corner --out build/reset-run/$$corner || status=1; done; \
 	exit $$status
+
+# the model bench at every corner, and the logic testbench on each corner's figures
+MODEL_CORNERS ?= tt ss ff sf fs
+model-corners: build
+	for corner in $(MODEL_CORNERS); do \
+	    signoff sim $(CONFIG) model --corner $$corner --out build/model/$$corner || exit 1; \
+	    SIGNOFF_DIR=build/model/$$corner/logic $(PYTHON) scripts/logic_bench.py \
+	        build/model/$$corner/spec/model/$$corner/model/figures.txt || exit 1; done
 
 clean:
 	rm -rf build

@@ -71,6 +71,9 @@ def bench(name, folder):
 
 
 def main():
+    global FIGURES
+    if len(sys.argv) > 1:
+        FIGURES = Path(sys.argv[1]).resolve()
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
     folder.mkdir(parents=True, exist_ok=True)
     if not FIGURES.is_file():

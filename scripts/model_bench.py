@@ -89,7 +89,7 @@ def periphery(env):
                   f".ic v(xsense{column}.q)={vdd} v(xsense{column}.q_n)=0"]
     saves = ["v(clk)", "v(wl15)", "v(wlb15)", "v(se)", "i(vvdd)", "i(vvddl)"]
     stop = FIRST_START + 5 * TICK
-    data = run_deck(env, "periphery", lines + control(lines, stop, 200e-12, saves, "periphery"))
+    data = run_deck(env, "periphery", lines + control(lines, stop, 500e-12, saves, "periphery"))
 
     time = data["time"]
     half = vdd / 2
@@ -130,7 +130,7 @@ def refresh_pulse(env, tick_width):
               f"{TICK_AT + 300e-12 + tick_width:.4e} {vdd} {TICK_AT + 600e-12 + tick_width:.4e} 0)",
               "vbench vbench 0 {vdd}", "xtick tick tick_src vbench 0 sg13g2_buf_1"] + rows("tick")
     stop = TICK_AT + tick_width + 12e-9
-    data = run_deck(env, "refresh", lines + control(lines, stop, 100e-12, ["v(rf0)", "i(vrows)", "i(vcells)"],
+    data = run_deck(env, "refresh", lines + control(lines, stop, 500e-12, ["v(rf0)", "i(vrows)", "i(vcells)"],
                                                     "refresh"))
 
     time = data["time"]
