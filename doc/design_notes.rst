@@ -1880,6 +1880,172 @@ Icarus does not support the SystemVerilog inside operator, so the output decode 
 The Yosys write_spice backend lists cell pins in Liberty order and omits the supply pins, which does not match the kit's SPICE subcircuits.
 The SPICE netlist is therefore written from the JSON netlist with the kit's own pin order.
 
+Real-number model
+-----------------
+
+model/loftra_model.sv describes the macro for logic simulation. It contains the RTL sequencer, the 16
+words with the time of each word's last refresh, the refresh timer, the sense amplifier's output
+latch and a strike task. Its ports are those of the macro. The model reads its figures at start from a
+file given with +figures=FILE, one "name = value" a line, and stops on a missing, unknown or repeated
+name. scripts/model_bench.py (signoff bench model) makes every figure at the corner from block
+simulations of the drawn cell and the periphery schematics, runs a read of the model in Icarus
+(model/read_tb.sv) and times the same read on transistors.
+
+Equations
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - model
+   * - read access from the wordline clock edge
+     - t_tick + clock_to_se_ns + sense_ns(split)
+   * - bitline split at se
+     - split_mv = 1000 read_charge_fc / (bitline_ff + read_fall_ff)
+   * - sense delay
+     - sense_ns(s) = sense_ref_ns + sense_slope_ns ln(sense_ref_mv / s)
+   * - standby current
+     - 16 column_idle_ua + periphery_idle_ua + sequencer_idle_ua + rows_idle_ua + refresh_charge_pc / interval_us + timer_na / 1000
+   * - word lost
+     - not refreshed within retention_us
+   * - upset by a strike
+     - both charges of a pair at qcrit_fc or above, or one node at qcrit_fc or above while rfa is high
+
+The cell draws less charge from a bitline that has already fallen, and read_fall_ff is that loss in
+fC per volt of bitline, so it adds to the bitline capacitance. A read refreshes its word as rs falls,
+and every timer tick refreshes all words for rfa_ns. A write whose wordline was cut by a reset, and a
+word whose address or data changed inside its access, become unknown.
+
+Block runs
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - circuit
+     - figures
+   * - timer
+     - refresh timer alone after a 10 us supply ramp, to its third tick
+     - interval_us (second to third tick), first_tick_us, timer_na
+   * - periphery
+     - sequencer, phase buffers, pulse generator, decoder with every row (wire, 15 load cells and one drawn cell), 16 sense amplifiers on se, one read of word 15
+     - clock_to_wordline_ns, wordline_ns, clock_to_se_ns, se_edge_ns, idle currents in reset, and the wl and wlb waveforms of row 15
+   * - refresh
+     - refresh pulse generator and decoder with every row, one tick of the timer's width
+     - rfa_ns, rows_idle_ua, refresh_charge_pc (the drawn cell of each row stands for its 16)
+   * - cell
+     - drawn cell in both values, wordline and wlb driven by the waveforms of the periphery run, bitline held at vdd and 0.3 V below
+     - read_charge_fc and read_fall_ff of the weaker value
+   * - column
+     - one column of 16 drawn cells with its precharge, write driver and sense amplifier, bitlines set 0.3 V below vdd, then precharged
+     - bitline_ff from the charge that precharge returns, column_idle_ua after it
+   * - sense
+     - sense amplifier with bitlines floating on bitline_ff at 150 and 450 mV, se with the measured edge, dout loaded as in the macro benches
+     - sense_ref_mv, sense_ref_ns, sense_slope_ns (slower polarity)
+   * - hold
+     - drawn cell in both values from the written levels of the access benches, wordline off
+     - retention_us, the time for a2 (holding 0) or a1 (holding 1) to reach 0.1 V of M11 or M10 overdrive
+   * - strike
+     - drawn cell holding 0, equal charges on d and a2 at once, an unboosted refresh 28 ns later, bisection to 1 fC
+     - qcrit_fc
+
+The transistor read is word 15 after .ic settings of every cell and of dout, on the critical macro
+slice of the access bench with the tick held low. The slice is run without its refresh timer, because
+the read ends about 10 us before the timer's first tick and the timer's reference held the operating
+point for 50 of its 60 s at tt. It is timed as the access bench times a read.
+
+Results
+~~~~~~~
+
+.. list-table:: Model bench (`signoff sim signoff/loftra.toml model --corner C`, commit 42fa336; periphery schematic, drawn cell extracted)
+   :header-rows: 1
+
+   * - corner
+     - model access (ns)
+     - transistor access (ns)
+     - error (%)
+     - split (mV)
+     - model standby (uA)
+     - interval (us)
+     - retention (us)
+     - qcrit (fC)
+     - CPU (min)
+   * - tt
+     - 5.802
+     - 5.833
+     - 0.53
+     - 533
+     - 0.589
+     - 52.3
+     - 861
+     - 25
+     - 2.30
+   * - ss
+     - 6.266
+     - 6.317
+     - 0.82
+     - 408
+     - 0.590
+     - 35.1
+     - 1213
+     - 23
+     - 2.36
+   * - ff
+     - 5.578
+     - 5.602
+     - 0.43
+     - 677
+     - 2.296
+     - 32.3
+     - 366
+     - 27
+     - 2.18
+   * - sf
+     - 5.999
+     - 6.034
+     - 0.58
+     - 355
+     - 0.353
+     - 63.4
+     - 635
+     - 24
+     - 2.08
+   * - fs
+     - 6.015
+     - 6.059
+     - 0.72
+     - 450
+     - 0.491
+     - 38.1
+     - 799
+     - 22
+     - 2.44
+
+The model's standby current at ff, 2.30 uA, is 10 % above the 2.083 uA of the standby bench in CI run
+ci-820fcf6, mostly because the column run takes the idle current with the bitlines just precharged.
+The model's retention starts from the written levels, which a refresh raises, so it is shorter than
+the drift time from refreshed levels that the refresh plan asks for. qcrit_fc is that of an isolated
+cell, not of the slice that strike2 searches (25.6 fC for the weakest pair at ss with a secondary of
+0.15 of the primary).
+
+The row read_split holds the model's split at ss to the 150 mV of the read budget. Its fault
+read_wordline_short (tests/faults/read_wordline_short.patch) times the read wordline with
+sg13g2_dlygate4sd1_1 cells. In a clone of commit 603c6f4 with the model bench of commit 972b8f6 and the patch applied, the model
+bench at ss gave wordline_ns 0.452, read_charge_fc 0.755 and split_mv 17.5, while the transistor read still
+passed at 6.435 ns without mismatch.
+
+Records too long for CI
+~~~~~~~~~~~~~~~~~~~~~~~
+
+`make model-corners` runs the model bench at every corner and then the logic testbench (section
+Logic testbench) on each corner's figures, so that all 16 words with nine data patterns, resets in
+every tick and random traffic across several refresh intervals and a full retention time are run on
+the model at every corner. scripts/logic_bench.py at commit 5835df0 on the figures of the runs above
+gave failures 0 and unknown_outputs 0 at every corner, with 683043 to 1729176 checks. This is a
+record of the model and not of the transistors, whose full 16-word pattern is `make pattern16`.
+
 Logic flow
 ----------
 
