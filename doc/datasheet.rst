@@ -85,6 +85,43 @@ be stable 1 ns before the start edge and held until the end of tick 5.
      - precharge
      - precharge
 
+.. code-block:: text
+
+   tick        7     0     1     2     3     4     5     6     7
+   clk         /‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__
+   req         ‾‾‾‾‾‾‾‾\_____________________________________________
+   busy        ______/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____
+   pre_n       ____________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________________
+   wl, read    __________________/‾\_____________________________
+   wl, write   __________________/‾‾‾‾‾‾‾‾‾‾‾\_______________________
+   wen, write  __________________/‾‾‾‾‾‾‾‾‾‾‾\_______________________
+   se, read    ________________________/‾‾‾‾‾‾‾‾‾‾‾\_________________
+   dout        XXXXXXXXXXXXXXXXXXXXXXXXXXXX< valid until the next read
+   rs, read    ____________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________________
+   rs, write   ____________________________________/‾‾‾‾‾‾‾‾‾‾‾\_____
+
+req is sampled at the rising edge that starts tick 0, so a request held high starts an access every
+eight ticks (40 ns). The read wordline is a pulse of about 1.1 ns at tt (1.6 ns at ss) from the edge
+that starts tick 2, and the bitlines hold their split until se. dout of a read moves in tick 3 and
+holds until the next read; it keeps its old value through writes and is unknown after power-up until
+the first read.
+
+.. list-table:: Timing at the pins
+   :header-rows: 1
+
+   * - parameter
+     - value
+   * - clk period
+     - 5.0 ns (200 MHz)
+   * - access cycle
+     - 8 clk periods (40 ns)
+   * - setup of req, we, addr and din before the start edge
+     - 1 ns
+   * - hold of addr and din after the start edge
+     - to the end of tick 5
+   * - read access from the edge that starts tick 2
+     - at most 10 ns, see Specification rows
+
 Read access is timed from the clk edge that starts tick 2 to the last dout crossing of vdd/2. rst_n
 may be asserted only while busy is low or at power-up, and a word whose write was cut by a reset
 must be rewritten. Standby is clk held low, req low and rst_n high, with no access under way.
