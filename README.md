@@ -45,7 +45,7 @@ lines were SIGNOFF PASS for signoff/cell13t.toml and SIGNOFF OPEN for signoff/lo
 The refresh interval is 31.4 to 81.1 us over the corners and temperature ends (timer bench), and the
 timer draws 9.5 nA at ff 85 C. Strikes during rfa upset the cell because one rfa pulse copies a struck
 db into a1 and a2. The partial refresh that the plan asks for to close this was out of reach in three
-recorded attempts (doc/design_notes.rst, Partial refresh).
+recorded attempts (the design notes, section Partial refresh).
 
 ## Use
 
@@ -59,7 +59,7 @@ make test
 
 `make bench BENCH=NAME CORNER=NAME` runs one bench at one corner, `make signoff` the whole
 sign-off, `make sense-offset` the sense-amplifier offset with 20 mismatch samples at every corner
-and temperature end, and `make characterise` the device table in doc/device_characterisation.rst.
+and temperature end, and `make characterise` the device table of the device characterisation.
 `make logic` runs the logic testbench and the reset test of the sequencer inside the real-number
 model in Icarus Verilog, in about 8 CPU seconds (the design notes, section Logic testbench).
 
@@ -79,10 +79,10 @@ The last CI run, ci-820fcf6, on a fresh clone with the machine otherwise idle, t
 wall time on 8 cores; the shell's `times` printed 175.9 user and 0.7 system CPU minutes, under the
 200 that CI allows. The CPU time of each bench is printed at the end of the CI log. Strikes inside
 the struck word's own access, which no row judges, run outside CI as
-`make strike1-access` (17.4 CPU minutes for the five corners; results in doc/design_notes.rst,
+`make strike1-access` (17.4 CPU minutes for the five corners; results in the design notes,
 Strike benches). `make pattern16` writes and reads all 16 words, a checkerboard and its inverse, on
 the whole extracted array, 104 to 161 CPU minutes a corner; it passed at every
-corner (results in doc/design_notes.rst, Full 16-word pattern).
+corner (results in the design notes, section Full 16-word pattern).
 
 ## Documents
 
