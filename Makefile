@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all build packages netlist synth stimulus layout layout-report layout-plot test bench signoff characterise strike2-corners strike1-access sense-offset crossings pattern16 flow logic clean
+.PHONY: all build packages netlist synth stimulus layout layout-report layout-plot test bench signoff characterise strike2-corners strike1-access dice-sweep sense-offset crossings pattern16 flow logic clean
 
 all: build
 
@@ -68,6 +68,11 @@ strike2-corners: build
 strike1-access: build
 	for corner in tt ss ff sf fs; do \
 	    signoff sim $(CONFIG) strike1_access --corner $$corner --out build/strike1-access/$$corner || exit 1; done
+
+# the DICE pair search at ss with the reference at other PMOS to NMOS width ratios, into build/dice-sweep
+DICE_RATIOS ?= 0.4 0.5 1.0 1.5
+dice-sweep: build
+	DICE_RATIOS="$(DICE_RATIOS)" signoff sim $(CONFIG) dice_sweep --corner ss --out build/dice-sweep
 
 # the full 16-word pattern on the whole extracted array, each corner into build/pattern16/CORNER,
 # its four segments on PATTERN_WORKERS simulators at once

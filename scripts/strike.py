@@ -39,8 +39,18 @@ COARSE_FC = (2.0, 4.0, 6.0, 8.0, 10.0, 12.0, 14.0, 16.0, 20.0, 24.0, 28.0, 32.0,
 FINE_FC = 0.1
 NEAR_LOWEST = 1.3
 
+
+class Variants(dict):
+    """Cell entries, in which a resized DICE reference (dice12t_area, dice12t_ratio40) takes that of dice12t."""
+
+    def __missing__(self, cell):
+        if cell.startswith("dice12t_"):
+            return self["dice12t"]
+        raise KeyError(cell)
+
+
 # stored level of each node and the drain types on it
-CELLS = {
+CELLS = Variants({
     "cell13t": {
         "nodes": {"d": "np", "db": "np", "a1": "p", "a2": "n", "x": "n", "n9": "n"},
         "levels": {1: {"d": 1, "db": 0, "a1": 0, "a2": 0, "x": 0, "n9": 0},
@@ -57,9 +67,7 @@ CELLS = {
         "judge": ("x1", "x2", "x3", "x4"),
         "state": ("x1", "x2", "x3", "x4"),
     },
-}
-# the DICE reference scaled to the 13T cell's gate area, for the equal-area ratio
-CELLS["dice12t_area"] = CELLS["dice12t"]
+})
 SIGNALS = ("plt", "pln", "ph", "rs", "pre", "wl_en", "wen", "se", "tick")
 
 ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|error:|timestep too small|simulation\(s\) aborted|"
@@ -377,6 +385,44 @@ def equal_area_dice(netlist):
     return lines
 
 
+def ratio_name(ratio):
+    return f"dice12t_ratio{round(ratio * 100)}"
+
+
+def ratio_of(cell):
+    return int(cell.removeprefix("dice12t_ratio")) / 100
+
+
+def ratio_dice(netlist, ratio):
+    """dice12t at a PMOS to NMOS width ratio, with its total width kept and every NMOS as wide as the others.
+
+    Lengths are kept. The subcircuit is named by ratio_name.
+    """
+    lines = subckt_lines(netlist, "dice12t")
+    devices = [line.split() for line in lines[1:-1] if any(field.lower() in MOS_MODELS for field in line.split())]
+    total, count = 0.0, {"sg13_lv_nmos": 0, "sg13_lv_pmos": 0}
+    for fields in devices:
+        parameters = parameters_of(fields)
+        if "w" not in parameters:
+            raise StrikeError(f"MOS device without w: {' '.join(fields)}")
+        number = spice_number(parameters.get("m", "1"))
+        total += spice_number(parameters["w"]) * number
+        count[next(field.lower() for field in fields if field.lower() in MOS_MODELS)] += number
+    nmos = total / (count["sg13_lv_nmos"] + ratio * count["sg13_lv_pmos"])
+    widths = {"sg13_lv_nmos": nmos, "sg13_lv_pmos": ratio * nmos}
+    found = [f"* dice12t at {ratio:g} PMOS to NMOS width, total {total * 1e6:.3f} um"]
+    for line in lines:
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            fields[1] = ratio_name(ratio)
+        else:
+            model = next((field.lower() for field in fields if field.lower() in MOS_MODELS), None)
+            if model:
+                fields = [f"w={widths[model]:.4e}" if field.lower().startswith("w=") else field for field in fields]
+        found.append(" ".join(fields))
+    return found
+
+
 def mim_on_d(netlist):
     """(w, l, other node) of the cap_cmim on d of cell13t in a netlist, None without one."""
     found = []
@@ -436,6 +482,8 @@ def slice_deck(cell, stored, schedule, environment, strikes=(), levels=None, mim
     else:
         if cell == "dice12t_area":
             lines += equal_area_dice(environment["netlist"])
+        elif cell.startswith("dice12t_ratio"):
+            lines += ratio_dice(environment["netlist"], ratio_of(cell))
         lines.append(f"xcell bl blb wl_t vdd 0 {cell}")
     # the drawn 13T cell carries its own wiring in its extraction
     if cell != "cell13t":

@@ -327,3 +327,22 @@ def test_gate_area_and_equal_area_dice(tmp_path):
     path.write_text(".subckt cell13t a b\nX0 a b b b sg13_lv_nmos w=1u\n.ends\n")
     with pytest.raises(strike.StrikeError):
         strike.gate_area_um2(path, "cell13t")
+
+
+def test_ratio_dice_keeps_total_width(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt dice12t bl blb wl vdd vss\n"
+                    "XMP1 x1 x2 vdd vdd sg13_lv_pmos w=0.35u l=0.13u ng=1 m=1\n"
+                    "XMN1 x1 x4 vss vss sg13_lv_nmos w=0.52u l=0.13u ng=1 m=1\n"
+                    "XMA1 bl wl x1 vss sg13_lv_nmos w=0.52u l=0.13u ng=1 m=1\n.ends\n")
+    lines = strike.ratio_dice(path, 1.5)
+    assert lines[1].split()[:2] == [".subckt", "dice12t_ratio150"]
+    widths = [strike.spice_number(field[2:]) for line in lines for field in line.split() if field.startswith("w=")]
+    assert sum(widths) == pytest.approx(1.39e-6, rel=1e-3)
+    assert widths[0] == pytest.approx(1.5 * widths[1], rel=1e-3)
+    assert widths[1] == pytest.approx(widths[2])
+    assert all("l=0.13u" in line for line in lines if "sg13_lv" in line)
+    assert strike.ratio_of(strike.ratio_name(0.4)) == pytest.approx(0.4)
+    assert strike.CELLS["dice12t_ratio150"] is strike.CELLS["dice12t"]
+    with pytest.raises(KeyError):
+        strike.CELLS["cell12t"]
