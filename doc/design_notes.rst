@@ -544,6 +544,61 @@ value.
 The ratio misses the specification's 1.3. The 13T cell is limited by the two pairs that the estimate
 names: d with a2 for a stored 0 and d with a1 for a stored 1.
 
+DICE width ratio
+^^^^^^^^^^^^^^^^
+
+`make dice-sweep` (bench dice_sweep, scripts/dice_sweep.py) repeats the DICE search of strike2 at ss
+with the reference resized to other PMOS to NMOS width ratios. Every point keeps the reference's total
+gate width of 5.56 um and its 0.13 um lengths, and its eight NMOS devices, storage and access, share
+one width. Each ordered pair of both stored values is searched with the secondary charge at 0.15 of
+the primary, and the weakest pair gives the point's upsetting charge. The ratios come from
+DICE_RATIOS (0.4, 0.5, 1.0 and 1.5 unless set), and the reference as drawn is searched in the same
+run.
+
+.. list-table:: DICE against its width ratio, ss, 1.08 V, 85 C (`DICE_RATIOS="0.4 0.5 1.0 1.5" STRIKE_WORKERS=1 signoff sim signoff/loftra.toml dice_sweep --corner ss --out build/dice-sweep`, the command of make dice-sweep, at commit 61a6ba8), DICE schematic, neighbouring 13T cell extracted
+   :header-rows: 1
+
+   * - PMOS to NMOS width
+     - PMOS width (um)
+     - NMOS width (um)
+     - upsetting charge (fC)
+     - 25.6 fC over it
+   * - 0.40
+     - 0.232
+     - 0.579
+     - 12.8
+     - 2.00
+   * - 0.50
+     - 0.278
+     - 0.556
+     - 12.9
+     - 1.98
+   * - 0.673, the reference
+     - 0.35
+     - 0.52
+     - 13.3
+     - 1.92
+   * - 1.00
+     - 0.463
+     - 0.463
+     - 14.2
+     - 1.80
+   * - 1.50
+     - 0.596
+     - 0.397
+     - 15.3
+     - 1.67
+
+At every point the weakest pair is stored 0, x1 then x4, and its three mirror images (stored 0, x3
+then x2, and stored 1, x2 then x1 and x4 then x3) have the same bracket. The reference gave the same
+13.3 fC as strike2. The last column divides the 25.6 fC of the extracted 13T cell in CI run
+ci-820fcf6 by each charge; strike2 itself was not run at the other ratios. The run took 15.5 CPU
+minutes on one worker.
+
+Ratios of 1.0 and 1.5 make the reference stronger, and the charge still rises at 1.5, so the
+strongest ratio lies at or above 1.5 and was not searched. A stronger reference lowers the locked
+charge_ratio figure, so xschem/dice12t keeps the ratio of 0.673 until the reference is moved.
+
 Sizing attempts towards the charge ratio
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
