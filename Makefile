@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all build packages netlist synth stimulus layout layout-report layout-plot test bench signoff characterise strike2-corners strike1-access dice-sweep sense-offset crossings pattern16 flow logic clean
+.PHONY: all build packages netlist synth stimulus layout layout-report layout-plot test bench signoff characterise strike2-corners strike1-access dice-sweep standby-clock sense-offset crossings pattern16 flow logic clean
 
 all: build
 
@@ -73,6 +73,10 @@ strike1-access: build
 DICE_RATIOS ?= 0.4 0.5 1.0 1.5
 dice-sweep: build
 	DICE_RATIOS="$(DICE_RATIOS)" signoff sim $(CONFIG) dice_sweep --corner ss --out build/dice-sweep
+
+# standby at ff with the clock running through one window, into build/standby-clock
+standby-clock: build
+	signoff sim $(CONFIG) standby_clock --corner ff --out build/standby-clock
 
 # the full 16-word pattern on the whole extracted array, each corner into build/pattern16/CORNER,
 # its four segments on PATTERN_WORKERS simulators at once

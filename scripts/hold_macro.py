@@ -31,6 +31,9 @@ HOLD_OPTIONS = ".option rshunt=1e13"
 TICK_FOLLOW = 15e-9
 # stored value with the larger cell leakage at ff 85 C
 LEAKIER_VALUE = 1
+# clock cycles in each window of standby_clock, and those left out at the start of each
+CLOCKED_CYCLES = 200
+SETTLE_CYCLES = 10
 
 MACRO_PORTS = ("clk rst_n req we a0 a1 a2 a3 " + " ".join(f"din{bit}" for bit in range(BITS)) + " "
                + " ".join(f"dout{bit}" for bit in range(BITS)) + " busy vdd vddl 0")
@@ -197,14 +200,19 @@ def retention(env):
     print(f"m11_overdrive_v = {lowest['m11'][0]:.4f}")
 
 
-def standby(env):
-    timer = refresh.timer(env)
-    interval, width, timer_current = timer["interval"], timer["width"], timer["current"]
+def leakier_initial():
     initial = []
     for column in range(BITS):
         for row in range(16):
             initial.append(cell_ic(f"xmacro.xcolumn{column}.xcell{row}", LEAKIER_VALUE))
         initial.append(sense_ic(column, 0, "xmacro"))
+    return initial
+
+
+def standby(env):
+    timer = refresh.timer(env)
+    interval, width, timer_current = timer["interval"], timer["width"], timer["current"]
+    initial = leakier_initial()
     stop = FIRST_TICK + (STANDBY_INTERVALS + 0.5) * interval
     cells = watched_cells(critical=False)
     data = run_macro(env, "standby", deck(env, "standby", "macro", idle_stimulus(initial), cells,
@@ -230,12 +238,47 @@ def standby(env):
     print(f"leak_ua = {(total + timer_current) * 1e6:.4f}")
 
 
+def standby_clock(env):
+    """Standby with the clock running through the second of two equal windows in the middle of the first
+    interval; the first, with the clock stopped, is the reference."""
+    timer = refresh.timer(env)
+    interval, width = timer["interval"], timer["width"]
+    quiet_start = FIRST_TICK + 0.5 * interval
+    clock_start = quiet_start + CLOCKED_CYCLES * TICK
+    stop = clock_start + CLOCKED_CYCLES * TICK
+    cells = watched_cells(critical=False)
+    data = run_macro(env, "standby_clock", deck(env, "standby_clock", "macro",
+                                                idle_stimulus(leakier_initial(), clock_from=clock_start), cells,
+                                                tick_source(env, interval, width, stop), stop,
+                                                maximum_step=interval / 50, options=HOLD_OPTIONS))
+    if not ticks_in(data, env.vdd, 0, stop):
+        raise MeasureError("no refresh tick before the windows")
+    clocks = crossings(data["time"], data["v(clk)"], env.vdd / 2, "rise", quiet_start, stop)
+    if len(clocks) != CLOCKED_CYCLES:
+        raise MeasureError(f"{len(clocks)} clock edges in the clocked window, {CLOCKED_CYCLES} expected")
+
+    # the first cycles of each window are left out, so both averages cover the same whole cycles
+    skip = SETTLE_CYCLES * TICK
+    windows = {"quiet": (quiet_start + skip, clock_start), "clock": (clock_start + skip, stop)}
+    figures = {}
+    for window, (start, end) in windows.items():
+        for supply in ("vdd", "vddl"):
+            figures[f"{supply}_{window}_ua"] = -average_current(data, f"i(v{supply})", start, end) * 1e6
+    print(f"interval_us = {interval * 1e6:.4g}")
+    print(f"clock_cycles = {CLOCKED_CYCLES - SETTLE_CYCLES}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    extra = {supply: figures[f"{supply}_clock_ua"] - figures[f"{supply}_quiet_ua"] for supply in ("vdd", "vddl")}
+    print(f"clock_vdd_ua = {extra['vdd']:.4f}")
+    print(f"clock_vddl_ua = {extra['vddl']:.4f}")
+
+
 def main():
     bench = sys.argv[1]
     status = 0
     try:
         env = refresh.environment()
-        {"retention": retention, "standby": standby}[bench](env)
+        {"retention": retention, "standby": standby, "standby_clock": standby_clock}[bench](env)
     except (refresh.SimulationError, MeasureError, RawError, KeyError) as error:
         print(f"hold_macro: {error}", file=sys.stderr)
         status = 1

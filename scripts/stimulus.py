@@ -136,11 +136,15 @@ def stimulus(bench):
     return timed_stimulus(bench, starts, schedule)
 
 
-def idle_stimulus(initial):
-    """Idle inputs with the clock held low and a reset at power-up."""
+def idle_stimulus(initial, clock_from=None):
+    """Idle inputs with a reset at power-up and the clock held low, or running from clock_from on."""
+    clock = "vclk_src clk_src 0 0"
+    if clock_from is not None:
+        clock = (f"vclk_src clk_src 0 pulse(0 {{vdd}} {clock_from * 1e9:.3f}n 50p 50p "
+                 f"{TICK / 2 * 1e9 - 0.05:g}n {TICK * 1e9:g}n)")
     out = ["* idle stimulus, written by scripts/stimulus.py",
            "vbench vbench 0 {vdd}",
-           "vclk_src clk_src 0 0",
+           clock,
            pwl("rst_n", "rst_n_src", [(0, 0), (RESET_RELEASE, 1)])]
     for name in ["clk", "rst_n", "req", "we"] + [f"a{position}" for position in range(4)]:
         if name not in ("clk", "rst_n"):
