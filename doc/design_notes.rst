@@ -2420,6 +2420,40 @@ The periphery still exceeds its 300 nA share of the leakage budget by 172 nA.
 The sense amplifiers (157 nA), the phase buffers (114 nA) and the row drivers (90 nA) are the largest parts.
 The array figure of the standby run (787 nA) exceeds its own share of 450 nA, so standby_leakage is missed on the schematic whatever the periphery does.
 
+Clock running
+~~~~~~~~~~~~~
+
+Standby holds clk low. With the 200 MHz clock running instead, req low and rst_n high, the
+sequencer's flip-flops switch every cycle on vddl while the rest of the macro stays as in standby.
+`make standby-clock` (bench standby_clock, `scripts/hold_macro.py standby_clock`) runs the standby
+deck, the whole macro with every cell in its leakier value and the timer's tick replayed, and starts
+the clock in the middle of the first interval. vdd and vddl are averaged apart over 190 whole cycles
+just before the clock starts and over 190 cycles with it running, after the first 10 cycles of each
+window. One window is enough, because the clock reaches only the sequencer and the refresh path
+takes its tick from the timer.
+
+.. list-table:: Standby at ff, 1.32 V, 85 C, with the clock stopped and running (`signoff sim signoff/loftra.toml standby_clock --corner ff --out build/standby-clock`, the command of make standby-clock, at commit d27335c), drawn cell extracted, periphery schematic
+   :header-rows: 1
+
+   * - supply
+     - clock stopped (uA)
+     - clock running (uA)
+     - difference (uA)
+   * - vdd
+     - 1.526
+     - 1.526
+     - 0.000
+   * - vddl
+     - 0.318
+     - 38.519
+     - 38.201
+
+The clock adds 38.2 uA on vddl and nothing on vdd, against the 24 to 32 uA that the Liberty clock
+energy gave. The stopped window draws the 1.845 uA of the quiet share in CI run ci-820fcf6. Added
+to the 2.083 uA of that run's standby row, a macro with the clock running would draw about 40.3 uA.
+That sum was not simulated over whole intervals. The run gates nothing, and it took 22.0 CPU
+minutes, the timer run included.
+
 Corner crossings
 ----------------
 
