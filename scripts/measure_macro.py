@@ -188,8 +188,14 @@ def report(bench, folder, vdd):
         figures["read_errors"] = errors
         figures["overlap_ns"] = overlap * 1e9
         figures["errors"] = errors + (1 if overlap > 0 else 0)
+        # imported here, because flip_level reaches this module through refresh
+        from flip_level import flip_levels
+        levels, seconds = flip_levels(folder, os.environ["SIGNOFF_NETLIST"], vdd)
+        print(f"flip levels: {seconds:.2f} CPU seconds")
         figures["disturb_db_v"] = disturb_rise(data, schedule, "db15", 1, 15, vdd)
+        figures["flip_db_v"] = levels["flip_db_v"]
         figures["disturb_d_v"] = disturb_rise(data, schedule, "d15", 0, 15, vdd)
+        figures["flip_d_v"] = levels["flip_d_v"]
     elif bench == "access":
         errors, lines = read_results(data, schedule, vdd)
         for line in lines:
