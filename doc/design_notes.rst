@@ -2713,6 +2713,50 @@ of rw moved by under 5 mV and the errors stayed at 0 (rw at tt, both tolerances,
 same change with a 200 ps step limit cut a cellrw run at ss from 23 s to 6 s, and moved its splits by
 1 mV and se_dout_ns by 0.02 ns.
 
+Read disturb
+~~~~~~~~~~~~
+
+rw prints the highest level of d and of db of cell 15 in column 15 over the reads of word 15 in
+which that node is the low one (disturb_d_v, disturb_db_v), and beside each the static level at which
+that node flips the cell (flip_d_v, flip_db_v). The flip levels come from a small deck that the post
+script runs on the bench's own cell netlist (scripts/flip_level.py). It holds two cells in read
+conditions, with wl high, wlb low, rf and rfb off and both bitlines at vdd, so that M6 and M7 copy db
+into a1 and a2. One cell holds 0 with d forced and the other holds 1 with db forced, and a DC sweep
+takes both forced nodes from ground to vdd in 1 mV steps.
+
+The current that each cell returns through its forcing source changes sign twice on the way up. At
+the first level the cell holds the node against the bitline, and above the second it drives the node
+on to the other rail. The second is the flip level. For d it is the rising threshold of the Schmitt
+inverter, and for db it is the level at which a1 and a2, following db, have pulled d down to the
+falling threshold. Because a1 and a2 follow db in full here, which a read wordline of about 1 ns does
+not allow, the flip level of db is lower than that of a real read. The deck takes its models from
+the corner that signoff names to the post script, since a deck bench leaves no header file, and
+its run took 0.35 CPU seconds at tt against 382 s for the rw transient.
+
+.. list-table:: Read disturb against the flip level (`signoff sim signoff/loftra.toml rw --corner C --out build/rw-C` at commit 819bf49), drawn cell extracted, periphery schematic
+   :header-rows: 1
+
+   * - corner
+     - disturb_d_v
+     - flip_d_v
+     - disturb_db_v
+     - flip_db_v
+   * - tt
+     - 0.181
+     - 0.724
+     - 0.256
+     - 0.564
+   * - ss
+     - 0.153
+     - 0.650
+     - 0.208
+     - 0.517
+
+Both runs read and wrote with no error. The smallest margin is that of db at ss, 0.31 V, where the
+rise reaches 0.40 of the flip level. With the bitlines held at vdd the flip deck holds d at 0.194 V
+and db at 0.266 V at tt, and 0.147 and 0.212 V at ss, close to the rises in the transient. rw was
+not run at ff, sf and fs with the flip levels.
+
 Full 16-word pattern
 ~~~~~~~~~~~~~~~~~~~~
 

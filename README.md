@@ -83,6 +83,10 @@ the struck word's own access, which no row judges, run outside CI as
 Strike benches). `make pattern16` writes and reads all 16 words, a checkerboard and its inverse, on
 the whole extracted array, 104 to 161 CPU minutes a corner; it passed at every
 corner (results in doc/design_notes.rst, Full 16-word pattern).
+`make dice-sweep` searches the DICE reference at other PMOS to NMOS width ratios of its own total
+width at ss, in 15.5 CPU minutes for four ratios (the design notes, section Strike benches), and
+`make standby-clock` runs standby at ff with the clock running through one window, in 22.0 CPU
+minutes (the design notes, section Periphery standby leakage). Neither gates anything.
 
 ## Documents
 
