@@ -2752,8 +2752,8 @@ its run took 0.35 CPU seconds at tt against 382 s for the rw transient.
      - 0.208
      - 0.517
 
-Both runs read and wrote with no error. The smallest margin is that of db at ss, 0.31 V, where the
-rise reaches 0.40 of the flip level. With the bitlines held at vdd the flip deck holds d at 0.194 V
+Both runs read and wrote with no error. The smallest margin is that of db, 0.31 V at both corners,
+where the rise reaches 0.45 of the flip level at tt and 0.40 at ss. With the bitlines held at vdd the flip deck holds d at 0.194 V
 and db at 0.266 V at tt, and 0.147 and 0.212 V at ss, close to the rises in the transient. rw was
 not run at ff, sf and fs with the flip levels.
 
