@@ -55,9 +55,11 @@ estimated wire loads and name the run that made them.
      - A running 200 MHz clock draws tens of uA in the sequencer at ff, against the 1 uA standby limit.
      - serious
      - Standby is defined with clk held low, req low and rst_n high.
-     - standby at ff with clk stopped, vdd and vddl printed apart; the run with the clock running is not
-       built yet
-     - clk stopped; vdd 1.22 uA and vddl 0.31 uA printed apart at ff (ci-b2f737e); run with the clock running pending
+     - standby at ff with clk stopped, vdd and vddl printed apart; one run with the clock running (make
+       standby-clock), which gates nothing
+     - clk stopped; vdd 1.22 uA and vddl 0.31 uA printed apart at ff (ci-b2f737e). With the clock running
+       vddl draws 38.5 uA against 0.32 uA stopped and vdd stays at 1.53 uA (make standby-clock at commit
+       d27335c, drawn cell extracted)
    * - R6
      - After a strike on a1 or a2 of an unread word, d floats until leakage restores the node, and leakage can
        carry d to the Schmitt threshold before the next read.
