@@ -555,49 +555,73 @@ the primary, and the weakest pair gives the point's upsetting charge. The ratios
 DICE_RATIOS (0.4, 0.5, 1.0 and 1.5 unless set), and the reference as drawn is searched in the same
 run.
 
-.. list-table:: DICE against its width ratio, ss, 1.08 V, 85 C (`DICE_RATIOS="0.4 0.5 1.0 1.5" STRIKE_WORKERS=1 signoff sim signoff/loftra.toml dice_sweep --corner ss --out build/dice-sweep`, the command of make dice-sweep, at commit 61a6ba8), DICE schematic, neighbouring 13T cell extracted
+The rows from 0.40 to 1.50 below are from `DICE_RATIOS="0.4 0.5 1.0 1.5" STRIKE_WORKERS=1 signoff sim
+signoff/loftra.toml dice_sweep --corner ss --out build/dice-sweep`, the command of make dice-sweep,
+at commit 61a6ba8, in 15.5 CPU minutes. The rows at 2.00 and 3.00 are from `DICE_RATIOS="2.0 3.0"
+STRIKE_WORKERS=1 signoff sim signoff/loftra.toml dice_sweep --corner ss --out build/dice-sweep-wide`
+at commit f6e5248, in 9.45 CPU minutes. Both runs gave the reference the 13.3 fC of strike2.
+
+.. list-table:: DICE against its width ratio, ss, 1.08 V, 85 C, DICE schematic, neighbouring 13T cell extracted
    :header-rows: 1
 
    * - PMOS to NMOS width
      - PMOS width (um)
      - NMOS width (um)
+     - weakest pair
      - upsetting charge (fC)
      - 25.6 fC over it
    * - 0.40
      - 0.232
      - 0.579
+     - stored 0, x1 then x4
      - 12.8
      - 2.00
    * - 0.50
      - 0.278
      - 0.556
+     - stored 0, x1 then x4
      - 12.9
      - 1.98
    * - 0.673, the reference
      - 0.35
      - 0.52
+     - stored 0, x1 then x4
      - 13.3
      - 1.92
    * - 1.00
      - 0.463
      - 0.463
+     - stored 0, x1 then x4
      - 14.2
      - 1.80
    * - 1.50
      - 0.596
      - 0.397
+     - stored 0, x1 then x4
      - 15.3
      - 1.67
+   * - 2.00
+     - 0.695
+     - 0.348
+     - stored 0, x1 then x4
+     - 16.0
+     - 1.60
+   * - 3.00
+     - 0.834
+     - 0.278
+     - stored 0, x2 then x3
+     - 16.0
+     - 1.60
 
-At every point the weakest pair is stored 0, x1 then x4, and its three mirror images (stored 0, x3
-then x2, and stored 1, x2 then x1 and x4 then x3) have the same bracket. The reference gave the same
-13.3 fC as strike2. The last column divides the 25.6 fC of the extracted 13T cell in CI run
-ci-820fcf6 by each charge; strike2 itself was not run at the other ratios. The run took 15.5 CPU
-minutes on one worker.
+Each weakest pair has three mirror images with the same bracket (for x1 then x4: stored 0, x3 then x2,
+and stored 1, x2 then x1 and x4 then x3). The last column divides the 25.6 fC of the extracted 13T
+cell in CI run ci-820fcf6 by each charge. strike2 itself was not run at the other ratios.
 
-Ratios of 1.0 and 1.5 make the reference stronger, and the charge still rises at 1.5, so the
-strongest ratio lies at or above 1.5 and was not searched. A stronger reference lowers the locked
-charge_ratio figure, so xschem/dice12t keeps the ratio of 0.673 until the reference is moved.
+Every ratio above the reference's makes DICE stronger. The charge rises to 16.0 fC at 2.0 and stays
+there at 3.0, where the pair of x2 then x3 takes over as the weakest, so the strongest reference of
+this sweep lies between 2.0 and 3.0 and would set the charge ratio near 1.60. A stronger reference
+lowers the locked charge_ratio figure, so xschem/dice12t keeps the ratio of 0.673 until the reference
+is moved. Ratios between 2.0 and 3.0 were not searched.
 
 Sizing attempts towards the charge ratio
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
