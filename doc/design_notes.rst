@@ -619,7 +619,7 @@ cell in CI run ci-820fcf6 by each charge. strike2 itself was not run at the othe
 
 Every ratio above the reference's makes DICE stronger. The charge rises to 16.0 fC at 2.0 and stays
 there at 3.0, where the pair of x2 then x3 takes over as the weakest, so the strongest reference of
-this sweep lies between 2.0 and 3.0 and would set the charge ratio near 1.60. A stronger reference
+this sweep lies from 2.0 to 3.0 and would set the charge ratio near 1.60. A stronger reference
 lowers the locked charge_ratio figure, so xschem/dice12t keeps the ratio of 0.673 until the reference
 is moved. Ratios between 2.0 and 3.0 were not searched.
 
