@@ -544,6 +544,85 @@ value.
 The ratio misses the specification's 1.3. The 13T cell is limited by the two pairs that the estimate
 names: d with a2 for a stored 0 and d with a1 for a stored 1.
 
+DICE width ratio
+^^^^^^^^^^^^^^^^
+
+`make dice-sweep` (bench dice_sweep, scripts/dice_sweep.py) repeats the DICE search of strike2 at ss
+with the reference resized to other PMOS to NMOS width ratios. Every point keeps the reference's total
+gate width of 5.56 um and its 0.13 um lengths, and its eight NMOS devices, storage and access, share
+one width. Each ordered pair of both stored values is searched with the secondary charge at 0.15 of
+the primary, and the weakest pair gives the point's upsetting charge. The ratios come from
+DICE_RATIOS (0.4, 0.5, 1.0 and 1.5 unless set), and the reference as drawn is searched in the same
+run.
+
+The rows from 0.40 to 1.50 below are from `DICE_RATIOS="0.4 0.5 1.0 1.5" STRIKE_WORKERS=1 signoff sim
+signoff/loftra.toml dice_sweep --corner ss --out build/dice-sweep`, the command of make dice-sweep,
+at commit 61a6ba8, in 15.5 CPU minutes. The rows at 2.00 and 3.00 are from `DICE_RATIOS="2.0 3.0"
+STRIKE_WORKERS=1 signoff sim signoff/loftra.toml dice_sweep --corner ss --out build/dice-sweep-wide`
+at commit f6e5248, in 9.45 CPU minutes. Both runs gave the reference the 13.3 fC of strike2.
+
+.. list-table:: DICE against its width ratio, ss, 1.08 V, 85 C, DICE schematic, neighbouring 13T cell extracted
+   :header-rows: 1
+
+   * - PMOS to NMOS width
+     - PMOS width (um)
+     - NMOS width (um)
+     - weakest pair
+     - upsetting charge (fC)
+     - 25.6 fC over it
+   * - 0.40
+     - 0.232
+     - 0.579
+     - stored 0, x1 then x4
+     - 12.8
+     - 2.00
+   * - 0.50
+     - 0.278
+     - 0.556
+     - stored 0, x1 then x4
+     - 12.9
+     - 1.98
+   * - 0.673, the reference
+     - 0.35
+     - 0.52
+     - stored 0, x1 then x4
+     - 13.3
+     - 1.92
+   * - 1.00
+     - 0.463
+     - 0.463
+     - stored 0, x1 then x4
+     - 14.2
+     - 1.80
+   * - 1.50
+     - 0.596
+     - 0.397
+     - stored 0, x1 then x4
+     - 15.3
+     - 1.67
+   * - 2.00
+     - 0.695
+     - 0.348
+     - stored 0, x1 then x4
+     - 16.0
+     - 1.60
+   * - 3.00
+     - 0.834
+     - 0.278
+     - stored 0, x2 then x3
+     - 16.0
+     - 1.60
+
+Each weakest pair has three mirror images with the same bracket (for x1 then x4: stored 0, x3 then x2,
+and stored 1, x2 then x1 and x4 then x3). The last column divides the 25.6 fC of the extracted 13T
+cell in CI run ci-820fcf6 by each charge. strike2 itself was not run at the other ratios.
+
+Every ratio above the reference's makes DICE stronger. The charge rises to 16.0 fC at 2.0 and stays
+there at 3.0, where the pair of x2 then x3 takes over as the weakest, so the strongest reference of
+this sweep lies from 2.0 to 3.0 and would set the charge ratio near 1.60. A stronger reference
+lowers the locked charge_ratio figure, so xschem/dice12t keeps the ratio of 0.673 until the reference
+is moved. Ratios between 2.0 and 3.0 were not searched.
+
 Sizing attempts towards the charge ratio
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -2531,6 +2610,40 @@ The periphery still exceeds its 300 nA share of the leakage budget by 172 nA.
 The sense amplifiers (157 nA), the phase buffers (114 nA) and the row drivers (90 nA) are the largest parts.
 The array figure of the standby run (787 nA) exceeds its own share of 450 nA, so standby_leakage is missed on the schematic whatever the periphery does.
 
+Clock running
+~~~~~~~~~~~~~
+
+Standby holds clk low. With the 200 MHz clock running instead, req low and rst_n high, the
+sequencer's flip-flops switch every cycle on vddl while the rest of the macro stays as in standby.
+`make standby-clock` (bench standby_clock, `scripts/hold_macro.py standby_clock`) runs the standby
+deck, the whole macro with every cell in its leakier value and the timer's tick replayed, and starts
+the clock in the middle of the first interval. vdd and vddl are averaged apart over 190 whole cycles
+just before the clock starts and over 190 cycles with it running, after the first 10 cycles of each
+window. One window is enough, because the clock reaches only the sequencer and the refresh path
+takes its tick from the timer.
+
+.. list-table:: Standby at ff, 1.32 V, 85 C, with the clock stopped and running (`signoff sim signoff/loftra.toml standby_clock --corner ff --out build/standby-clock`, the command of make standby-clock, at commit d27335c), drawn cell extracted, periphery schematic
+   :header-rows: 1
+
+   * - supply
+     - clock stopped (uA)
+     - clock running (uA)
+     - difference (uA)
+   * - vdd
+     - 1.526
+     - 1.526
+     - 0.000
+   * - vddl
+     - 0.318
+     - 38.519
+     - 38.201
+
+The clock adds 38.2 uA on vddl and nothing on vdd, against the 24 to 32 uA that the Liberty clock
+energy gave. The stopped window draws the 1.845 uA of the quiet share in CI run ci-820fcf6. Added
+to the 2.083 uA of that run's standby row, a macro with the clock running would draw about 40.3 uA.
+That sum was not simulated over whole intervals. The run gates nothing, and it took 22.0 CPU
+minutes, the timer run included.
+
 Corner crossings
 ----------------
 
@@ -2789,6 +2902,50 @@ project's 1e-4, which halved the rw run at tt from 12.3 to 6.1 CPU minutes. The 
 of rw moved by under 5 mV and the errors stayed at 0 (rw at tt, both tolerances, schematic). The
 same change with a 200 ps step limit cut a cellrw run at ss from 23 s to 6 s, and moved its splits by
 1 mV and se_dout_ns by 0.02 ns.
+
+Read disturb
+~~~~~~~~~~~~
+
+rw prints the highest level of d and of db of cell 15 in column 15 over the reads of word 15 in
+which that node is the low one (disturb_d_v, disturb_db_v), and beside each the static level at which
+that node flips the cell (flip_d_v, flip_db_v). The flip levels come from a small deck that the post
+script runs on the bench's own cell netlist (scripts/flip_level.py). It holds two cells in read
+conditions, with wl high, wlb low, rf and rfb off and both bitlines at vdd, so that M6 and M7 copy db
+into a1 and a2. One cell holds 0 with d forced and the other holds 1 with db forced, and a DC sweep
+takes both forced nodes from ground to vdd in 1 mV steps.
+
+The current that each cell returns through its forcing source changes sign twice on the way up. At
+the first level the cell holds the node against the bitline, and above the second it drives the node
+on to the other rail. The second is the flip level. For d it is the rising threshold of the Schmitt
+inverter, and for db it is the level at which a1 and a2, following db, have pulled d down to the
+falling threshold. Because a1 and a2 follow db in full here, which a read wordline of about 1 ns does
+not allow, the flip level of db is lower than that of a real read. The deck takes its models from
+the corner that signoff names to the post script, since a deck bench leaves no header file, and
+its run took 0.35 CPU seconds at tt against 382 s for the rw transient.
+
+.. list-table:: Read disturb against the flip level (`signoff sim signoff/loftra.toml rw --corner C --out build/rw-C` at commit 819bf49), drawn cell extracted, periphery schematic
+   :header-rows: 1
+
+   * - corner
+     - disturb_d_v
+     - flip_d_v
+     - disturb_db_v
+     - flip_db_v
+   * - tt
+     - 0.181
+     - 0.724
+     - 0.256
+     - 0.564
+   * - ss
+     - 0.153
+     - 0.650
+     - 0.208
+     - 0.517
+
+Both runs read and wrote with no error. The smallest margin is that of db, 0.31 V at both corners,
+where the rise reaches 0.45 of the flip level at tt and 0.40 at ss. With the bitlines held at vdd the flip deck holds d at 0.194 V
+and db at 0.266 V at tt, and 0.147 and 0.212 V at ss, close to the rises in the transient. rw was
+not run at ff, sf and fs with the flip levels.
 
 Full 16-word pattern
 ~~~~~~~~~~~~~~~~~~~~
