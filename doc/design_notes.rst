@@ -145,8 +145,10 @@ The reference (xschem/dice12t) is the 12T DICE of Calin, Nicolaidis and Velazco 
 design for submicron CMOS technology", IEEE Transactions on Nuclear Science, 1996). Node x1 is pulled up
 by a PMOS gated by x2 and pulled down by an NMOS gated by x4, and the other three nodes follow in ring
 order. Access devices connect x1 and x3 to bl and x2 and x4 to blb. All lengths are 0.13 um. The total
-gate width equals that of the 13T cell (5.55 um), with NMOS storage and access widths equal and PMOS
-widths two thirds of them, which gives 0.52 um and 0.35 um (5.56 um on the 10 nm steps used). From
+gate width equals that of the 13T cell (5.55 um), with NMOS storage and access widths equal. The PMOS
+widths were first two thirds of them, 0.52 um and 0.35 um (5.56 um on the 10 nm steps used), and are
+now twice the NMOS width, 0.35 um and 0.69 um, the strongest ratio of the width sweep (section DICE
+width ratio below). From
 the narrowing of M5 and M8 to 0.15 um until the widening of M11 and M9, the reference kept the 5.85 um
 of the earlier 13T cell (0.55 and 0.36 um) while the 13T cell had 5.15 um, which made the reference
 stronger than the rule asks. The strike2 search at ss on the schematic gave 13.8 fC for that
@@ -619,9 +621,13 @@ cell in CI run ci-820fcf6 by each charge. strike2 itself was not run at the othe
 
 Every ratio above the reference's makes DICE stronger. The charge rises to 16.0 fC at 2.0 and stays
 there at 3.0, where the pair of x2 then x3 takes over as the weakest, so the strongest reference of
-this sweep lies from 2.0 to 3.0 and would set the charge ratio near 1.60. A stronger reference
-lowers the locked charge_ratio figure, so xschem/dice12t keeps the ratio of 0.673 until the reference
-is moved. Ratios between 2.0 and 3.0 were not searched.
+this sweep lies from 2.0 to 3.0 and would set the charge ratio near 1.60. Ratios between 2.0 and 3.0
+were not searched.
+
+The reference was then moved to the ratio of 2.0, with every PMOS at 0.69 um and every NMOS at 0.35 um
+on the 5 nm grid (total 5.56 um), because the plan moves the reference to any ratio that makes DICE
+stronger. The charge_ratio row and the equal-area and equal-capacitance comparisons of strike2 are
+judged against this reference from then on.
 
 Sizing attempts towards the charge ratio
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
