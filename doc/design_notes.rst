@@ -3619,11 +3619,11 @@ a stored 0 in the 13T cell and x1 then x4 of a stored 0 in the DICE, at secondar
 0.3, 0.5, 0.75 and 1. The 13T pair is struck 10 ns before a refresh and right after one, as in
 strike2. Each search is the coarse grid of strike2 followed by a bisection to 1 fC, in place of
 strike2's 0.1 fC, so each point is the upper end of a 1 fC bracket. The run took 6.64 CPU minutes
-on two simulators, with 18 pair folders. The ratio panel takes the lower of the two 13T strike
+on two simulators, with 18 pair folders, with the reference at 0.673. The ratio panel takes the lower of the two 13T strike
 times at each ratio and leaves out ratio 0, where no cell flips below the 500 fC ceiling. The
 charge_ratio limit of 1.3 is drawn across the panel, but it applies at a secondary of 0.15 alone.
 
-.. list-table:: strike_curve at ss, upper end of each bracket (fC)
+.. list-table:: strike_curve at ss, upper end of each bracket (fC), DICE at twice the NMOS width in its PMOS
    :header-rows: 1
 
    * - secondary / primary
@@ -3639,13 +3639,13 @@ charge_ratio limit of 1.3 is drawn across the panel, but it applies at a seconda
    * - 0.15
      - 28
      - 26
-     - 14
-     - 1.86
+     - 16
+     - 1.63
    * - 0.3
      - 27
      - 26
-     - 8
-     - 3.25
+     - 9
+     - 2.89
    * - 0.5
      - 24
      - 25
@@ -3659,12 +3659,16 @@ charge_ratio limit of 1.3 is drawn across the panel, but it applies at a seconda
    * - 1
      - 24
      - 25
-     - 4
-     - 6.00
+     - 5
+     - 4.80
 
 The 13T cell's upsetting charge hardly changes with the secondary charge once there is any, while
-the DICE pair needs less primary charge the larger the secondary. At 0.15 the run agrees with strike2 (25.6 and 13.3 fC, ratio 1.925)
-within its 1 fC resolution.
+the DICE pair needs less primary charge the larger the secondary. The table and the plot are from
+`make doc/strike_curve_ss.png` after the DICE reference was moved to the width ratio of 2.0 (section
+DICE width ratio), at commit d53b870, in 7.17 CPU minutes on two simulators. At 0.15 the run agrees
+with strike2 at the same commit (25.6 and 16.0 fC, ratio 1.60, `signoff sim signoff/loftra.toml
+strike2 --corner ss`) within its 1 fC resolution. The first run, with the reference at 0.673, gave
+14 fC for the DICE at 0.15 and 4 to 8 fC above it.
 
 .. image:: strike_curve_ss.png
 
