@@ -122,9 +122,22 @@ the first read.
    * - read access from the edge that starts tick 2
      - at most 10 ns, see Specification rows
 
-Read access is timed from the clk edge that starts tick 2 to the last dout crossing of vdd/2. rst_n
-may be asserted only while busy is low or at power-up, and a word whose write was cut by a reset
-must be rewritten. Standby is clk held low, req low and rst_n high, with no access under way.
+Read access is timed from the clk edge that starts tick 2 to the last dout crossing of vdd/2.
+Standby is clk held low, req low and rst_n high, with no access under way. With the clock running
+the sequencer draws about 38 uA more on vddl at ff (make standby-clock, design notes), so the clock
+must be stopped in standby.
+
+Reset and power-up
+------------------
+
+rst_n resets the sequencer to idle and may be asserted at power-up or while busy is low. The words
+hold their data through a reset, and dout holds its last value, but both are undefined after
+power-up until written and read. A reset during an access must be avoided: a reset in tick 2 of a
+write stops the write after the write drivers have moved the cells, and the reset run at tt left 9
+cells of the word between the rails, drawing about 155 uA until the next refresh or access of that
+word (make reset-run, tt, drawn cell extracted). A word whose write was cut by a reset must be
+rewritten. A reset in any tick of a read, or in ticks 0 and 1 or 3 to 7 of a write, left every word
+whole in that run.
 
 Refresh
 -------
@@ -132,72 +145,215 @@ Refresh
 Nodes a1 and a2 of every cell hold their levels as charge while the cell's loop is open, so the
 macro refreshes every word from its own refresh timer, in standby as well as between accesses. Each
 tick of the timer makes one rfa pulse that drives rf above vdd and rfb below ground on all 16 rows at
-once, about 0.29 V beyond the rails at 1.32 V. The refresh needs no clock and no arbitration, and it
-never touches a bitline. A read refreshes its word before the wordline rises, and a write refreshes
-its word after the wordline falls, so every word starts its hold from boosted levels. At power-up
-the contents are undefined until written.
+once. The refresh needs no clock and no arbitration, and it never touches a bitline. A read refreshes
+its word before the wordline rises, and a write refreshes its word after the wordline falls. At ss,
+sf and fs the rfa pulse reaches only 1.09 to 1.25 V on rf, and the access pulse is not boosted at
+the slow corners, so a word is held at unboosted levels after an access until the next rfa.
 
-.. list-table:: Refresh (timer, standby and pulse benches, CI run ci-820fcf6; drawn cell extracted, periphery schematic)
+While an rfa pulse lasts, the loop of every cell is closed and the cell is a plain latch, so a
+single strike on d or db in that window can flip it. The window is the rfa pulse plus the slowest
+recovery that strike1 found, and its share of the interval is the chance that a strike at a random
+moment falls inside it.
+
+.. list-table:: Refresh interval and window (model bench and strike1, CI run ci-d53b870; drawn cell extracted, periphery schematic)
    :header-rows: 1
 
-   * - Figure
-     - Measured
-   * - refresh interval
-     - 31.4 us (fs 85 C) to 81.1 us (ff -40 C)
-   * - first refresh after power-up
-     - 8.1 to 19.1 us
-   * - timer current
-     - 9.5 nA at ff 85 C
-   * - energy of one refresh of all words
-     - 7.8 pJ at ff 85 C (signoff sim pulse --corner ff at commit 92324f0, a commit of work that landed later, whole, as commit 132d29f; schematic, before the cell was drawn)
-   * - refresh share of standby current
-     - 0.23 uA at ff 85 C
+   * - corner
+     - interval (us)
+     - rfa width (ns)
+     - slowest recovery (ns)
+     - window share of the interval
+     - single-node upsets in 70 strikes
+   * - tt, 1.20 V, 25 C
+     - 51.6
+     - 4.32
+     - 3.35
+     - 1.5e-4
+     - 2
+   * - ss, 1.08 V, 85 C
+     - 33.3
+     - 6.29
+     - 5.40
+     - 3.5e-4
+     - 5
+   * - ff, 1.32 V, 85 C
+     - 31.5
+     - 4.25
+     - 3.56
+     - 2.5e-4
+     - 2
+   * - sf, 1.08 V, -40 C
+     - 64.4
+     - 4.08
+     - 4.86
+     - 1.4e-4
+     - 5
+   * - fs, 1.08 V, -40 C
+     - 38.2
+     - 3.81
+     - 4.02
+     - 2.1e-4
+     - 5
 
-Measured figures
-----------------
+The interval is that of the timer run of strike1, second to fourth tick. Over both temperature ends
+the timer bench gives a first tick 8.1 to 19.1 us after a supply ramp (timer_start), and the timer
+draws 9.4 nA at ff 85 C (model bench). One refresh of all words takes 6.5 pC from vdd at ff 85 C, 0.21
+uA of standby current at its interval (model bench). In ten fixed-seed mismatch samples at tt, seven
+timers gave no fourth tick within 300 us (timer_mismatch, not met).
 
-.. list-table:: Figures from CI run ci-820fcf6; drawn cell extracted, periphery schematic with estimated wire loads
+Specification rows
+------------------
+
+Every row of the specification and of the project, from CI run ci-d53b870 on a clean clone of commit
+d53b870. The 13T cell is drawn and extracted with its wiring capacitance in every macro bench, and
+the periphery is simulated from its schematics with estimated wire loads; signoff labels such a run
+schematic. The flow and logic rows are labelled configured. Rows that are not met stand on the
+pending list of the project with their reason.
+
+.. include:: spec_rows.rst
+
+.. list-table:: Not met in CI run ci-d53b870
    :header-rows: 1
 
-   * - Figure
-     - Condition
-     - Limit
-     - Measured
-   * - read access
-     - ss, 1.08 V, -40 C and 85 C
-     - 10 ns
-     - 6.30 ns, 6.30 ns
-   * - supply power, vdd only
-     - tt, alternating reads and writes every 40 ns
-     - 100 uW
-     - 121.37 uW (not met)
-   * - standby current, vdd and vddl, refresh running
-     - ff, 1.32 V, 85 C, every cell holding 1
+   * - row
+     - measured
+     - limit
+   * - standby_leakage
+     - 2.083 uA at ff, 85 C
      - 1 uA
-     - 2.083 uA (not met)
-   * - retention, clock stopped for five intervals
-     - every corner
-     - no error
-     - no error; lowest restoring overdrive 0.23 V (fs)
-   * - single-node strike of 60 fC
-     - every node, both values, every corner
-     - no upset
-     - 2 to 5 upsets in 70 runs a corner, all inside a refresh pulse (not met); recovery within 5.40 ns
-   * - two-node charge ratio against DICE
-     - ss, 85 C, secondary 0.15 of primary
-     - 1.3
-     - 1.92 (25.6 fC against 13.3 fC)
-   * - write and read
-     - every corner, and 40 mismatch samples at ss, -40 C and 85 C
-     - no error
-     - no error
+   * - supply_power
+     - 121.37 uW at tt
+     - 100 uW
+   * - single_node_60fc
+     - 2 to 5 upsets in 70 strikes a corner, all inside the rfa pulse
+     - none
+   * - timer_mismatch
+     - 7 of 10 samples at tt without a fourth tick within 300 us
+     - second to fourth tick within 200 us in every sample
 
-The 13T cell carries a 12 fF MIM capacitor on d. Its gate width and area are 5.55 um and 4.61 um2,
-and the DICE reference has 5.56 um and 0.72 um2 (schematics). Against a DICE cell with the 13T
-cell's MIM capacitor on each node the ratio is 0.50 (51.6 fC), and against a DICE cell widened to
-the same gate area it is 0.36 (71.2 fC), both on the weakest DICE pair (strike2 at ss, 85 C, CI run ci-820fcf6; 13T cell extracted, DICE
-schematic). The drawn cell is 5.5 um along the
-wordline and 8.83 um along the bitline (48.6 um2).
-d and a2, the weak pair, sit at opposite corners, and their drains are 5.98 um apart in the drawn
-layout, which is the spacing that a DICE cell would need on its x1 to x4 pair for the same shared
-charge (make layout-report).
+Real-number model
+-----------------
+
+model/loftra_model.sv models the macro in SystemVerilog with real numbers, for logic simulation of
+a system that contains it. Its ports are those of the macro, and it reads its figures at the corner
+from a file that the model bench writes. Read access is the tick, the delay from the clock edge to
+se and the sense delay at the bitline split that the cell's charge gives on the bitline
+capacitance. Standby is the idle current of the columns and the periphery plus the charge of one
+rfa pulse once an interval and the timer current. A word that is not refreshed within the retention
+time becomes unknown, and a strike flips a bit at the critical charge on a pair of nodes, or on one
+node inside an rfa pulse.
+
+.. list-table:: Model bench, CI run ci-d53b870 (block runs of the drawn cell extracted and the periphery schematic)
+   :header-rows: 1
+
+   * - corner
+     - model access (ns)
+     - transistor access (ns)
+     - error (%)
+     - split at se (mV)
+     - model standby (uA)
+     - retention from written levels (us)
+     - pair charge of an isolated cell (fC)
+   * - tt
+     - 5.803
+     - 5.833
+     - 0.52
+     - 533
+     - 0.589
+     - 861
+     - 25
+   * - ss
+     - 6.263
+     - 6.317
+     - 0.86
+     - 408
+     - 0.590
+     - 1213
+     - 23
+   * - ff
+     - 5.580
+     - 5.602
+     - 0.39
+     - 677
+     - 2.300
+     - 366
+     - 27
+   * - sf
+     - 6.001
+     - 6.034
+     - 0.56
+     - 355
+     - 0.354
+     - 635
+     - 24
+   * - fs
+     - 6.010
+     - 6.059
+     - 0.80
+     - 450
+     - 0.491
+     - 799
+     - 22
+
+The model's standby at ff is 10 % above the standby bench's 2.083 uA. The logic testbench runs the
+sequencer inside the model with back-to-back and held requests, requests and resets in every tick
+and the refresh running, with failures 0 and unknown_outputs 0 (logic, CI run ci-d53b870).
+
+Soft errors
+-----------
+
+A single strike of 60 fC on any node does not upset a holding cell outside the rfa window above.
+The specification's figure is the primary charge that upsets the weakest ordered pair of nodes with
+a secondary charge of 0.15 of the primary, against that of a DICE cell of equal total gate width.
+
+.. list-table:: Charge ratio, strike2 at ss, 1.08 V, 85 C, CI run ci-d53b870 (13T cell extracted, DICE schematics)
+   :header-rows: 1
+
+   * - DICE reference
+     - DICE charge (fC)
+     - 13T charge (fC)
+     - ratio
+   * - equal total gate width, 5.56 um (the specification's)
+     - 16.0
+     - 25.6
+     - 1.60
+   * - with the 13T cell's 7.84 um2 MIM capacitor on each node
+     - 61.9
+     - 25.6
+     - 0.41
+   * - widened to the 13T cell's gate area of 4.61 um2
+     - 84.8
+     - 25.6
+     - 0.30
+
+The weakest pairs are d then a2 of a stored 0 in the 13T cell, struck right after a refresh, and x1
+then x4 of a stored 0 in the DICE cell. The DICE reference has every length at 0.13 um and its PMOS
+at twice the width of its NMOS (0.69 and 0.35 um), the strongest ratio of a sweep at equal total
+width (make dice-sweep). The margin of the 13T cell comes from its added capacitance and gate area,
+as the two lower rows show. The 13T pairs are struck 10 ns before an rfa pulse and right after one.
+
+.. include:: strike_pairs.rst
+
+.. image:: strike_curve_ss.png
+
+Layout
+------
+
+The drawn cell is 5.5 um along the wordline and 8.83 um along the bitline (48.6 um2), with a 7.84 um2
+MIM capacitor on d. d and a2, the weak pair, sit at opposite corners, and their drains are 5.98 um
+apart (make layout-report). The cell and its mirrored 2 by 2 tile pass the kit's DRC and LVS, and the
+extracted cell gives a read current of at least 2 uA at every corner and temperature end
+(signoff/cell13t.toml, SIGNOFF PASS in CI run ci-d53b870).
+
+.. image:: cell13t_layout.png
+
+Waveforms
+---------
+
+.. image:: read_ss.png
+
+A read of word 15 at ss, 1.08 V, 85 C (access_waves, drawn cell extracted).
+
+.. image:: retention_ff.png
+
+a1, a2, d and db of two held words over the last interval of the retention bench at ff, 1.32 V, 85 C.

@@ -2012,8 +2012,8 @@ Block runs
      - circuit
      - figures
    * - timer
-     - refresh timer alone after a 10 us supply ramp, to its third tick
-     - interval_us (second to third tick), first_tick_us, timer_na
+     - refresh timer alone after a 10 us supply ramp, to its fourth tick, as the hold benches run it
+     - interval_us (second to fourth tick), first_tick_us, timer_na
    * - periphery
      - sequencer, phase buffers, pulse generator, decoder with every row (wire, 15 load cells and one drawn cell), 16 sense amplifiers on se, one read of word 15
      - clock_to_wordline_ns, wordline_ns, clock_to_se_ns, se_edge_ns, idle currents in reset, and the wl and wlb waveforms of row 15

@@ -42,15 +42,16 @@ estimated wire loads and name the run that made them.
      - Gate area on d, the Schmitt threshold, and the level and capacitance of a1 and a2 are sized for it;
        every ordered pair is estimated by hand before the search.
      - strike2 at ss printing every ordered pair of both cells; design notes record each attempt
-     - open: ratio 1.00 at ss (ci-b2f737e), five sizings recorded; pending
+     - met: ratio 1.60 at ss against the DICE reference at the strongest PMOS to NMOS width ratio of make dice-sweep, every ordered pair of both cells printed (strike2, CI run ci-d53b870)
    * - R4
      - With busy high through tick 7 a request at the end of tick 7 was refused, so a 25 MHz stream lost
        every second access.
      - serious
      - An access starts when req is high and the sequencer is idle or in tick 7; busy is high in ticks 0 to 6.
      - rw and power with accesses 40 ns apart from a held req; power counts wordline pulses; the logic
-       bench is not built yet
-     - 8 wordline pulses in 8 accesses 40 ns apart (power, ci-b2f737e); logic bench pending
+       testbench checks that accesses start exactly eight ticks apart with req held
+     - 8 wordline pulses in 8 accesses 40 ns apart (power, ci-b2f737e); logic testbench failures 0 in
+       1426523 checks (logic, CI run ci-d53b870)
    * - R5
      - A running 200 MHz clock draws tens of uA in the sequencer at ff, against the 1 uA standby limit.
      - serious

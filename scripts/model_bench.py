@@ -350,7 +350,7 @@ def model_read(env, figures):
 def main():
     try:
         env = refresh.environment()
-        timer = refresh.timer(env, count=3)
+        timer = refresh.timer(env)
         figures = {"vdd": env.vdd, "interval_us": timer["interval"] * 1e6,
                    "first_tick_us": (timer["ticks"][0] - refresh.RAMP_END) * 1e6,
                    "timer_na": timer["current"] * 1e9}

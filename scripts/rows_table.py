@@ -27,6 +27,26 @@ def limit(row):
     return ", ".join(parts)
 
 
+def grouped(measured, spec):
+    """Mismatch samples of one row and condition as one entry with the worst value."""
+    found = {}
+    for entry in measured:
+        where, _, sample = entry["where"].partition(" sample ")
+        key = (entry["row"], where)
+        entry = dict(entry, where=where, samples=1 if sample else 0)
+        if key not in found:
+            found[key] = entry
+            continue
+        kept = found[key]
+        worse = max if "max" in spec.get(entry["row"], {}) else min
+        value = worse(float(kept["value"]), float(entry["value"]))
+        found[key] = dict(kept, value=str(value), samples=kept["samples"] + entry["samples"])
+    for entry in found.values():
+        if entry["samples"]:
+            entry["where"] += f", worst of {entry['samples']} samples"
+    return list(found.values())
+
+
 def main():
     if len(sys.argv) != 4:
         raise SystemExit(__doc__)
@@ -37,9 +57,10 @@ def main():
     if not measured:
         raise SystemExit(f"rows_table: no values in {values}")
 
+    measured = grouped(measured, spec)
     lines = [f".. written by scripts/rows_table.py from spec/values.csv of {run}", "",
              f".. list-table:: Specification rows, {run}", "   :header-rows: 1", "",
-             "   * - row", "     - limit", "     - where", "     - measured", "     - netlist"]
+             "   * - row", "     - limit", "     - where", "     - measured", "     - netlist label"]
     for entry in measured:
         row = spec.get(entry["row"])
         if row is None:

@@ -24,28 +24,33 @@ din[15:0] --> [ per column: precharge, write driver, sense amplifier with SR lat
 
 The bit cell is drawn (layout/cell13t.tcl) and every macro bench simulates its extraction; the
 periphery is simulated from its schematic with estimated wire loads. Every figure comes from `.ci/run`
-on a clean clone of commit 820fcf6 beside ../shared with an empty HOME (run ci-820fcf6), whose last
+on a clean clone of commit d53b870 beside ../shared with an empty HOME (CI run ci-d53b870), whose last
 lines were SIGNOFF PASS for signoff/cell13t.toml and SIGNOFF OPEN for signoff/loftra.toml.
 
 | row | limit | measured | where | status |
 |---|---|---|---|---|
 | rw_typical, rw_corners: read and write errors | 0 | 0 at each corner | tt, ss, ff, sf, fs | met |
 | rw_mismatch: cellrw errors, 40 samples | 0 | 0 in 80 runs | ss, -40 and 85 C | met |
-| read_access | at most 10 ns | 6.30 ns at -40 C and at 85 C | ss | met |
+| read_access | at most 10 ns | 6.298 ns at -40 C, 6.296 ns at 85 C | ss | met |
 | retention: errors after five intervals | 0 | 0 at every corner; lowest M10 / M11 overdrive in the last interval 0.37 / 0.44 V (tt), 0.33 / 0.39 (ss), 0.46 / 0.53 (ff), 0.27 / 0.26 (sf), 0.23 / 0.28 V (fs) | every corner | met |
-| standby_leakage | at most 1 uA | 2.083 uA (quiet 1.845, refresh 0.229, timer 0.010, vddl 0.318 uA) | ff | missed, pending |
+| standby_leakage | at most 1 uA | 2.083 uA | ff | missed, pending |
 | single_node_60fc | 0 | 2, 5, 2, 5 and 5 upsets in 70 runs at tt, ss, ff, sf and fs, all inside the rfa pulse; slowest recovery 5.40 ns (ss) | every corner | missed, pending |
-| charge_ratio | at least 1.3 | 1.92 (13T 25.6 fC on d then a2 of a stored 0, extracted; DICE 13.3 fC, schematic); 0.50 against a DICE with the 13T cell's MIM on each node, 0.36 against a DICE of equal gate area (both DICE schematic) | ss | met |
-| supply_power | at most 100 uW | 121.37 uW, 8 wordline pulses in 8 accesses (135.05 uW before attempts 2 and 3 of the design notes) | tt | missed, pending |
+| charge_ratio | at least 1.3 | 1.60 (13T 25.6 fC on d then a2 of a stored 0, extracted; DICE 16.0 fC with PMOS at twice the NMOS width, schematic); 0.41 against a DICE with the 13T cell's MIM on each node, 0.30 against a DICE of equal gate area | ss | met |
+| supply_power | at most 100 uW | 121.37 uW | tt | missed, pending |
 | timer_start: first tick after the ramp | at most 45 us | 8.1 to 19.1 us | every corner, both ends | met |
+| timer_mismatch: second to fourth tick, 10 samples | at most 200 us | 7 of 10 samples with no fourth tick within 300 us | tt | missed, pending |
 | rfp_row_select: rf of an unselected row during rfp | within 0.12 V | 1.7 uV | tt | met |
+| model_access: model read against transistors | at most 15 % | 0.39 to 0.86 % (5.58 to 6.26 ns) | every corner | met |
+| read_split (project): model split at se | at least 150 mV | 408 mV | ss | met |
+| logic_bench, logic_reset | 0 | failures 0 in 1426523 checks, unknown_outputs 0 | model | met |
+| flow rows: sequencer through the OpenROAD flow | as locked | 0 route violations, setup slack 0.055 ns, hold slack 0.012 ns, derate 5.00 %, period 5.0 ns | slow and fast Liberty | met |
 | cell_read_current (signoff/cell13t.toml) | at least 2 uA | 18.1 uA at ss 85 C, extracted | tt, ss, ff, both ends | met, SIGNOFF PASS |
-| model_access, logic and flow rows | as locked | not built | | pending |
 
 The refresh interval is 31.4 to 81.1 us over the corners and temperature ends (timer bench), and the
 timer draws 9.5 nA at ff 85 C. Strikes during rfa upset the cell because one rfa pulse copies a struck
 db into a1 and a2. The partial refresh that the plan asks for to close this was out of reach in three
-recorded attempts (the design notes, section Partial refresh).
+recorded attempts (the design notes, section Partial refresh). The datasheet gives every row at every
+corner, the refresh window, the model's figures and every strike pair of both cells.
 
 ## Use
 
@@ -75,9 +80,9 @@ kit under PDK_ROOT, OpenROAD-flow-scripts under FLOW_HOME, and `signoff`, the pr
 command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN
 means that every failed item is on the list in signoff/pending.
 
-The last CI run, ci-820fcf6, on a fresh clone with the machine otherwise idle, took 28 minutes of
-wall time on 8 cores; the shell's `times` printed 175.9 user and 0.7 system CPU minutes, under the
-200 that CI allows. The CPU time of each bench is printed at the end of the CI log. Strikes inside
+The last CI run, ci-d53b870, on a fresh clone with a strike-curve run of two simulators beside it, took 28
+minutes of wall time on 8 cores; the shell's `times` printed 179.5 user and 1.0 system CPU minutes,
+under the 200 that CI allows. The CPU time of each bench is printed at the end of the CI log. Strikes inside
 the struck word's own access, which no row judges, run outside CI as
 `make strike1-access` (17.4 CPU minutes for the five corners; results in the design notes,
 Strike benches). `make pattern16` writes and reads all 16 words, a checkerboard and its inverse, on
