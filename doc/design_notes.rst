@@ -2108,6 +2108,13 @@ Results
      - 22
      - 2.44
 
+The timer run of these results ended at the third tick and took its interval from the second to the
+third. From commit b40c607 on it runs to the fourth tick and takes the mean of the two intervals, as
+the hold benches do, because the second interval differs from the first by up to 5 %: at ss the
+interval became 33.311 us, the same as strike1 and retention, against 35.076 us, and the model's
+standby 0.597 uA against 0.590 uA, with access and split unchanged (`signoff sim signoff/loftra.toml
+model --corner ss`, 2.25 CPU minutes).
+
 The model's standby current at ff, 2.30 uA, is 10 % above the 2.083 uA of the standby bench in CI run
 ci-820fcf6, mostly because the column run takes the idle current with the bitlines just precharged.
 The model's retention starts from the written levels, which a refresh raises, so it is shorter than
