@@ -2957,8 +2957,45 @@ its run took 0.35 CPU seconds at tt against 382 s for the rw transient.
 
 Both runs read and wrote with no error. The smallest margin is that of db, 0.31 V at both corners,
 where the rise reaches 0.45 of the flip level at tt and 0.40 at ss. With the bitlines held at vdd the flip deck holds d at 0.194 V
-and db at 0.266 V at tt, and 0.147 and 0.212 V at ss, close to the rises in the transient. rw was
-not run at ff, sf and fs with the flip levels.
+and db at 0.266 V at tt, and 0.147 and 0.212 V at ss, close to the rises in the transient.
+
+CI run ci-d53b870 ran rw at every corner with the flip levels (errors 0 at each):
+
+.. list-table:: Read disturb against the flip level, rw in CI run ci-d53b870 (V), drawn cell extracted, periphery schematic
+   :header-rows: 1
+
+   * - corner
+     - disturb_d_v
+     - flip_d_v
+     - disturb_db_v
+     - flip_db_v
+   * - tt
+     - 0.181
+     - 0.724
+     - 0.256
+     - 0.564
+   * - ss
+     - 0.153
+     - 0.650
+     - 0.208
+     - 0.517
+   * - ff
+     - 0.231
+     - 0.795
+     - 0.361
+     - 0.572
+   * - sf
+     - 0.159
+     - 0.700
+     - 0.187
+     - 0.554
+   * - fs
+     - 0.159
+     - 0.664
+     - 0.207
+     - 0.501
+
+The smallest margin is that of db at ff, 0.21 V, where the rise reaches 0.63 of the flip level.
 
 Full 16-word pattern
 ~~~~~~~~~~~~~~~~~~~~
