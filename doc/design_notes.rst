@@ -2015,31 +2015,36 @@ Block runs
      - refresh timer alone after a 10 us supply ramp, to its fourth tick, as the hold benches run it
      - interval_us (second to fourth tick), first_tick_us, timer_na
    * - periphery
-     - sequencer, phase buffers, pulse generator, decoder with every row (wire, 15 load cells and one drawn cell), 16 sense amplifiers on se, one read of word 15
+     - sequencer, phase buffers, pulse generator, decoder with every row (wire, 15 load cells and one drawn cell), the precharge, write driver and sense amplifier of all 16 columns, one read of word 15; the tick input of the refresh pulse generator is held low
      - clock_to_wordline_ns, wordline_ns, clock_to_se_ns, se_edge_ns, idle currents in reset, and the wl and wlb waveforms of row 15
    * - refresh
-     - refresh pulse generator and decoder with every row, one tick of the timer's width
+     - refresh pulse generator and decoder with every row, one tick of the timer's width replayed through a kit buffer
      - rfa_ns, rows_idle_ua, refresh_charge_pc (the drawn cell of each row stands for its 16)
    * - cell
-     - drawn cell in both values, wordline and wlb driven by the waveforms of the periphery run, bitline held at vdd and 0.3 V below
+     - drawn cell in both values, wordline and wlb replayed by ideal sources from the waveforms of the periphery run, bitline held at vdd and 0.3 V below
      - read_charge_fc and read_fall_ff of the weaker value
    * - column
      - one column of 16 drawn cells with its precharge, write driver and sense amplifier, bitlines set 0.3 V below vdd, then precharged
      - bitline_ff from the charge that precharge returns, column_idle_ua after it
    * - sense
-     - sense amplifier with bitlines floating on bitline_ff at 150 and 450 mV, se with the measured edge, dout loaded as in the macro benches
+     - sense amplifier with bitlines floating on bitline_ff at 150 and 450 mV, se from an ideal ramp of the measured edge, dout loaded as in the macro benches
      - sense_ref_mv, sense_ref_ns, sense_slope_ns (slower polarity)
+   * - slice levels
+     - the strike slice of strike1 and strike2 (real row drivers, pulse generators, precharge, write driver and sense amplifier), a write, a read and a refresh of the struck cell and one interval of drift, both values
+     - the end-of-interval levels that the hold and strike runs start from
    * - hold
-     - drawn cell in both values from the written levels of the access benches, wordline off
-     - retention_us, the time for a2 (holding 0) or a1 (holding 1) to reach 0.1 V of M11 or M10 overdrive
+     - the slice idle from those levels with the clock stopped, 4 ms
+     - retention_us, the interval plus the time for a2 (holding 0) or a1 (holding 1) to reach 0.1 V of M11 or M10 overdrive
    * - strike
-     - drawn cell holding 0, equal charges on d and a2 at once, an unboosted refresh 28 ns later, bisection to 1 fC
+     - the slice from those levels, d then a2 of a stored 0 with the secondary at 0.15 of the primary, struck right after a refresh, bisection to 1 fC
      - qcrit_fc
 
 The transistor read is word 15 after .ic settings of every cell and of dout, on the critical macro
-slice of the access bench with the tick held low. The slice is run without its refresh timer, because
-the read ends about 10 us before the timer's first tick and the timer's reference held the operating
-point for 50 of its 60 s at tt. It is timed as the access bench times a read.
+slice of the access bench with its refresh timer, timed as the access bench times a read. The
+periphery, refresh and timer runs, the slice levels and the transistor read are circuits of the
+macro with their real drivers and loads. The cell and sense runs characterise one block each from
+waveforms of the periphery run replayed by ideal sources, so the model's split and sense delay rest
+on that replay, and the transistor read is the check on them.
 
 Results
 ~~~~~~~
@@ -2127,6 +2132,30 @@ read_wordline_short (tests/faults/read_wordline_short.patch) times the read word
 sg13g2_dlygate4sd1_1 cells. In a clone of commit 603c6f4 with the model bench of commit 972b8f6 and the patch applied, the model
 bench at ss gave wordline_ns 0.452, read_charge_fc 0.755 and split_mv 17.5, while the transistor read still
 passed at 6.435 ns without mismatch.
+
+Failures met in the model bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- The first column run gave a negative bitline capacitance. The sense amplifier's output latch had no
+  .ic, so the operating point left it at its metastable point, where it drew 30 uA until it resolved.
+  The latch now starts from .ic and the charge is taken after a settled window.
+- The first split equation, the read current at a full bitline times the wordline width, gave 844 mV
+  at tt against 455 to 513 mV in the access runs of the Supply power attempts, because the cell's
+  current falls with the wordline edges and the bitline. The split now comes from the charge that the
+  cell draws through the periphery's own wordline waveform at two bitline levels: 533 mV at tt and
+  408 mV at ss 85 C, against 455 to 513 and 356 to 393 mV in those runs, so the model's split is up
+  to 15 % high.
+- Icarus does not compare strings in a case statement (it stopped with an operand width error) and
+  does not take unpacked array parameters, so the figures file is matched against a string array.
+- The first idle currents of the periphery were 211 uA, because the precharge held the bitlines
+  against ideal bitline sources. The column periphery now floats its bitlines, on its own supply.
+- The timer run to the third tick gave an interval 5 % longer at ss than the hold benches' mean of two,
+  because the timer's period still moves after its first interval, so it runs to the fourth tick.
+- Without its timer the comparison read saved 50 s of operating point at tt, but it left the macro's
+  tick input on an ideal source, so the timer was put back.
+- The hold and strike runs of the first model bench started an isolated cell from estimated written
+  levels with ideal wordline and refresh sources (qcrit 25 fC and retention 861 us at tt). They now run
+  in the strike slice from the levels that a write, a refresh and an interval leave.
 
 Records too long for CI
 ~~~~~~~~~~~~~~~~~~~~~~~

@@ -227,12 +227,12 @@ module loftra_model (
     endtask
 
     // soft errors
-    // A charge pair on two nodes of one cell flips it at or above the critical charge. One node alone
-    // flips it only inside a refresh pulse, where the cell is a latch.
+    // qcrit_fc is the primary charge that flips the weakest pair with a secondary of SECONDARY of it.
+    // One node alone flips the cell only inside a refresh pulse, where the cell is a latch.
+    localparam real SECONDARY = 0.15;
+
     task automatic strike(input int row, input int column, input real primary_fc, input real secondary_fc);
-        if (secondary_fc >= qcrit_fc && primary_fc >= qcrit_fc)
-            word[row][column] = ~word[row][column];
-        else if (tick && primary_fc >= qcrit_fc)
+        if (primary_fc >= qcrit_fc && (secondary_fc >= SECONDARY * primary_fc || tick))
             word[row][column] = ~word[row][column];
     endtask
 

@@ -8,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import refresh  # noqa: E402
+import strike  # noqa: E402
 from measure_macro import (BITS, CHECKER, FIRST_START, TICK, Access, MeasureError,  # noqa: E402
                            average_current)
 from spiceraw import RawError, read_raw  # noqa: E402
@@ -27,8 +28,8 @@ IDLE_WINDOW = (1e-9, 4.5e-9)
 READ_LIMIT = 10e-9
 CELLS_PER_ROW = 16
 HOLD_STOP = 4e-3
-STRIKE_RISE, STRIKE_FALL = 5e-12, 50e-12
-QCRIT_RANGE_FC = (1.0, 257.0)
+# nothing switches in the idle slice, so the step serves only the drift
+HOLD_STEP = 10e-6
 QCRIT_STEP_FC = 1.0
 MACRO_PORTS = ("clk rst_n req we a0 a1 a2 a3 " + " ".join(f"din{bit}" for bit in range(BITS)) + " "
                + " ".join(f"dout{bit}" for bit in range(BITS)) + " busy vdd vddl 0")
@@ -68,8 +69,8 @@ def rows(tick):
 
 
 def periphery(env):
-    """Sequencer, phase buffers, decoder with its rows, and the sense amplifiers on se, through one read
-    of word 15."""
+    """Sequencer, phase buffers, pulse generator, decoder with its rows, and the column periphery of all 16
+    columns, through one read of word 15."""
     vdd = env.vdd
     schedule = [Access(False, 15, CHECKER)]
     stimulus = timed_stimulus("model periphery", [FIRST_START], schedule, initial=[])
@@ -82,10 +83,19 @@ def periphery(env):
               "xphase_wire pre_n wen se 0 phase_wire", "cbusy busy 0 5f",
               "xpulse rs rfp vdd 0 pulse_generator"] + rows("tick")
 
-    # sense amplifiers as the load of se, on held bitlines and their own supply
-    lines += ["vsense vsense 0 {vdd}", "vsense_bl sense_bl 0 {vdd}", f"vsense_blb sense_blb 0 {vdd - 0.05:.4f}"]
+    # the column periphery as the load of pre_n, wen and se, on its own supply; a small sink on each bl
+    # while precharge is off gives every sense amplifier a split to resolve
+    float_on, float_off = FIRST_START + TICK + 0.5e-9, FIRST_START + 5 * TICK
+    lines.append("vcolumns vcolumns 0 {vdd}")
     for column in range(BITS):
-        lines += [f"xsense{column} se sense_bl sense_blb dout{column} vsense 0 sense_amplifier",
+        pair = f"bl{column} blb{column}"
+        lines += [f"xprecharge{column} pre_n {pair} vcolumns precharge",
+                  f"xwrite{column} din{column} wen {pair} wcb{column} vcolumns 0 write_driver",
+                  f"xsense{column} se {pair} dout{column} vcolumns 0 sense_amplifier",
+                  f"xbitline_wire{column} {pair} 0 bitline_wire", f"xwcb_wire{column} wcb{column} 0 wcb_wire",
+                  f"xbitline_cells{column} {pair} wcb{column} 0 bitline_cells cells=16",
+                  f"isink{column} bl{column} 0 pwl(0 0 {float_on:.4e} 0 {float_on + 0.1e-9:.4e} 1u "
+                  f"{float_off:.4e} 1u {float_off + 0.1e-9:.4e} 0)",
                   f".ic v(xsense{column}.q)={vdd} v(xsense{column}.q_n)=0"]
     saves = ["v(clk)", "v(wl15)", "v(wlb15)", "v(se)", "i(vvdd)", "i(vvddl)"]
     stop = FIRST_START + 5 * TICK
@@ -243,76 +253,64 @@ def sense(env, bitline_ff, se_edge_ns):
             "sense_slope_ns": (delays[small] - delays[large]) / np.log(large / small)}
 
 
-def hold(env):
-    """Time for a1 or a2 of a held cell to drift from its written level to 0.1 V of M10 or M11 overdrive."""
+def slice_levels(env, interval, tick_width):
+    """End-of-interval levels of the strike slice, with real row drivers, pulse generators and column
+    periphery, after a write, a read and a refresh of the struck cell, in both values; and the pulse timing."""
+    environment = strike.environment_from_signoff()
+    found = {}
+    for stored in (0, 1):
+        try:
+            levels, timing, _ = strike.settle_levels(env.folder / f"levels_{stored}", "cell13t", stored, environment,
+                                                     interval, tick_width)
+        except strike.StrikeError as error:
+            raise refresh.SimulationError(str(error)) from None
+        found[stored] = (levels, timing)
+    return environment, found
+
+
+def hold(env, environment, settled, interval):
+    """Time from a refresh for a2 (holding 0) or a1 (holding 1) to come within 0.1 V of the M11 or M10
+    threshold: the slice idles from its end-of-interval levels with the clock stopped."""
     vdd = env.vdd
     threshold = refresh.thresholds(env)
-    lines = ["* model hold"] + refresh.includes(env) + [".option rshunt=1e13"]
-    lines += ["vwl wl 0 0", "vwlb wlb 0 {vdd}", "vrf rf 0 0", "vrfb rfb 0 {vdd}", "vwcb wcb 0 {vdd}"]
-    lines += ["vdd vdd 0 {vdd}", "vbl bl 0 {vdd}"]
-    for value in (0, 1):
-        lines += [f"xhold{value} bl bl wl wlb rf rfb wcb vdd 0 cell13t", cell_ic(f"xhold{value}", value)]
-    data = run_deck(env, "hold", lines + control(lines, HOLD_STOP, 2e-6, ["v(xhold0.a2)", "v(xhold1.a1)"], "hold"))
-
-    time = data["time"]
-    limits = {"v(xhold0.a2)": (threshold["m11"] + 0.1, "fall"), "v(xhold1.a1)": (vdd - threshold["m10"] - 0.1, "rise")}
+    limits = {0: ("xcell.a2", threshold["m11"] + 0.1, "fall"), 1: ("xcell.a1", vdd - threshold["m10"] - 0.1, "rise")}
     drift = []
-    for node, (level, direction) in limits.items():
-        found = crossings(time, data[node], level, direction)
+    for stored, (node, level, direction) in limits.items():
+        schedule = strike.Schedule({}, [(0.0, 0)], HOLD_STOP)
+        control = [f"tran {HOLD_STOP / 100:.4e} {HOLD_STOP:.4e} 0 {HOLD_STEP:.3e}", f"save v({node})",
+                   "write hold.raw", "echo hold complete"]
+        text = strike.slice_deck("cell13t", stored, schedule, environment, levels=settled[stored][0], control=control)
+        refresh.run(env.folder / f"hold_{stored}", "hold", text)
+        data = read_raw(env.folder / f"hold_{stored}" / "hold.raw")
+        found = crossings(data["time"], data[f"v({node})"], level, direction)
         drift.append(found[0] if found else HOLD_STOP)
-    return {"retention_us": min(drift) * 1e6, "retention_capped": float(min(drift) >= HOLD_STOP)}
+    return {"retention_us": (interval + min(drift)) * 1e6, "retention_capped": float(min(drift) >= HOLD_STOP)}
 
 
-def upset(env, charge_fc):
-    """Equal charge on d and a2 of a held cell storing 0, then an unboosted refresh; True where d flips."""
-    vdd = env.vdd
-    folder = env.folder / "qcrit" / f"q{charge_fc:g}"
-    peak = charge_fc * 1e-15 / (STRIKE_FALL - STRIKE_RISE)
-    lines = ["* model strike"] + refresh.includes(env) + [".option rshunt=1e13"]
-    lines += ["vdd vdd 0 {vdd}", "vbl bl 0 {vdd}", "vwl wl 0 0", "vwlb wlb 0 {vdd}", "vwcb wcb 0 {vdd}",
-              "vrf rf 0 pwl(0 0 30n 0 30.1n {vdd} 33n {vdd} 33.1n 0)",
-              "vrfb rfb 0 pwl(0 {vdd} 30n {vdd} 30.1n 0 33n 0 33.1n {vdd})",
-              "xcell bl bl wl wlb rf rfb wcb vdd 0 cell13t", cell_ic("xcell", 0),
-              f"istrike_d 0 xcell.d exp(0 {peak:.6e} 2n {STRIKE_RISE:g} 2n {STRIKE_FALL:g})",
-              f"istrike_a2 xcell.a2 0 exp(0 {peak:.6e} 2n {STRIKE_RISE:g} 2n {STRIKE_FALL:g})",
-              # exp sources set no breakpoints, so a zero pwl puts time points on the strike
-              "vpoint point 0 pwl(0 0 2n 0 2.01n 0 2.05n 0 2.1n 0 2.2n 0)", "rpoint point 0 1k",
-              ".control", "tran 1p 45n 0 20p", "let d_end = v(xcell.d)[length(time) - 1]", "print d_end",
-              "echo strike complete", ".endc", ".end"]
-    values = refresh.run(folder, "strike", "\n".join(lines) + "\n")
-    if "d_end" not in values:
-        raise refresh.SimulationError(f"{folder}: no d_end")
-    return values["d_end"] > vdd / 2
-
-
-def qcrit(env):
-    """Critical charge of the pair on d and a2 by bisection to QCRIT_STEP_FC."""
-    low, high = QCRIT_RANGE_FC
-    if upset(env, low) or not upset(env, high):
-        raise refresh.SimulationError(f"the pair charge is not bracketed by {low} and {high} fC")
-    while high - low > QCRIT_STEP_FC:
-        middle = (low + high) / 2
-        if upset(env, middle):
-            high = middle
-        else:
-            low = middle
-    return {"qcrit_fc": high}
+def qcrit(environment, settled):
+    """Upsetting primary charge on d of a stored 0, with 0.15 of it on a2, struck in the slice right after
+    a refresh from the end-of-interval levels, to QCRIT_STEP_FC."""
+    levels, timing = settled[0]
+    pair = next(pair for pair in strike.ordered_pairs("cell13t", 0) if pair[0][0] == "d" and pair[1][0] == "a2")
+    run = strike.PairRun("model d then a2", environment["folder"] / "qcrit", "cell13t", 0, *pair,
+                         strike.refresh_strike(timing, timing.refresh_off), levels, environment)
+    try:
+        _, high = strike.refine(run, strike.coarse_bracket(run), QCRIT_STEP_FC)
+    except strike.StrikeError as error:
+        raise refresh.SimulationError(str(error)) from None
+    return {"qcrit_fc": high, "qcrit_secondary": strike.SECONDARY}
 
 
 def transistor_read(env):
-    """A read of word 15 on the critical macro slice, its cells and dout set by .ic so that every dout
-    bit moves; timed from the wordline clock edge to the last dout crossing, as in the access bench.
-
-    The core runs without its refresh timer, with tick held low: the read ends some 10 us before the
-    timer's first tick, and the timer's reference held the operating point for 50 of its 60 s at tt."""
+    """A read of word 15 on the critical macro slice of the access bench, timer included, its cells and
+    dout set by .ic so that every dout bit moves; timed from the wordline clock edge to the last dout
+    crossing, as in the access bench."""
     schedule = [Access(False, 15, CHECKER)]
-    initial = initial_state(schedule, critical=True, core="xmacro")
-    stimulus = timed_stimulus("model read", [FIRST_START], schedule, initial=initial)
+    stimulus = timed_stimulus("model read", [FIRST_START], schedule, initial=initial_state(schedule, critical=True))
     lines = ["* model transistor read"] + refresh.includes(env) + MACRO_OPTIONS
     lines += spice_files("wire_loads.sp", "cell_loads.sp", "column.sp", "decoder.sp", "phase_buffers.sp")
     lines += [f".include {ROOT}/build/rtl/sequencer.spice", f".include {ROOT}/spice/macro_critical.sp", stimulus,
-              "vvdd vdd 0 {vdd}", "vvddl vddl 0 {vddl}", "vtick tick 0 0", f"xmacro tick {MACRO_PORTS} macro_critical_core",
-              "cbusy busy 0 5f"]
+              "vvdd vdd 0 {vdd}", "vvddl vddl 0 {vddl}", f"xmacro {MACRO_PORTS} macro_critical", "cbusy busy 0 5f"]
     saves = ["v(clk)"] + [f"v(dout{position})" for position in range(BITS)]
     stop = FIRST_START + 2 * TICK + READ_LIMIT
     data = run_deck(env, "read", lines + control(lines, stop, 500e-12, saves, "read"))
@@ -360,10 +358,12 @@ def main():
         figures.update(cell(env, wordline))
         figures.update(column(env))
         figures.update(sense(env, figures["bitline_ff"], figures["se_edge_ns"]))
-        figures.update(hold(env))
-        figures.update(qcrit(env))
+        environment, settled = slice_levels(env, timer["interval"], timer["width"])
+        figures.update(hold(env, environment, settled, timer["interval"]))
+        figures.update(qcrit(environment, settled))
         transistors = transistor_read(env)
         capped = figures.pop("retention_capped")
+        secondary = figures.pop("qcrit_secondary")
         model = model_read(env, figures)
     except (refresh.SimulationError, MeasureError, RawError) as error:
         print(f"model: {error}", file=sys.stderr)
@@ -373,6 +373,7 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.5g}")
     print(f"retention_capped = {capped:g}")
+    print(f"qcrit_secondary = {secondary:g}")
     for name in ("split_mv", "sense_ns", "standby_ua", "refresh_ua"):
         print(f"{name} = {model[name]:.5g}")
     print(f"access_ns = {model['access_ns']:.4f}")
