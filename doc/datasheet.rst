@@ -155,7 +155,7 @@ single strike on d or db in that window can flip it. The window is the rfa pulse
 recovery that strike1 found, and its share of the interval is the chance that a strike at a random
 moment falls inside it.
 
-.. list-table:: Refresh interval and window (model bench and strike1, CI run ci-d53b870; drawn cell extracted, periphery schematic)
+.. list-table:: Refresh interval and window (model bench and strike1, CI run ci-f5101be; drawn cell extracted, periphery schematic)
    :header-rows: 1
 
    * - corner
@@ -197,22 +197,22 @@ moment falls inside it.
 
 The interval is that of the timer run of strike1, second to fourth tick. Over both temperature ends
 the timer bench gives a first tick 8.1 to 19.1 us after a supply ramp (timer_start), and the timer
-draws 9.4 nA at ff 85 C (model bench). One refresh of all words takes 6.5 pC from vdd at ff 85 C, 0.21
+draws 9.6 nA at ff 85 C (model bench). One refresh of all words takes 6.7 pC from vdd at ff 85 C, 0.21
 uA of standby current at its interval (model bench). In ten fixed-seed mismatch samples at tt, seven
 timers gave no fourth tick within 300 us (timer_mismatch, not met).
 
 Specification rows
 ------------------
 
-Every row of the specification and of the project, from CI run ci-d53b870 on a clean clone of commit
-d53b870. The 13T cell is drawn and extracted with its wiring capacitance in every macro bench, and
+Every row of the specification and of the project, from CI run ci-f5101be on a clean clone of commit
+f5101be. The 13T cell is drawn and extracted with its wiring capacitance in every macro bench, and
 the periphery is simulated from its schematics with estimated wire loads; signoff labels such a run
 schematic. The flow and logic rows are labelled configured. Rows that are not met stand on the
 pending list of the project with their reason.
 
 .. include:: spec_rows.rst
 
-.. list-table:: Not met in CI run ci-d53b870
+.. list-table:: Not met in CI run ci-f5101be
    :header-rows: 1
 
    * - row
@@ -243,7 +243,7 @@ rfa pulse once an interval and the timer current. A word that is not refreshed w
 time becomes unknown, and a strike flips a bit at the critical charge on a pair of nodes, or on one
 node inside an rfa pulse.
 
-.. list-table:: Model bench, CI run ci-d53b870 (block runs of the drawn cell extracted and the periphery schematic)
+.. list-table:: Model bench, CI run ci-f5101be (block runs of the drawn cell extracted and the periphery schematic)
    :header-rows: 1
 
    * - corner
@@ -252,52 +252,52 @@ node inside an rfa pulse.
      - error (%)
      - split at se (mV)
      - model standby (uA)
-     - retention from written levels (us)
-     - pair charge of an isolated cell (fC)
+     - retention after a refresh (us)
+     - qcrit, d then a2 with 0.15 on a2 (fC)
    * - tt
      - 5.803
      - 5.833
-     - 0.52
+     - 0.51
      - 533
-     - 0.589
-     - 861
-     - 25
+     - 0.590
+     - 907
+     - 30
    * - ss
      - 6.263
      - 6.317
-     - 0.86
+     - 0.85
      - 408
-     - 0.590
-     - 1213
-     - 23
+     - 0.597
+     - 1273
+     - 26
    * - ff
-     - 5.580
+     - 5.581
      - 5.602
-     - 0.39
+     - 0.38
      - 677
-     - 2.300
-     - 366
-     - 27
+     - 2.306
+     - 383
+     - 39
    * - sf
      - 6.001
      - 6.034
-     - 0.56
+     - 0.55
      - 355
-     - 0.354
-     - 635
-     - 24
+     - 0.352
+     - 673
+     - 28
    * - fs
-     - 6.010
+     - 6.011
      - 6.059
-     - 0.80
+     - 0.79
      - 450
      - 0.491
-     - 799
-     - 22
+     - 1082
+     - 26
 
 The model's standby at ff is 10 % above the standby bench's 2.083 uA. The logic testbench runs the
 sequencer inside the model with back-to-back and held requests, requests and resets in every tick
-and the refresh running, with failures 0 and unknown_outputs 0 (logic, CI run ci-d53b870).
+and the refresh running, with failures 0 and unknown_outputs 0 (logic, CI run ci-f5101be).
 
 Soft errors
 -----------
@@ -306,7 +306,7 @@ A single strike of 60 fC on any node does not upset a holding cell outside the r
 The specification's figure is the primary charge that upsets the weakest ordered pair of nodes with
 a secondary charge of 0.15 of the primary, against that of a DICE cell of equal total gate width.
 
-.. list-table:: Charge ratio, strike2 at ss, 1.08 V, 85 C, CI run ci-d53b870 (13T cell extracted, DICE schematics)
+.. list-table:: Charge ratio, strike2 at ss, 1.08 V, 85 C, CI run ci-f5101be (13T cell extracted, DICE schematics)
    :header-rows: 1
 
    * - DICE reference
@@ -343,7 +343,7 @@ The drawn cell is 5.5 um along the wordline and 8.83 um along the bitline (48.6 
 MIM capacitor on d. d and a2, the weak pair, sit at opposite corners, and their drains are 5.98 um
 apart (make layout-report). The cell and its mirrored 2 by 2 tile pass the kit's DRC and LVS, and the
 extracted cell gives a read current of at least 2 uA at every corner and temperature end
-(signoff/cell13t.toml, SIGNOFF PASS in CI run ci-d53b870).
+(signoff/cell13t.toml, SIGNOFF PASS in CI run ci-f5101be).
 
 .. image:: cell13t_layout.png
 

@@ -2120,12 +2120,73 @@ interval became 33.311 us, the same as strike1 and retention, against 35.076 us,
 standby 0.597 uA against 0.590 uA, with access and split unchanged (`signoff sim signoff/loftra.toml
 model --corner ss`, 2.25 CPU minutes).
 
-The model's standby current at ff, 2.30 uA, is 10 % above the 2.083 uA of the standby bench in CI run
-ci-820fcf6, mostly because the column run takes the idle current with the bitlines just precharged.
-The model's retention starts from the written levels, which a refresh raises, so it is shorter than
-the drift time from refreshed levels that the refresh plan asks for. qcrit_fc is that of an isolated
-cell, not of the slice that strike2 searches (25.6 fC for the weakest pair at ss with a secondary of
-0.15 of the primary).
+The table above is of the first model bench, whose hold and strike runs used an isolated cell
+(section Failures met in the model bench below). CI run ci-f5101be, on commit f5101be, ran the bench
+with those runs in the strike slice, the comparison read with the timer and the column periphery as
+the load of the phase lines:
+
+.. list-table:: Model bench in CI run ci-f5101be (periphery schematic, drawn cell extracted)
+   :header-rows: 1
+
+   * - corner
+     - model access (ns)
+     - transistor access (ns)
+     - error (%)
+     - split (mV)
+     - model standby (uA)
+     - retention after a refresh (us)
+     - qcrit (fC)
+     - CPU (min)
+   * - tt
+     - 5.803
+     - 5.833
+     - 0.51
+     - 533
+     - 0.590
+     - 907
+     - 30
+     - 4.41
+   * - ss
+     - 6.263
+     - 6.317
+     - 0.85
+     - 408
+     - 0.597
+     - 1273
+     - 26
+     - 4.67
+   * - ff
+     - 5.581
+     - 5.602
+     - 0.38
+     - 677
+     - 2.306
+     - 383
+     - 39
+     - 4.02
+   * - sf
+     - 6.001
+     - 6.034
+     - 0.55
+     - 355
+     - 0.352
+     - 673
+     - 28
+     - 4.39
+   * - fs
+     - 6.011
+     - 6.059
+     - 0.79
+     - 450
+     - 0.491
+     - 1082
+     - 26
+     - 4.70
+
+The bench costs 4.0 to 4.7 CPU minutes a corner, about 22 in CI. The model's standby current at ff,
+2.31 uA, is 11 % above the 2.083 uA of the standby bench, mostly because the column run takes the
+idle current with the bitlines just precharged. qcrit_fc at ss, 26 fC, is the upper end of a 1 fC
+bracket on the pair whose 0.1 fC bracket strike2 ends at 25.6 fC.
 
 The row read_split holds the model's split at ss to the 150 mV of the read budget. Its fault
 read_wordline_short (tests/faults/read_wordline_short.patch) times the read wordline with

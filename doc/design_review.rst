@@ -42,7 +42,7 @@ estimated wire loads and name the run that made them.
      - Gate area on d, the Schmitt threshold, and the level and capacitance of a1 and a2 are sized for it;
        every ordered pair is estimated by hand before the search.
      - strike2 at ss printing every ordered pair of both cells; design notes record each attempt
-     - met: ratio 1.60 at ss against the DICE reference at the strongest PMOS to NMOS width ratio of make dice-sweep, every ordered pair of both cells printed (strike2, CI run ci-d53b870)
+     - met: ratio 1.60 at ss against the DICE reference at the strongest PMOS to NMOS width ratio of make dice-sweep, every ordered pair of both cells printed (strike2, CI run ci-f5101be)
    * - R4
      - With busy high through tick 7 a request at the end of tick 7 was refused, so a 25 MHz stream lost
        every second access.
@@ -51,7 +51,7 @@ estimated wire loads and name the run that made them.
      - rw and power with accesses 40 ns apart from a held req; power counts wordline pulses; the logic
        testbench checks that accesses start exactly eight ticks apart with req held
      - 8 wordline pulses in 8 accesses 40 ns apart (power, ci-b2f737e); logic testbench failures 0 in
-       1426523 checks (logic, CI run ci-d53b870)
+       1426523 checks (logic, CI run ci-f5101be)
    * - R5
      - A running 200 MHz clock draws tens of uA in the sequencer at ff, against the 1 uA standby limit.
      - serious

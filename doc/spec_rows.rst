@@ -1,6 +1,6 @@
-.. written by scripts/rows_table.py from spec/values.csv of CI run ci-d53b870
+.. written by scripts/rows_table.py from spec/values.csv of CI run ci-f5101be
 
-.. list-table:: Specification rows, CI run ci-d53b870
+.. list-table:: Specification rows, CI run ci-f5101be
    :header-rows: 1
 
    * - row
@@ -186,27 +186,27 @@
    * - model_access
      - at most 15 %
      - tt
-     - 0.517 %
+     - 0.512 %
      - schematic
    * - model_access
      - at most 15 %
      - ss
-     - 0.859 %
+     - 0.853 %
      - schematic
    * - model_access
      - at most 15 %
      - ff
-     - 0.389 %
+     - 0.382 %
      - schematic
    * - model_access
      - at most 15 %
      - sf
-     - 0.555 %
+     - 0.552 %
      - schematic
    * - model_access
      - at most 15 %
      - fs
-     - 0.798 %
+     - 0.788 %
      - schematic
    * - logic_bench
      - at most 0
@@ -254,4 +254,4 @@
      - 408.17 mV
      - schematic
 
-Rows with no value in CI run ci-d53b870: timer_mismatch.
+Rows with no value in CI run ci-f5101be: timer_mismatch.

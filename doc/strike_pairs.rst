@@ -1,6 +1,6 @@
-.. written by scripts/pair_table.py from the strike2 log of CI run ci-d53b870
+.. written by scripts/pair_table.py from the strike2 log of CI run ci-f5101be
 
-.. list-table:: Upsetting primary charge (fC) of every ordered pair of the 13T cell, CI run ci-d53b870
+.. list-table:: Upsetting primary charge (fC) of every ordered pair of the 13T cell, CI run ci-f5101be
    :header-rows: 1
 
    * - stored
@@ -99,7 +99,7 @@
      - 384.0
      - never
 
-.. list-table:: Upsetting primary charge (fC) of every ordered pair of the DICE reference, CI run ci-d53b870
+.. list-table:: Upsetting primary charge (fC) of every ordered pair of the DICE reference, CI run ci-f5101be
    :header-rows: 1
 
    * - stored

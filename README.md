@@ -24,7 +24,7 @@ din[15:0] --> [ per column: precharge, write driver, sense amplifier with SR lat
 
 The bit cell is drawn (layout/cell13t.tcl) and every macro bench simulates its extraction; the
 periphery is simulated from its schematic with estimated wire loads. Every figure comes from `.ci/run`
-on a clean clone of commit d53b870 beside ../shared with an empty HOME (CI run ci-d53b870), whose last
+on a clean clone of commit f5101be beside ../shared with an empty HOME (CI run ci-f5101be), whose last
 lines were SIGNOFF PASS for signoff/cell13t.toml and SIGNOFF OPEN for signoff/loftra.toml.
 
 | row | limit | measured | where | status |
@@ -40,7 +40,7 @@ lines were SIGNOFF PASS for signoff/cell13t.toml and SIGNOFF OPEN for signoff/lo
 | timer_start: first tick after the ramp | at most 45 us | 8.1 to 19.1 us | every corner, both ends | met |
 | timer_mismatch: second to fourth tick, 10 samples | at most 200 us | 7 of 10 samples with no fourth tick within 300 us | tt | missed, pending |
 | rfp_row_select: rf of an unselected row during rfp | within 0.12 V | 1.7 uV | tt | met |
-| model_access: model read against transistors | at most 15 % | 0.39 to 0.86 % (5.58 to 6.26 ns) | every corner | met |
+| model_access: model read against transistors | at most 15 % | 0.38 to 0.85 % (5.58 to 6.26 ns) | every corner | met |
 | read_split (project): model split at se | at least 150 mV | 408 mV | ss | met |
 | logic_bench, logic_reset | 0 | failures 0 in 1426523 checks, unknown_outputs 0 | model | met |
 | flow rows: sequencer through the OpenROAD flow | as locked | 0 route violations, setup slack 0.055 ns, hold slack 0.012 ns, derate 5.00 %, period 5.0 ns | slow and fast Liberty | met |
@@ -80,9 +80,9 @@ kit under PDK_ROOT, OpenROAD-flow-scripts under FLOW_HOME, and `signoff`, the pr
 command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN
 means that every failed item is on the list in signoff/pending.
 
-The last CI run, ci-d53b870, on a fresh clone with a strike-curve run of two simulators beside it, took 28
-minutes of wall time on 8 cores; the shell's `times` printed 179.5 user and 1.0 system CPU minutes,
-under the 200 that CI allows. The CPU time of each bench is printed at the end of the CI log. Strikes inside
+The last CI run, ci-f5101be, on a fresh clone with the machine otherwise idle, took 28 minutes of
+wall time on 8 cores; the shell's `times` printed 192.0 user and 1.1 system CPU minutes, under the
+200 that CI allows. The CPU time of each bench is printed at the end of the CI log. Strikes inside
 the struck word's own access, which no row judges, run outside CI as
 `make strike1-access` (17.4 CPU minutes for the five corners; results in the design notes,
 Strike benches). `make pattern16` writes and reads all 16 words, a checkerboard and its inverse, on
