@@ -295,7 +295,7 @@ node inside an rfa pulse.
      - 1082
      - 26
 
-The model's standby at ff is 10 % above the standby bench's 2.083 uA. The logic testbench runs the
+The model's standby at ff is 11 % above the standby bench's 2.083 uA. The logic testbench runs the
 sequencer inside the model with back-to-back and held requests, requests and resets in every tick
 and the refresh running, with failures 0 and unknown_outputs 0 (logic, CI run ci-f5101be).
 
