@@ -32,7 +32,7 @@ SCHEDULE = [Access(True, ROW, ONES), Access(False, ROW, ONES), Access(True, ROW,
 EDGES = ["fall", "rise", "rise", "rise", "rise"]
 # tick rise before the clock edge of tick 2 (wordline rise) or tick 4 (write wordline fall), so that
 # rf is boosted when the wordline moves at every corner
-TICK_LEAD = {"rise": 3.0e-9, "fall": 2.5e-9}
+TICK_LEAD = {"rise": 3.0e-9, "fall": 3.5e-9}
 TICK_WIDTH = 2e-9
 MAXIMUM_STEP = 500e-12
 OPTIONS = ".option noopiter gminfactor=2"

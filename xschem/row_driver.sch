@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 280 160 0 0 {name=l24 lab=vss}
 T {M6 w=1u l=0.13u: wordline nand3 stack of three, pulls the 6 um gate of M7 down within a few hundred ps} 200 210 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 520 160 0 0 {name=M7 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 130 0 0 {name=l25 lab=wl_en}
-C {devices/lab_pin.sym} 540 190 0 0 {name=l26 lab=wl}
+C {devices/lab_pin.sym} 540 190 0 0 {name=l26 lab=wl_p}
 C {devices/lab_pin.sym} 500 160 0 1 {name=l27 lab=wl_n}
 C {devices/lab_pin.sym} 540 160 0 0 {name=l28 lab=vdd}
 T {M7 w=6u l=0.13u: every row hangs this source on wl_en, which every access charges, so only as wide as a wl rise short against the tick needs. In standby it has no voltage across it and does not leak} 460 210 0 0 0.15 0.15 {}
@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 800 160 0 0 {name=l32 lab=vss}
 T {M8 w=2.5u l=0.13u: wl fall into 16 cells} 720 210 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 320 0 0 {name=M9 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 290 0 0 {name=l33 lab=wl_en}
-C {devices/lab_pin.sym} 20 350 0 0 {name=l34 lab=wl_d}
+C {devices/lab_pin.sym} 20 350 0 0 {name=l34 lab=wl_d_p}
 C {devices/lab_pin.sym} -20 320 0 1 {name=l35 lab=wl_n}
 C {devices/lab_pin.sym} 20 320 0 0 {name=l36 lab=vdd}
 T {M9 w=1.5u l=0.13u: predriver of wlb, source on wl_en so it does not leak in standby} -60 370 0 0 0.15 0.15 {}
@@ -232,7 +232,7 @@ C {devices/lab_pin.sym} -20 1840 0 1 {name=l143 lab=n2}
 C {devices/lab_pin.sym} 20 1840 0 0 {name=l144 lab=vdd}
 T {M36 w=0.5u l=0.13u: turns M50 off before the kick} -60 1890 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 1840 0 0 {name=M37 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 280 1810 0 0 {name=l145 lab=n3}
+C {devices/lab_pin.sym} 280 1810 0 0 {name=l145 lab=n3_s}
 C {devices/lab_pin.sym} 280 1870 0 0 {name=l146 lab=en_n}
 C {devices/lab_pin.sym} 240 1840 0 1 {name=l147 lab=n2}
 C {devices/lab_pin.sym} 280 1840 0 0 {name=l148 lab=vss}
@@ -359,3 +359,39 @@ C {sg13g2_pr/cap_cmim.sym} 520 2640 0 0 {name=C2 model=cap_cmim w=3.2u l=3.2u m=
 C {devices/lab_pin.sym} 520 2610 0 0 {name=l227 lab=rfb}
 C {devices/lab_pin.sym} 520 2670 0 0 {name=l228 lab=kb}
 T {C2 3.2u x 3.2u: bootstrap of rfb} 460 2690 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2800 0 0 {name=M59 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2770 0 0 {name=l229 lab=vdd}
+C {devices/lab_pin.sym} 20 2830 0 0 {name=l230 lab=n3}
+C {devices/lab_pin.sym} -20 2800 0 1 {name=l231 lab=wl_n}
+C {devices/lab_pin.sym} 20 2800 0 0 {name=l232 lab=vdd}
+T {M59 w=0.5u l=0.13u: holds n3 high while the row's wordline is up, so no kick is made or kept then} -60 2850 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 2800 0 0 {name=M60 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 280 2770 0 0 {name=l233 lab=n3}
+C {devices/lab_pin.sym} 280 2830 0 0 {name=l234 lab=n3_s}
+C {devices/lab_pin.sym} 240 2800 0 1 {name=l235 lab=wl_n}
+C {devices/lab_pin.sym} 280 2800 0 0 {name=l236 lab=vss}
+T {M60 w=0.6u l=0.13u: opens the n3 pull-down while the row's wordline is up. Above M37, so that M37's channel stays at en_n and does not lift n2 when n3 rises. Wide so M37 still sets the delay} 200 2850 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2800 0 0 {name=M61 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 540 2770 0 0 {name=l237 lab=g_up}
+C {devices/lab_pin.sym} 540 2830 0 0 {name=l238 lab=vss}
+C {devices/lab_pin.sym} 500 2800 0 1 {name=l239 lab=n3}
+C {devices/lab_pin.sym} 540 2800 0 0 {name=l240 lab=vss}
+T {M61 w=0.5u l=0.13u: M50 gate low whenever n3 is high, so rf is driven from en and not left floating} 460 2850 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 2800 0 0 {name=M62 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 800 2770 0 0 {name=l241 lab=vdd}
+C {devices/lab_pin.sym} 800 2830 0 0 {name=l242 lab=g_dn}
+C {devices/lab_pin.sym} 760 2800 0 1 {name=l243 lab=en_d}
+C {devices/lab_pin.sym} 800 2800 0 0 {name=l244 lab=vdd}
+T {M62 w=0.3u l=0.13u: M55 gate high while en_d is low, so rfb is driven from en_n and not left floating} 720 2850 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2960 0 0 {name=M63 l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2930 0 0 {name=l245 lab=wl_p}
+C {devices/lab_pin.sym} 20 2990 0 0 {name=l246 lab=wl}
+C {devices/lab_pin.sym} -20 2960 0 1 {name=l247 lab=en_d}
+C {devices/lab_pin.sym} 20 2960 0 0 {name=l248 lab=vdd}
+T {M63 w=12u l=0.13u: holds the wordline rise until en_d has fallen, so rf is driven by M50 before wl moves. Twice M7, so the pair still lifts wl within the tick} -60 3010 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 2960 0 0 {name=M64 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 280 2930 0 0 {name=l249 lab=wl_d_p}
+C {devices/lab_pin.sym} 280 2990 0 0 {name=l250 lab=wl_d}
+C {devices/lab_pin.sym} 240 2960 0 1 {name=l251 lab=en_d}
+C {devices/lab_pin.sym} 280 2960 0 0 {name=l252 lab=vdd}
+T {M64 w=3u l=0.13u: holds the wlb fall until en_d has fallen, so rfb is driven by M55 before wlb moves} 200 3010 0 0 0.15 0.15 {}
