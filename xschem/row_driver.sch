@@ -232,7 +232,7 @@ C {devices/lab_pin.sym} -20 1840 0 1 {name=l143 lab=n2}
 C {devices/lab_pin.sym} 20 1840 0 0 {name=l144 lab=vdd}
 T {M36 w=0.5u l=0.13u: turns M50 off before the kick} -60 1890 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 1840 0 0 {name=M37 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 280 1810 0 0 {name=l145 lab=n3_s}
+C {devices/lab_pin.sym} 280 1810 0 0 {name=l145 lab=n3}
 C {devices/lab_pin.sym} 280 1870 0 0 {name=l146 lab=en_n}
 C {devices/lab_pin.sym} 240 1840 0 1 {name=l147 lab=n2}
 C {devices/lab_pin.sym} 280 1840 0 0 {name=l148 lab=vss}
@@ -359,39 +359,69 @@ C {sg13g2_pr/cap_cmim.sym} 520 2640 0 0 {name=C2 model=cap_cmim w=3.2u l=3.2u m=
 C {devices/lab_pin.sym} 520 2610 0 0 {name=l227 lab=rfb}
 C {devices/lab_pin.sym} 520 2670 0 0 {name=l228 lab=kb}
 T {C2 3.2u x 3.2u: bootstrap of rfb} 460 2690 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2800 0 0 {name=M59 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 2770 0 0 {name=l229 lab=vdd}
-C {devices/lab_pin.sym} 20 2830 0 0 {name=l230 lab=n3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2800 0 0 {name=M64 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2770 0 0 {name=l229 lab=wl_en}
+C {devices/lab_pin.sym} 20 2830 0 0 {name=l230 lab=sel}
 C {devices/lab_pin.sym} -20 2800 0 1 {name=l231 lab=wl_n}
 C {devices/lab_pin.sym} 20 2800 0 0 {name=l232 lab=vdd}
-T {M59 w=0.5u l=0.13u: holds n3 high while the row's wordline is up, so no kick is made or kept then} -60 2850 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 2800 0 0 {name=M60 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 280 2770 0 0 {name=l233 lab=n3}
-C {devices/lab_pin.sym} 280 2830 0 0 {name=l234 lab=n3_s}
+T {M64 w=0.3u l=0.13u: row select inverter, source on wl_en so it does not leak in standby} -60 2850 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 2800 0 0 {name=M65 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 280 2770 0 0 {name=l233 lab=sel}
+C {devices/lab_pin.sym} 280 2830 0 0 {name=l234 lab=vss}
 C {devices/lab_pin.sym} 240 2800 0 1 {name=l235 lab=wl_n}
 C {devices/lab_pin.sym} 280 2800 0 0 {name=l236 lab=vss}
-T {M60 w=0.6u l=0.13u: opens the n3 pull-down while the row's wordline is up. Above M37, so that M37's channel stays at en_n and does not lift n2 when n3 rises. Wide so M37 still sets the delay} 200 2850 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 2800 0 0 {name=M61 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 540 2770 0 0 {name=l237 lab=g_up}
+T {M65 w=0.3u l=0.13u: row select inverter} 200 2850 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2800 0 0 {name=M59 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 540 2770 0 0 {name=l237 lab=n2}
 C {devices/lab_pin.sym} 540 2830 0 0 {name=l238 lab=vss}
-C {devices/lab_pin.sym} 500 2800 0 1 {name=l239 lab=n3}
+C {devices/lab_pin.sym} 500 2800 0 1 {name=l239 lab=sel}
 C {devices/lab_pin.sym} 540 2800 0 0 {name=l240 lab=vss}
-T {M61 w=0.5u l=0.13u: M50 gate low whenever n3 is high, so rf is driven from en and not left floating} 460 2850 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 780 2800 0 0 {name=M62 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 800 2770 0 0 {name=l241 lab=vdd}
-C {devices/lab_pin.sym} 800 2830 0 0 {name=l242 lab=g_dn}
-C {devices/lab_pin.sym} 760 2800 0 1 {name=l243 lab=en_d}
-C {devices/lab_pin.sym} 800 2800 0 0 {name=l244 lab=vdd}
-T {M62 w=0.3u l=0.13u: M55 gate high while en_d is low, so rfb is driven from en_n and not left floating} 720 2850 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2960 0 0 {name=M63 l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 2930 0 0 {name=l245 lab=wl_p}
-C {devices/lab_pin.sym} 20 2990 0 0 {name=l246 lab=wl}
-C {devices/lab_pin.sym} -20 2960 0 1 {name=l247 lab=en_d}
+T {M59 w=0.15u l=0.13u: holds n2 low while the row's wordline is up, so no kick is made then and one in place is undone through n3. Narrow, it only has to beat the long M34} 460 2850 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 2800 0 0 {name=M60 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 800 2770 0 0 {name=l241 lab=g_up}
+C {devices/lab_pin.sym} 800 2830 0 0 {name=l242 lab=vss}
+C {devices/lab_pin.sym} 760 2800 0 1 {name=l243 lab=sel}
+C {devices/lab_pin.sym} 800 2800 0 0 {name=l244 lab=vss}
+T {M60 w=0.5u l=0.13u: M50 gate low while the row's wordline is up, so rf is driven from en and does not float under the wordline edges} 720 2850 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2960 0 0 {name=M61 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 2930 0 0 {name=l245 lab=vdd}
+C {devices/lab_pin.sym} 20 2990 0 0 {name=l246 lab=g_dn}
+C {devices/lab_pin.sym} -20 2960 0 1 {name=l247 lab=wl_n}
 C {devices/lab_pin.sym} 20 2960 0 0 {name=l248 lab=vdd}
-T {M63 w=12u l=0.13u: holds the wordline rise until en_d has fallen, so rf is driven by M50 before wl moves. Twice M7, so the pair still lifts wl within the tick} -60 3010 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 2960 0 0 {name=M64 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 280 2930 0 0 {name=l249 lab=wl_d_p}
-C {devices/lab_pin.sym} 280 2990 0 0 {name=l250 lab=wl_d}
-C {devices/lab_pin.sym} 240 2960 0 1 {name=l251 lab=en_d}
-C {devices/lab_pin.sym} 280 2960 0 0 {name=l252 lab=vdd}
-T {M64 w=3u l=0.13u: holds the wlb fall until en_d has fallen, so rfb is driven by M55 before wlb moves} 200 3010 0 0 0.15 0.15 {}
+T {M61 w=0.3u l=0.13u: M55 gate high while the row's wordline is up, so rfb is driven from en_n and does not float under the wordline edges} -60 3010 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 2960 0 0 {name=M62 l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 800 2930 0 0 {name=l257 lab=wl_p}
+C {devices/lab_pin.sym} 800 2990 0 0 {name=l258 lab=wl}
+C {devices/lab_pin.sym} 760 2960 0 1 {name=l259 lab=hold}
+C {devices/lab_pin.sym} 800 2960 0 0 {name=l260 lab=vdd}
+T {M62 w=12u l=0.13u: keeps the wordline down while a kick is in place, so wl rises only once M50 drives rf. Twice M7, so the pair still lifts wl within the tick} 720 3010 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3120 0 0 {name=M63 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 3090 0 0 {name=l261 lab=wl_d_p}
+C {devices/lab_pin.sym} 20 3150 0 0 {name=l262 lab=wl_d}
+C {devices/lab_pin.sym} -20 3120 0 1 {name=l263 lab=hold}
+C {devices/lab_pin.sym} 20 3120 0 0 {name=l264 lab=vdd}
+T {M63 w=3u l=0.13u: keeps wlb up while a kick is in place, so wlb falls only once M55 drives rfb} -60 3170 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 3120 0 0 {name=M66 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 280 3090 0 0 {name=l400 lab=vdd}
+C {devices/lab_pin.sym} 280 3150 0 0 {name=l401 lab=hold_n}
+C {devices/lab_pin.sym} 240 3120 0 1 {name=l402 lab=en_d}
+C {devices/lab_pin.sym} 280 3120 0 0 {name=l403 lab=vdd}
+T {M66 w=0.15u l=0.13u: hold buffer, minimum so en_d and the kick are not slowed} 200 3170 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 3120 0 0 {name=M67 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 540 3090 0 0 {name=l404 lab=hold_n}
+C {devices/lab_pin.sym} 540 3150 0 0 {name=l405 lab=en_n}
+C {devices/lab_pin.sym} 500 3120 0 1 {name=l406 lab=en_d}
+C {devices/lab_pin.sym} 540 3120 0 0 {name=l407 lab=vss}
+T {M67 w=0.15u l=0.13u: hold buffer, source on en_n so it does not leak in standby} 460 3170 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 3120 0 0 {name=M68 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 800 3090 0 0 {name=l408 lab=en}
+C {devices/lab_pin.sym} 800 3150 0 0 {name=l409 lab=hold}
+C {devices/lab_pin.sym} 760 3120 0 1 {name=l410 lab=hold_n}
+C {devices/lab_pin.sym} 800 3120 0 0 {name=l411 lab=vdd}
+T {M68 w=0.6u l=0.13u: hold buffer, drives the gates of M62 and M63. Source on en so it does not leak in standby} 720 3170 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3280 0 0 {name=M69 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 3250 0 0 {name=l412 lab=hold}
+C {devices/lab_pin.sym} 20 3310 0 0 {name=l413 lab=vss}
+C {devices/lab_pin.sym} -20 3280 0 1 {name=l414 lab=hold_n}
+C {devices/lab_pin.sym} 20 3280 0 0 {name=l415 lab=vss}
+T {M69 w=0.6u l=0.13u: hold buffer} -60 3330 0 0 0.15 0.15 {}
