@@ -28,11 +28,11 @@ ZEROS = 0x0000
 # cells couple onto rf and rfb adds up in one direction
 SCHEDULE = [Access(True, ROW, ONES), Access(False, ROW, ONES), Access(True, ROW, ZEROS),
             Access(False, ROW, ZEROS), Access(True, ROW, ONES)]
-# the wordline edge that each access's rfa pulse spans
+# the wordline edge that each access's rfa pulse spans, and the tick's rise before the clock edge of
+# tick 2 (wordline rise) or tick 4 (write wordline fall); the leads put the kick of rf from well ahead
+# of the wordline rise to about on it
 EDGES = ["fall", "rise", "rise", "rise", "rise"]
-# tick rise before the clock edge of tick 2 (wordline rise) or tick 4 (write wordline fall), so that
-# rf is boosted when the wordline moves at every corner
-TICK_LEAD = {"rise": 3.0e-9, "fall": 3.5e-9}
+TICK_LEADS = [3.5e-9, 3.0e-9, 1.5e-9, 2.0e-9, 2.5e-9]
 TICK_WIDTH = 2e-9
 MAXIMUM_STEP = 500e-12
 OPTIONS = ".option noopiter gminfactor=2"
@@ -55,9 +55,9 @@ def cell_ports(column):
 
 def tick_times(starts):
     times = []
-    for start, edge in zip(starts, EDGES):
+    for start, edge, lead in zip(starts, EDGES, TICK_LEADS):
         clock_edge = start + (2 if edge == "rise" else 4) * TICK
-        times.append(clock_edge - TICK_LEAD[edge])
+        times.append(clock_edge - lead)
     return times
 
 

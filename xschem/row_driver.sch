@@ -406,13 +406,13 @@ C {devices/lab_pin.sym} 280 3090 0 0 {name=l400 lab=vdd}
 C {devices/lab_pin.sym} 280 3150 0 0 {name=l401 lab=hold_n}
 C {devices/lab_pin.sym} 240 3120 0 1 {name=l402 lab=en_d}
 C {devices/lab_pin.sym} 280 3120 0 0 {name=l403 lab=vdd}
-T {M66 w=0.15u l=0.13u: hold buffer, minimum so en_d and the kick are not slowed} 200 3170 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 3120 0 0 {name=M67 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {M66 w=0.15u l=0.13u: hold nand3, minimum so en_d and the kick are not slowed} 200 3170 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 3120 0 0 {name=M67 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 540 3090 0 0 {name=l404 lab=hold_n}
-C {devices/lab_pin.sym} 540 3150 0 0 {name=l405 lab=en_n}
+C {devices/lab_pin.sym} 540 3150 0 0 {name=l405 lab=hold_s1}
 C {devices/lab_pin.sym} 500 3120 0 1 {name=l406 lab=en_d}
 C {devices/lab_pin.sym} 540 3120 0 0 {name=l407 lab=vss}
-T {M67 w=0.15u l=0.13u: hold buffer, source on en_n so it does not leak in standby} 460 3170 0 0 0.15 0.15 {}
+T {M67 w=0.3u l=0.13u: hold nand3 of en_d and the row address, so that only the addressed row charges the gates of M62 and M63 in a refresh} 460 3170 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 3120 0 0 {name=M68 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 800 3090 0 0 {name=l408 lab=en}
 C {devices/lab_pin.sym} 800 3150 0 0 {name=l409 lab=hold}
@@ -425,3 +425,27 @@ C {devices/lab_pin.sym} 20 3310 0 0 {name=l413 lab=vss}
 C {devices/lab_pin.sym} -20 3280 0 1 {name=l414 lab=hold_n}
 C {devices/lab_pin.sym} 20 3280 0 0 {name=l415 lab=vss}
 T {M69 w=0.6u l=0.13u: hold buffer} -60 3330 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 3280 0 0 {name=M70 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 280 3250 0 0 {name=l420 lab=vdd}
+C {devices/lab_pin.sym} 280 3310 0 0 {name=l421 lab=hold_n}
+C {devices/lab_pin.sym} 240 3280 0 1 {name=l422 lab=pl}
+C {devices/lab_pin.sym} 280 3280 0 0 {name=l423 lab=vdd}
+T {M70 w=0.15u l=0.13u: hold nand3} 200 3330 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 3280 0 0 {name=M71 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 540 3250 0 0 {name=l424 lab=vdd}
+C {devices/lab_pin.sym} 540 3310 0 0 {name=l425 lab=hold_n}
+C {devices/lab_pin.sym} 500 3280 0 1 {name=l426 lab=ph}
+C {devices/lab_pin.sym} 540 3280 0 0 {name=l427 lab=vdd}
+T {M71 w=0.15u l=0.13u: hold nand3} 460 3330 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 3280 0 0 {name=M72 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 800 3250 0 0 {name=l428 lab=hold_s1}
+C {devices/lab_pin.sym} 800 3310 0 0 {name=l429 lab=hold_s2}
+C {devices/lab_pin.sym} 760 3280 0 1 {name=l430 lab=pl}
+C {devices/lab_pin.sym} 800 3280 0 0 {name=l431 lab=vss}
+T {M72 w=0.3u l=0.13u: hold nand3 stack} 720 3330 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3440 0 0 {name=M73 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 3410 0 0 {name=l432 lab=hold_s2}
+C {devices/lab_pin.sym} 20 3470 0 0 {name=l433 lab=en_n}
+C {devices/lab_pin.sym} -20 3440 0 1 {name=l434 lab=ph}
+C {devices/lab_pin.sym} 20 3440 0 0 {name=l435 lab=vss}
+T {M73 w=0.3u l=0.13u: hold nand3 stack, source on en_n so it does not leak in standby} -60 3490 0 0 0.15 0.15 {}
