@@ -449,3 +449,9 @@ C {devices/lab_pin.sym} 20 3470 0 0 {name=l433 lab=en_n}
 C {devices/lab_pin.sym} -20 3440 0 1 {name=l434 lab=ph}
 C {devices/lab_pin.sym} 20 3440 0 0 {name=l435 lab=vss}
 T {M73 w=0.3u l=0.13u: hold nand3 stack, source on en_n so it does not leak in standby} -60 3490 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 3440 0 0 {name=M74 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 280 3410 0 0 {name=l440 lab=vdd}
+C {devices/lab_pin.sym} 280 3470 0 0 {name=l441 lab=g_dn}
+C {devices/lab_pin.sym} 240 3440 0 1 {name=l442 lab=en}
+C {devices/lab_pin.sym} 280 3440 0 0 {name=l443 lab=vdd}
+T {M74 w=0.3u l=0.13u: M55 gate high as soon as en falls. Without it, a pulse that ends with no kick in place left the gate floating high while en_n rose under it and lifted it past vdd} 200 3490 0 0 0.15 0.15 {}
