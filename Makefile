@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all build packages netlist synth stimulus layout layout-report layout-plot test bench signoff characterise strike2-corners strike1-access dice-sweep standby-clock sense-offset crossings pattern16 flow logic model-corners plots reset-run clean
+.PHONY: all build packages netlist synth stimulus layout layout-report layout-plot test bench signoff characterise strike2-corners strike1-access dice-sweep standby-clock cellrw-levels sense-offset crossings pattern16 flow logic model-corners plots reset-run clean
 
 all: build
 
@@ -73,6 +73,11 @@ strike1-access: build
 DICE_RATIOS ?= 0.4 0.5 1.0 1.5
 dice-sweep: build
 	DICE_RATIOS="$(DICE_RATIOS)" signoff sim $(CONFIG) dice_sweep --corner ss --out build/dice-sweep
+
+# cellrw at ss, 40 samples at each end, with the critical cell holding 1 from the levels of a long hold
+# and of a read that an rfa pulse meets, into build/cellrw_levels
+cellrw-levels: build
+	$(PYTHON) scripts/cellrw_levels.py
 
 # standby at ff with the clock running through one window, into build/standby-clock
 standby-clock: build

@@ -5,7 +5,9 @@ Loftra is a 16-word by 16-bit refreshed memory for configuration data in high-ra
 It is built from sg13_lv devices of IHP SG13G2 and runs from 1.08 to 1.32 V over -40 to 85 C. Each
 bit is a 13T cell whose feedback loop is closed only while its word is accessed or refreshed, with a
 Schmitt-trigger pull-down on the inverter driven by node d. A word is one row, so there is no column
-multiplexer. The macro refreshes itself: no refresh command or clock is needed from outside.
+multiplexer. The macro refreshes itself: no refresh command or clock is needed from outside. Its
+timer stopped in 7 of 10 mismatch samples at tt (timer_mismatch, not met), so a die may not refresh
+its words.
 
 Ports
 -----
@@ -149,6 +151,14 @@ once. The refresh needs no clock and no arbitration, and it never touches a bitl
 its word before the wordline rises, and a write refreshes its word after the wordline falls. At ss,
 sf and fs the rfa pulse reaches only 1.09 to 1.25 V on rf, and the access pulse is not boosted at
 the slow corners, so a word is held at unboosted levels after an access until the next rfa.
+
+An rfa pulse may meet an access of its own word. While that row's wordline is selected, its rf and
+rfb are driven to vdd and ground from the pulse and not boosted, and a boost already in place is
+taken back before the wordline rises, which delays that wordline by about {{WLDELAY}}. If the pulse
+outlasts the wordline, the row is boosted once the wordline has fallen. The largest voltage between
+the gate and any terminal of the row driver's devices and of M5 and M8 is {{LONE}} in lone pulses
+(pulse bench) and {{OVERLAP}} with rfa pulses spanning the wordline edges of reads and writes
+(overlap bench), against the 1.65 V rating of sg13_lv gates.
 
 While an rfa pulse lasts, the loop of every cell is closed and the cell is a plain latch, so a
 single strike on d or db in that window can flip it. The window is the rfa pulse plus the slowest

@@ -781,10 +781,28 @@ PMOS in series and a 4 um NMOS) drives the rfa inputs of the 16 row drivers and 
 In the row driver, rf is first pulled to vdd from the enabling line (rfa or the gated rfp) and rfb to
 ground. A level detector on rf then turns the supply devices off and kicks a 3.2 x 3.2 um MIM capacitor
 on each line, rf up and rfb down. The lines are released only after each kick has been taken back,
-because a line restored while it is still kicked is driven past the opposite rail. The boost is about
-0.29 V at 1.32 V, which keeps every gate within the 1.65 V rating of the process specification. M5 and
-M8 of the cell were reduced to 0.15 / 0.5 um, because every rfa pulse charges the rf and rfb gates of
-all 16 rows.
+because a line restored while it is still kicked is driven past the opposite rail. M5 and M8 of the
+cell were reduced to 0.15 / 0.5 um, because every rfa pulse charges the rf and rfb gates of all 16
+rows.
+
+A kicked line is held only by its capacitor, and an rfa pulse can meet an access of its own row,
+because the timer is asynchronous to the clock. In the drawn cell rf runs beside wl and rfb beside wlb
+(1.29 and 1.26 fF a cell), and a written word swings db under the gates of M5 and M8, so the edges of
+an access would carry a floating kicked line far past the gate rating. While the row's wordline is
+selected, the row driver therefore drives both lines from the rails of the pulse. The row select
+(sel, from M64 and M65) holds n2 low through M59, which takes a kick back through n3, and turns on
+M50 through M60 and M55 through M61, so rf is driven from en and rfb from en_n. The wordline waits
+for this. M62 and M63, in series with the wl and wlb drivers, are held off by hold, a buffer of en_d
+that only the addressed row makes (M66 to M73), until the kick has been taken back. A pulse that
+starts while the wordline is up kicks the row once the wordline has fallen. M74 pulls the M55 gate
+high as soon as en falls, so a pulse that ends with no kick in place cannot lift that gate past vdd
+as en_n rises under it.
+
+The largest voltage between the gate and any terminal of the row driver's devices and of M5 and M8
+is judged at every corner against the 1.65 V rating of the process specification, in lone pulses by
+the pulse bench (gate_rating_pulse) and with rfa pulses that span the wordline edges of reads and
+writes of word 15 by the overlap bench (gate_rating_overlap). Both are in the table of the Results
+below.
 
 The timer's reference node stalls ngspice's gear integration when the trip latch fires. The benches
 that contain the timer run it at first order with a tight charge tolerance and a 1e13 ohm shunt on
@@ -3700,6 +3718,22 @@ The refresh path brought these failures, each recorded here with its fix.
   fails the old order.
 - With noopiter alone, the operating point of rw at fs -40 C took 198 CPU seconds and the direct
   attempt with a 1e13 ohm shunt 661 s. A gmin factor of 2 brought it to 125 s (CPU time of CI, above).
+- An rfa pulse that spanned the wordline rise of its own row left rf and rfb floating at their kicked
+  levels, and the wl and wlb edges and the flipping cells of the row coupled onto them. The overlap
+  bench at tt gave 2.018 V on M57, with rf at 1.747 V and rfb at -0.800 V (signoff sim
+  signoff/loftra.toml overlap --corner tt, commit 445a7db), against the 1.65 V rating. The pulse
+  bench had driven rfa and rfp apart and never let a pulse span a wordline edge. The row driver now
+  drives both lines while its wordline is selected and holds the wordline back until the kick is
+  taken back (Design, above). The cuts on the way, each run with the overlap bench at the corner
+  named: a force through n3 alone came after the wordline edge (1.597 V at tt, rf 1.467 V, rfb
+  -0.397 V, working tree before commit 6cef25c); holding the wordline on en_d gave 1.406 V at tt
+  but 1.639 V at ff, because n3 rising lifted n2 through the channel of M37 (same working tree),
+  and 1.553 V at ff once the force device sat above M37 (commit 6cef25c). The extra load on n3 and
+  en_d slowed the kick, so that rfp at ff left rfb at -0.09 V against -0.25 V before (pulse deck
+  run by hand at a 20 ps step), and the force moved to the row select and the hold to a buffer of
+  en_d. Without the hold on wl that force lost the race again (1.694 V on M31 and M32 at ff, working
+  tree before commit 6d498c9). A kick cut short by the end of rfa then left the M55 gate floating
+  high while en_n rose, 1.566 V at ss -40 C and 1.08 V (commit 6d498c9), which M74 closes.
 - The strike slice at ff stopped with 'timestep too small' at the refresh that ends an interval,
   in the run that strikes d just after a refresh (CI run of commit 91ff455). The slice now carries
   the same 1e13 ohm shunt, and the run completes.

@@ -207,3 +207,9 @@ bench or run that covers it. Status figures are from the schematic with estimate
      - pulse bench at every corner and both temperature ends; rfp_row_select row with the planted
        fault that removes the row select
      - rfa 3.2 to 7.1 ns and rfp 0.9 to 2.0 ns wide (pulse bench); unselected rf 1.7 uV at tt (ci-820fcf6); the planted fault was caught (faults, ci-820fcf6)
+   * - R22
+     - An rfa pulse spanning its own wordline rise left rf and rfb floating kicked: 2.02 V at tt.
+     - serious
+     - Lines driven while the wordline is selected; the wordline waits for the kick's undoing.
+     - overlap bench
+     - {{R22STATUS}}

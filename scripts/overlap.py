@@ -35,7 +35,8 @@ EDGES = ["fall", "rise", "rise", "rise", "rise"]
 TICK_LEADS = [3.5e-9, 3.0e-9, 1.5e-9, 2.0e-9, 2.5e-9]
 TICK_WIDTH = 2e-9
 MAXIMUM_STEP = 500e-12
-OPTIONS = ".option noopiter gminfactor=2"
+# the shunt gives a1 and a2 of the cells left without .ic a DC path for the operating point
+OPTIONS = ".option noopiter gminfactor=2 rshunt=1e13"
 
 ROW_DRIVER_PORTS = {"pl": "xmacro.xdecoder.pl3", "ph": "xmacro.xdecoder.ph3", "wl_en": "xmacro.wl_en",
                     "rfp": "xmacro.rfp", "rfa": "xmacro.rfa", "wl": f"xmacro.wl{ROW}",
@@ -101,9 +102,13 @@ def main():
         for _, _, mapping in groups:
             nodes.update(saved_nodes(mapping))
         starts = [FIRST_START + index * ACCESS_TIME for index in range(len(SCHEDULE))]
-        stimulus = timed_stimulus("overlap", starts, SCHEDULE,
-                                  initial=initial_state(SCHEDULE, critical=True, core="xmacro"))
-        stop = starts[-1] + ACCESS_TIME
+        # only rows 14 and 15 start from .ic, because every .ic node costs time in each iteration of
+        # the operating point
+        initial = [line for line in initial_state(SCHEDULE, critical=True, core="xmacro")
+                   if not any(f"xcolumn{BITS - 1}.xcell{row}." in line for row in range(14))]
+        stimulus = timed_stimulus("overlap", starts, SCHEDULE, initial=initial)
+        # the last write has moved its cells by tick 4
+        stop = starts[-1] + 4 * TICK
         ticks = tick_pwl(env, tick_times(starts), TICK_WIDTH)
         extra = [f"v({node})" for node in sorted(nodes)] + [f"v(xmacro.wl{ROW})"]
         data = run_macro(env, "overlap", deck(env, "overlap", "macro_critical", stimulus, [], ticks, stop,

@@ -7,7 +7,8 @@ feedback loop that is open while the cell holds data. Its refresh devices M5 and
 complementary rf and rfb pulses, boosted beyond the rails. The open loop holds a1 and a2 only as
 charge, so the macro is refreshed: an on-macro refresh timer refreshes every word once an interval
 (26 to 82 us over the corners), in standby as well as between accesses, and every access refreshes
-its own word. A clocked sequencer makes the precharge, wordline and sense-enable phases from a
+its own word. The timer stopped in 7 of 10 mismatch samples at tt (timer_mismatch, not met), so a die
+may not refresh its words. A clocked sequencer makes the precharge, wordline and sense-enable phases from a
 200 MHz clock, eight ticks per 25 MHz access.
 
 ```
