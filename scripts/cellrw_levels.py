@@ -46,8 +46,8 @@ def deck(text, db, a1, a2):
         if old not in text:
             raise ValueError(f"cellrw deck has no line with {old!r}")
         text = text.replace(old, new)
-    title = "cellrw from held levels: the critical cell holds 1 and writes 0 first, so each read expects\n"
-    title += "the inverse of the value its measure is named after\n"
+    title = "cellrw from held levels, the critical cell holding 1 and writing 0 first\n"
+    title += "* each read expects the inverse of the value its measure is named after\n"
     return title + text.split("\n", 1)[1]
 
 

@@ -34,8 +34,10 @@ SCHEDULE = [Access(True, ROW, ONES), Access(False, ROW, ONES), Access(True, ROW,
 EDGES = ["fall", "rise", "rise", "rise", "rise"]
 TICK_LEADS = [3.5e-9, 3.0e-9, 1.5e-9, 2.0e-9, 2.5e-9]
 TICK_WIDTH = 2e-9
-MAXIMUM_STEP = 500e-12
-# the shunt gives a1 and a2 of the cells left without .ic a DC path for the operating point
+# at 500 ps the run stopped at fs with a too small step at a stimulus buffer, at 200 ps it ran through
+MAXIMUM_STEP = 200e-12
+# the shunt gives a1 and a2 of the cells left without .ic a DC path; without it the operating point
+# failed at sf
 OPTIONS = ".option noopiter gminfactor=2 rshunt=1e13"
 
 ROW_DRIVER_PORTS = {"pl": "xmacro.xdecoder.pl3", "ph": "xmacro.xdecoder.ph3", "wl_en": "xmacro.wl_en",
