@@ -1666,6 +1666,29 @@ ss`, 40 samples at each temperature, drawn cell extracted, periphery schematic):
 The lowest split, 262.8 mV, is 1.75 times the 150 mV of the read budget. The table above it and the
 paragraph below were measured with the two-tick wordline.
 
+A write of 0 over a stored 1 is hardest when a1 is lowest, because M10 then holds d up against the
+bitline. `make cellrw-levels` (scripts/cellrw_levels.py) runs cellrw at ss with 40 samples at each
+end, the critical cell holding 1 from measured levels and writing 0 first. The levels are those of
+the stored 1 with the lowest a1 right after the last refresh of the retention bench's five-interval
+hold (a long-held word, `signoff sim signoff/loftra.toml retention --corner ss --at temp=-40,85` on
+commit 8459780), and after the overlap bench's read of word 15 that an rfa pulse meets (access 1,
+signoff sim of the overlap bench at ss on commit 8459780 and at ss -40 C on commit ca8b510). db of
+the stored 1 was taken as 0 V. `make cellrw-levels` on commit cc290dd gave no error:
+
+.. table:: cellrw from measured levels of a stored 1, ss 1.08 V, 40 samples each, drawn cell extracted
+
+   ================================ =========== ========= ========= ======
+   levels                           temperature a1 (V)    a2 (V)    errors
+   ================================ =========== ========= ========= ======
+   long hold, after its last rfa    -40 C       0.4165    -0.0708   0
+   long hold, after its last rfa    85 C        0.3582    -0.0764   0
+   read that an rfa pulse meets     -40 C       0.5693    -0.0714   0
+   read that an rfa pulse meets     85 C        0.4728    -0.0685   0
+   ================================ =========== ========= ========= ======
+
+In these runs the read that an rfa pulse meets left a1 higher than the long hold, whose word had been
+refreshed five times since its write.
+
 The bitline that is read falls close to vss before se in every run, so cellrw exercises the sense
 amplifier at a full split. The sense amplifier was therefore also characterised alone at ss, 1.08 V, with
 bl and blb driven through 10 kOhm and 40 fF and dout loaded with 10 fF. A staircase of bitline differences
@@ -3009,6 +3032,18 @@ netlist is a core with a tick port (macro_critical_core, macro_core) and a wrapp
 refresh timer. rw, access and power simulate the wrapper. retention and standby simulate the core with
 the timer's own tick replayed, as described in the Refresh section. Inputs come from PWL sources through kit buffers on a bench supply, so their
 current is not counted, and every dout drives a kit buffer and 7 fF of wire.
+
+The overlap bench (scripts/overlap.py) simulates the same core with a replayed tick placed in each of
+five accesses of word 15, so that an rfa pulse spans a wordline edge of that word: the fall of a
+write of ffff, then the rise of a read of ffff, a write of 0000, a read of 0000 and a write of ffff,
+with the tick 3.5, 3.0, 1.5, 2.0 and 2.5 ns before the clock edge of the wordline. Every write
+flips all 16 cells of the row, so the charge that the cells couple onto rf and rfb adds up in one
+direction. The bench fails when an rfa pulse does not span its edge. It prints the largest voltage
+between the gate and any terminal of every device of row 15's driver and of M5 and M8 of the 16
+cells of the row, from the first access on, with the devices that carry it (scripts/gate_stress.py,
+which takes the devices and their nets from the netlist that signoff writes), and the errors of its
+two reads. Only rows 14 and 15 start from .ic, with a 1e13 ohm node shunt for the rest, and it
+steps at most 200 ps.
 
 Each bench's stimulus and its expected data come from one access schedule in
 scripts/measure_macro.py, from which scripts/stimulus.py writes the sources at build time. The

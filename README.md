@@ -93,6 +93,9 @@ corner (results in the design notes, section Full 16-word pattern).
 width at ss, in 15.5 CPU minutes for four ratios (the design notes, section Strike benches), and
 `make standby-clock` runs standby at ff with the clock running through one window, in 22.0 CPU
 minutes (the design notes, section Periphery standby leakage). Neither gates anything.
+`make cellrw-levels` runs cellrw at ss with the critical cell holding 1 from the levels that a long
+hold and a read met by an rfa pulse leave (the design notes, section Testbench cellrw); it gates
+nothing.
 
 ## Documents
 
