@@ -336,10 +336,10 @@ a secondary charge of 0.15 of the primary, against that of a DICE cell of equal 
      - 25.6
      - 0.30
 
-The ratio of 1.60 is the extracted cell's. On the schematic with estimated wire loads, where the
-specification judges the ratio, the 13T cell's weakest pair upset at 22.2 fC in the last complete
-schematic run (design notes, Strike benches), under the 25.6 fC that the 1.6 stretch asks of the
-16.0 fC reference, so the stretch is not met there.
+The ratio of 1.60 is the extracted cell's, and on the schematic with estimated wire loads, where the
+specification judges the ratio, the 1.6 stretch is not met, because the 13T cell's weakest pair
+upset there at 22.2 fC in the last complete schematic run (design notes, Strike benches), under the
+25.6 fC that 1.6 times the 16.0 fC reference asks.
 
 The weakest pairs are d then a2 of a stored 0 in the 13T cell, struck right after a refresh, and x1
 then x4 of a stored 0 in the DICE cell. The DICE reference has every length at 0.13 um and its PMOS
