@@ -105,8 +105,19 @@ def periphery(env):
     half = vdd / 2
     clock_wl = first_crossing(time, data["v(clk)"], half, "rise", FIRST_START + 1.5 * TICK, FIRST_START + 2.5 * TICK)
     clock_se = first_crossing(time, data["v(clk)"], half, "rise", FIRST_START + 2.5 * TICK, FIRST_START + 3.5 * TICK)
-    wl_rise = first_crossing(time, data["v(wl15)"], half, "rise", clock_wl, clock_wl + TICK)
-    wl_fall = first_crossing(time, data["v(wl15)"], half, "fall", wl_rise, clock_wl + 2 * TICK)
+    rises = crossings(time, data["v(wl15)"], half, "rise", clock_wl, clock_wl + TICK)
+    if rises:
+        wl_rise = rises[0]
+        wl_fall = first_crossing(time, data["v(wl15)"], half, "fall", wl_rise, clock_wl + 2 * TICK)
+        first, last = wl_rise - 1e-9, wl_fall + 1e-9
+    else:
+        # a wordline pulse that never reaches vdd/2 is of no width at that level; the cell still sees
+        # its waveform, taken over the tick from its clock edge and timed at its peak
+        inside = (time >= clock_wl) & (time <= clock_wl + TICK)
+        if not np.any(inside):
+            raise MeasureError("no samples of wl15 in the wordline tick")
+        wl_rise = wl_fall = float(time[inside][np.argmax(data["v(wl15)"][inside])])
+        first, last = clock_wl, clock_wl + TICK
     se_rise = first_crossing(time, data["v(se)"], half, "rise", clock_se, clock_se + TICK)
     se_low = first_crossing(time, data["v(se)"], 0.2 * vdd, "rise", clock_se, clock_se + TICK)
     se_high = first_crossing(time, data["v(se)"], 0.8 * vdd, "rise", clock_se, clock_se + TICK)
@@ -114,9 +125,9 @@ def periphery(env):
     # the wordline pulse as the cell sees it, from 1 ns ahead of its rise to 1 ns after its fall
     wordline = {}
     for line in ("wl", "wlb"):
-        moments = np.arange(wl_rise - 1e-9, wl_fall + 1e-9, WAVE_STEP)
+        moments = np.arange(first, last, WAVE_STEP)
         levels = np.interp(moments, time, data[f"v({line}15)"])
-        wordline[line] = [(0.0, float(levels[0]))] + [(float(moment - wl_rise + 2e-9), float(level))
+        wordline[line] = [(0.0, float(levels[0]))] + [(float(moment - first + 1e-9), float(level))
                                                       for moment, level in zip(moments, levels)]
 
     # idle currents in reset, before the clock starts

@@ -455,3 +455,15 @@ C {devices/lab_pin.sym} 280 3470 0 0 {name=l441 lab=g_dn}
 C {devices/lab_pin.sym} 240 3440 0 1 {name=l442 lab=en}
 C {devices/lab_pin.sym} 280 3440 0 0 {name=l443 lab=vdd}
 T {M74 w=0.3u l=0.13u: M55 gate high as soon as en falls. Without it, a pulse that ends with no kick in place left the gate floating high while en_n rose under it and lifted it past vdd} 200 3490 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 3440 0 0 {name=M75 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 540 3410 0 0 {name=l460 lab=wl_p}
+C {devices/lab_pin.sym} 540 3470 0 0 {name=l461 lab=vss}
+C {devices/lab_pin.sym} 500 3440 0 1 {name=l462 lab=wl_n}
+C {devices/lab_pin.sym} 540 3440 0 0 {name=l463 lab=vss}
+T {M75 w=0.15u l=0.13u: holds the node between M7 and M62 low while M7 is off, which M62 alone leaves floating at a threshold above vss} 460 3490 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 3440 0 0 {name=M76 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 800 3410 0 0 {name=l464 lab=wl_d_p}
+C {devices/lab_pin.sym} 800 3470 0 0 {name=l465 lab=vss}
+C {devices/lab_pin.sym} 760 3440 0 1 {name=l466 lab=wl_n}
+C {devices/lab_pin.sym} 800 3440 0 0 {name=l467 lab=vss}
+T {M76 w=0.15u l=0.13u: holds the node between M9 and M63 low while M9 is off} 720 3490 0 0 0.15 0.15 {}
