@@ -154,11 +154,11 @@ the slow corners, so a word is held at unboosted levels after an access until th
 
 An rfa pulse may meet an access of its own word. While that row's wordline is selected, its rf and
 rfb are driven to vdd and ground from the pulse and not boosted, and a boost already in place is
-taken back before the wordline rises, which delays that wordline by about {{WLDELAY}}. If the pulse
+taken back before the wordline rises, which delays that wordline by about 0.4 ns at tt and 0.3 ns at ff. If the pulse
 outlasts the wordline, the row is boosted once the wordline has fallen. The largest voltage between
-the gate and any terminal of the row driver's devices and of M5 and M8 is {{LONE}} in lone pulses
-(pulse bench) and {{OVERLAP}} with rfa pulses spanning the wordline edges of reads and writes
-(overlap bench), against the 1.65 V rating of sg13_lv gates.
+the gate and any terminal of the row driver's devices and of M5 and M8 is at most 1.570 V (ff) in lone pulses
+(pulse bench) and at most 1.583 V (ff) with rfa pulses spanning the wordline edges of reads and writes
+(overlap bench), against the 1.65 V rating of sg13_lv gates, at every corner (CI run ci-9c59f6e).
 
 While an rfa pulse lasts, the loop of every cell is closed and the cell is a plain latch, so a
 single strike on d or db in that window can flip it. The window is the rfa pulse plus the slowest

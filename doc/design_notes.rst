@@ -801,8 +801,55 @@ as en_n rises under it.
 The largest voltage between the gate and any terminal of the row driver's devices and of M5 and M8
 is judged at every corner against the 1.65 V rating of the process specification, in lone pulses by
 the pulse bench (gate_rating_pulse) and with rfa pulses that span the wordline edges of reads and
-writes of word 15 by the overlap bench (gate_rating_overlap). Both are in the table of the Results
-below.
+writes of word 15 by the overlap bench (gate_rating_overlap). An access that meets a kick in place
+raised its wordline about 0.4 ns later at tt and 0.3 ns later at ff than one that met none, and both
+reads of the overlap bench returned their words at every corner.
+
+.. list-table:: Gate stress and row driver, CI run ci-9c59f6e (pulse and overlap benches; drawn cell extracted, periphery schematic)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - lone pulses, largest gate voltage (V)
+     - 1.470
+     - 1.343
+     - 1.569
+     - 1.329
+     - 1.323
+   * - rfa meeting accesses, largest gate voltage (V)
+     - 1.504
+     - 1.278
+     - 1.583
+     - 1.258
+     - 1.278
+   * - device carrying it
+     - M61
+     - M74
+     - M61
+     - M3
+     - M57
+   * - rf peak, rfb lowest in the overlap bench (V)
+     - 1.342 / -0.231
+     - 1.185 / -0.187
+     - 1.472 / -0.213
+     - 1.166 / -0.113
+     - 1.182 / -0.172
+   * - energy of one rfa pulse (pJ)
+     - 5.87
+     - 4.65
+     - 8.01
+     - 4.76
+     - 4.42
+   * - row driver leakage, idle / addressed (nA)
+     - 2.3 / 9.5
+     - 2.5 / 10.6
+     - 10.3 / 21.9
+     - 1.5 / 6.9
+     - 1.6 / 7.6
 
 The timer's reference node stalls ngspice's gear integration when the trip latch fires. The benches
 that contain the timer run it at first order with a tight charge tolerance and a 1e13 ohm shunt on

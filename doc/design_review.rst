@@ -212,4 +212,4 @@ bench or run that covers it. Status figures are from the schematic with estimate
      - serious
      - Lines driven while the wordline is selected; the wordline waits for the kick's undoing.
      - overlap bench
-     - {{R22STATUS}}
+     - met, 1.583 V at ff (ci-9c59f6e)

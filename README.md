@@ -40,6 +40,8 @@ lines were SIGNOFF PASS for signoff/cell13t.toml and SIGNOFF OPEN for signoff/lo
 | supply_power | at most 100 uW | 121.37 uW | tt | missed, pending |
 | timer_start: first tick after the ramp | at most 45 us | 8.1 to 19.1 us | every corner, both ends | met |
 | timer_mismatch: second to fourth tick, 10 samples | at most 200 us | 7 of 10 samples with no fourth tick within 300 us | tt | missed, pending |
+| gate_rating_pulse, gate_rating_overlap (project): largest gate-to-terminal voltage in lone pulses and with rfa meeting reads and writes of its row | at most 1.65 V | 1.570 and 1.583 V (ff, CI run ci-9c59f6e) | every corner | met |
+| overlap_reads (project): reads met by rfa | 0 | 0 | every corner | met |
 | rfp_row_select: rf of an unselected row during rfp | within 0.12 V | 1.7 uV | tt | met |
 | model_access: model read against transistors | at most 15 % | 0.38 to 0.85 % (5.58 to 6.26 ns) | every corner | met |
 | read_split (project): model split at se | at least 150 mV | 408 mV | ss | met |
