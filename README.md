@@ -83,7 +83,15 @@ kit under PDK_ROOT, OpenROAD-flow-scripts under FLOW_HOME, and `signoff`, the pr
 command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN
 means that every failed item is on the list in signoff/pending.
 
-The last CI run, ci-f5101be, on a fresh clone with the machine otherwise idle, took 28 minutes of
+The run ci-9c59f6e, on a fresh clone of commit 9c59f6e beside ../shared with an empty HOME, after the
+row driver took rf and rfb off their floating kicked levels under an access, ended in SIGNOFF PASS for
+signoff/cell13t.toml and SIGNOFF OPEN for signoff/loftra.toml. Its rows match the table above within
+the run's spread (rw, rw_mismatch and retention 0 at every corner, read access 6.287 and 6.307 ns,
+standby 2.090 uA, supply power 122.51 uW, charge ratio 1.61, model within 0.36 to 0.90 %), and it took
+42 minutes of wall time on 8 cores and 287.1 user CPU minutes, over the 200 that CI allows (the
+benches report 285.1: rw 47.0, retention 43.2, strike1 34.2, model 30.8, overlap 25.8, timer 20.8,
+strike2 20.1, cellrw 19.4, access 18.5, power 10.0, pulse 8.5, standby 6.8), which stands on the
+pending list. The run before it, ci-f5101be, on a fresh clone with the machine otherwise idle, took 28 minutes of
 wall time on 8 cores; the shell's `times` printed 192.0 user and 1.1 system CPU minutes, under the
 200 that CI allows. The CPU time of each bench is printed at the end of the CI log. Strikes inside
 the struck word's own access, which no row judges, run outside CI as
