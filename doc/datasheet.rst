@@ -158,7 +158,8 @@ taken back before the wordline rises, which delays that wordline by about 0.4 ns
 outlasts the wordline, the row is boosted once the wordline has fallen. The largest voltage between
 the gate and any terminal of the row driver's devices and of M5 and M8 is at most 1.570 V (ff) in lone pulses
 (pulse bench) and at most 1.583 V (ff) with rfa pulses spanning the wordline edges of reads and writes
-(overlap bench), against the 1.65 V rating of sg13_lv gates, at every corner (CI run ci-9c59f6e).
+(overlap bench), against the 1.65 V rating of sg13_lv gates, at every corner (CI run ci-9c59f6e, drawn cell extracted,
+periphery schematic).
 
 While an rfa pulse lasts, the loop of every cell is closed and the cell is a plain latch, so a
 single strike on d or db in that window can flip it. The window is the rfa pulse plus the slowest
