@@ -20,7 +20,8 @@ Vdin din_source 0 PULSE(0 {vdd} 8n 100p 100p 79.9n 160n)
 Vrfa rfa_source 0 0
 
 * the macro's phase buffers, so a read has its short wordline pulse
-Xphase pre_n_source wen_source rs_source wl_en_source se_source pre_n wen rs wl_en se vdd vss phase_buffers
+Xphase pre_n_source wen_source rs_source wl_en_source se_source pre_n wen rs wl_arm wl_en se vdd vss phase_buffers
+Xwl_arm_wire wl_arm vss decoder_wire
 Xwl_en_wire wl_en vss decoder_wire
 Xpulse rs rfp vdd vss pulse_generator
 Xrfp_wire rfp vss decoder_wire
@@ -29,7 +30,7 @@ Xbuffer_rfa rfa rfa_source vdd vss sg13g2_buf_1
 Xphase_wire pre_n wen se vss phase_wire
 
 * row 15 selected, row 14 idle
-Xrow vdd vdd wl_en rfp rfa wl15 wlb15 rf15 rfb15 vdd vss row_driver
+Xrow vdd vdd wl_arm wl_en rfp rfa wl15 wlb15 rf15 rfb15 vdd vss row_driver
 Xrow_load wl15 wlb15 rf15 rfb15 vdd vss wordline_load
 Xrow_wire wl15 wlb15 rf15 rfb15 vss wordline_wire
 Xrow_load_wire wl15 wlb15 rf15 rfb15 vss wordline_cells cells=15

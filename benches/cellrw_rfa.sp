@@ -30,8 +30,9 @@ Vpl14 pl14_source 0 PULSE(0 {vdd} 50n 100p 100p 39.9n 80n)
 Vtick tick_source 0 PULSE(0 {vdd} {100n - lead_first} 100p 100p 2n {40n - lead_step})
 
 * the macro's phase buffers, so a read has its short wordline pulse
-Xphase pre_n_source wen_source rs_source wl_en_source se_source pre_n wen rs wl_en se vdd vss phase_buffers
+Xphase pre_n_source wen_source rs_source wl_en_source se_source pre_n wen rs wl_arm wl_en se vdd vss phase_buffers
 Xphase_wire pre_n wen se vss phase_wire
+Xwl_arm_wire wl_arm vss decoder_wire
 Xwl_en_wire wl_en vss decoder_wire
 Xpulse rs rfp vdd vss pulse_generator
 Xrfp_wire rfp vss decoder_wire
@@ -46,11 +47,11 @@ Xbuffer_din_a din_a din_a_source vdd vss sg13g2_buf_1
 Xbuffer_din_b din_b din_b_source vdd vss sg13g2_buf_1
 
 * rows 15 and 14, each with two drawn columns and 14 columns of load devices
-Xrow15 pl15 vdd wl_en rfp rfa wl15 wlb15 rf15 rfb15 vdd vss row_driver
+Xrow15 pl15 vdd wl_arm wl_en rfp rfa wl15 wlb15 rf15 rfb15 vdd vss row_driver
 Xrow15_load wl15 wlb15 rf15 rfb15 vdd vss wordline_load cells=14
 Xrow15_wire wl15 wlb15 rf15 rfb15 vss wordline_wire
 Xrow15_cells wl15 wlb15 rf15 rfb15 vss wordline_cells cells=14
-Xrow14 pl14 vdd wl_en rfp rfa wl14 wlb14 rf14 rfb14 vdd vss row_driver
+Xrow14 pl14 vdd wl_arm wl_en rfp rfa wl14 wlb14 rf14 rfb14 vdd vss row_driver
 Xrow14_load wl14 wlb14 rf14 rfb14 vdd vss wordline_load cells=14
 Xrow14_wire wl14 wlb14 rf14 rfb14 vss wordline_wire
 Xrow14_cells wl14 wlb14 rf14 rfb14 vss wordline_cells cells=14

@@ -30,7 +30,8 @@ Xbuffer_rfa rfa rfa_source vdd vss sg13g2_buf_1
 Xphase_wire pre_n wen se vss phase_wire
 
 * row 15 selected, row 14 idle
-Xrow vdd vdd wl_en rfp rfa wl15 wlb15 rf15 rfb15 vdd vss row_driver
+* no rfa pulse meets an access here, so the row is armed by its wordline line itself
+Xrow vdd vdd wl_en wl_en rfp rfa wl15 wlb15 rf15 rfb15 vdd vss row_driver
 Xrow_load wl15 wlb15 rf15 rfb15 vdd vss wordline_load
 Xrow_wire wl15 wlb15 rf15 rfb15 vss wordline_wire
 Xrow_load_wire wl15 wlb15 rf15 rfb15 vss wordline_cells cells=15

@@ -23,81 +23,82 @@ xbuf_wl_en wl_en_q wl_en_in src 0 sg13g2_buf_1
 xbuf_sel sel high_in src 0 sg13g2_buf_2
 xbuf_unsel unsel low_in src 0 sg13g2_buf_2
 xbuf_high high high_in src 0 sg13g2_buf_1
-xphase low_in low_in rs_q wl_en_q low_in pre_n wen rs wl_en se vdd 0 phase_buffers
+xphase low_in low_in rs_q wl_en_q low_in pre_n wen rs wl_arm wl_en se vdd 0 phase_buffers
 
 * pulse generators and the lines along the row drivers
 xrefresh tick rfa vdd 0 refresh_pulse_generator
 xpulse rs rfp vdd 0 pulse_generator
 xwire_rfa rfa 0 decoder_wire
 xwire_rfp rfp 0 decoder_wire
+xwire_wl_arm wl_arm 0 decoder_wire
 xwire_wl_en wl_en 0 decoder_wire
 
 * row 15 is addressed and holds a real cell, row 0 idles on its own supply
-xrow15 sel sel wl_en rfp rfa wl15 wlb15 rf15 rfb15 vdd_row 0 row_driver
+xrow15 sel sel wl_arm wl_en rfp rfa wl15 wlb15 rf15 rfb15 vdd_row 0 row_driver
 xload15 wl15 wlb15 rf15 rfb15 vdd 0 wordline_load
 xline15 wl15 wlb15 rf15 rfb15 0 wordline_wire
 xload_wire15 wl15 wlb15 rf15 rfb15 0 wordline_cells cells=15
 xcell high high wl15 wlb15 rf15 rfb15 high vdd 0 cell13t
 .ic v(xcell.d)={vdd} v(xcell.db)=0 v(xcell.a1)=0 v(xcell.a2)=0 v(xcell.x)=0 v(xcell.n9)=0
 
-xrow0 unsel unsel wl_en rfp rfa wl0 wlb0 rf0 rfb0 vdd_idle 0 row_driver
+xrow0 unsel unsel wl_arm wl_en rfp rfa wl0 wlb0 rf0 rfb0 vdd_idle 0 row_driver
 xload0 wl0 wlb0 rf0 rfb0 vdd 0 wordline_load
 xline0 wl0 wlb0 rf0 rfb0 0 wordline_wire
 xload_wire0 wl0 wlb0 rf0 rfb0 0 wordline_cells cells=15
 
-xrow1 unsel unsel wl_en rfp rfa wl1 wlb1 rf1 rfb1 vdd 0 row_driver
+xrow1 unsel unsel wl_arm wl_en rfp rfa wl1 wlb1 rf1 rfb1 vdd 0 row_driver
 xload1 wl1 wlb1 rf1 rfb1 vdd 0 wordline_load
 xline1 wl1 wlb1 rf1 rfb1 0 wordline_wire
 xload_wire1 wl1 wlb1 rf1 rfb1 0 wordline_cells cells=15
-xrow2 unsel unsel wl_en rfp rfa wl2 wlb2 rf2 rfb2 vdd 0 row_driver
+xrow2 unsel unsel wl_arm wl_en rfp rfa wl2 wlb2 rf2 rfb2 vdd 0 row_driver
 xload2 wl2 wlb2 rf2 rfb2 vdd 0 wordline_load
 xline2 wl2 wlb2 rf2 rfb2 0 wordline_wire
 xload_wire2 wl2 wlb2 rf2 rfb2 0 wordline_cells cells=15
-xrow3 unsel unsel wl_en rfp rfa wl3 wlb3 rf3 rfb3 vdd 0 row_driver
+xrow3 unsel unsel wl_arm wl_en rfp rfa wl3 wlb3 rf3 rfb3 vdd 0 row_driver
 xload3 wl3 wlb3 rf3 rfb3 vdd 0 wordline_load
 xline3 wl3 wlb3 rf3 rfb3 0 wordline_wire
 xload_wire3 wl3 wlb3 rf3 rfb3 0 wordline_cells cells=15
-xrow4 unsel unsel wl_en rfp rfa wl4 wlb4 rf4 rfb4 vdd 0 row_driver
+xrow4 unsel unsel wl_arm wl_en rfp rfa wl4 wlb4 rf4 rfb4 vdd 0 row_driver
 xload4 wl4 wlb4 rf4 rfb4 vdd 0 wordline_load
 xline4 wl4 wlb4 rf4 rfb4 0 wordline_wire
 xload_wire4 wl4 wlb4 rf4 rfb4 0 wordline_cells cells=15
-xrow5 unsel unsel wl_en rfp rfa wl5 wlb5 rf5 rfb5 vdd 0 row_driver
+xrow5 unsel unsel wl_arm wl_en rfp rfa wl5 wlb5 rf5 rfb5 vdd 0 row_driver
 xload5 wl5 wlb5 rf5 rfb5 vdd 0 wordline_load
 xline5 wl5 wlb5 rf5 rfb5 0 wordline_wire
 xload_wire5 wl5 wlb5 rf5 rfb5 0 wordline_cells cells=15
-xrow6 unsel unsel wl_en rfp rfa wl6 wlb6 rf6 rfb6 vdd 0 row_driver
+xrow6 unsel unsel wl_arm wl_en rfp rfa wl6 wlb6 rf6 rfb6 vdd 0 row_driver
 xload6 wl6 wlb6 rf6 rfb6 vdd 0 wordline_load
 xline6 wl6 wlb6 rf6 rfb6 0 wordline_wire
 xload_wire6 wl6 wlb6 rf6 rfb6 0 wordline_cells cells=15
-xrow7 unsel unsel wl_en rfp rfa wl7 wlb7 rf7 rfb7 vdd 0 row_driver
+xrow7 unsel unsel wl_arm wl_en rfp rfa wl7 wlb7 rf7 rfb7 vdd 0 row_driver
 xload7 wl7 wlb7 rf7 rfb7 vdd 0 wordline_load
 xline7 wl7 wlb7 rf7 rfb7 0 wordline_wire
 xload_wire7 wl7 wlb7 rf7 rfb7 0 wordline_cells cells=15
-xrow8 unsel unsel wl_en rfp rfa wl8 wlb8 rf8 rfb8 vdd 0 row_driver
+xrow8 unsel unsel wl_arm wl_en rfp rfa wl8 wlb8 rf8 rfb8 vdd 0 row_driver
 xload8 wl8 wlb8 rf8 rfb8 vdd 0 wordline_load
 xline8 wl8 wlb8 rf8 rfb8 0 wordline_wire
 xload_wire8 wl8 wlb8 rf8 rfb8 0 wordline_cells cells=15
-xrow9 unsel unsel wl_en rfp rfa wl9 wlb9 rf9 rfb9 vdd 0 row_driver
+xrow9 unsel unsel wl_arm wl_en rfp rfa wl9 wlb9 rf9 rfb9 vdd 0 row_driver
 xload9 wl9 wlb9 rf9 rfb9 vdd 0 wordline_load
 xline9 wl9 wlb9 rf9 rfb9 0 wordline_wire
 xload_wire9 wl9 wlb9 rf9 rfb9 0 wordline_cells cells=15
-xrow10 unsel unsel wl_en rfp rfa wl10 wlb10 rf10 rfb10 vdd 0 row_driver
+xrow10 unsel unsel wl_arm wl_en rfp rfa wl10 wlb10 rf10 rfb10 vdd 0 row_driver
 xload10 wl10 wlb10 rf10 rfb10 vdd 0 wordline_load
 xline10 wl10 wlb10 rf10 rfb10 0 wordline_wire
 xload_wire10 wl10 wlb10 rf10 rfb10 0 wordline_cells cells=15
-xrow11 unsel unsel wl_en rfp rfa wl11 wlb11 rf11 rfb11 vdd 0 row_driver
+xrow11 unsel unsel wl_arm wl_en rfp rfa wl11 wlb11 rf11 rfb11 vdd 0 row_driver
 xload11 wl11 wlb11 rf11 rfb11 vdd 0 wordline_load
 xline11 wl11 wlb11 rf11 rfb11 0 wordline_wire
 xload_wire11 wl11 wlb11 rf11 rfb11 0 wordline_cells cells=15
-xrow12 unsel unsel wl_en rfp rfa wl12 wlb12 rf12 rfb12 vdd 0 row_driver
+xrow12 unsel unsel wl_arm wl_en rfp rfa wl12 wlb12 rf12 rfb12 vdd 0 row_driver
 xload12 wl12 wlb12 rf12 rfb12 vdd 0 wordline_load
 xline12 wl12 wlb12 rf12 rfb12 0 wordline_wire
 xload_wire12 wl12 wlb12 rf12 rfb12 0 wordline_cells cells=15
-xrow13 unsel unsel wl_en rfp rfa wl13 wlb13 rf13 rfb13 vdd 0 row_driver
+xrow13 unsel unsel wl_arm wl_en rfp rfa wl13 wlb13 rf13 rfb13 vdd 0 row_driver
 xload13 wl13 wlb13 rf13 rfb13 vdd 0 wordline_load
 xline13 wl13 wlb13 rf13 rfb13 0 wordline_wire
 xload_wire13 wl13 wlb13 rf13 rfb13 0 wordline_cells cells=15
-xrow14 unsel unsel wl_en rfp rfa wl14 wlb14 rf14 rfb14 vdd 0 row_driver
+xrow14 unsel unsel wl_arm wl_en rfp rfa wl14 wlb14 rf14 rfb14 vdd 0 row_driver
 xload14 wl14 wlb14 rf14 rfb14 vdd 0 wordline_load
 xline14 wl14 wlb14 rf14 rfb14 0 wordline_wire
 xload_wire14 wl14 wlb14 rf14 rfb14 0 wordline_cells cells=15

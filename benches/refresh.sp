@@ -43,7 +43,7 @@ xrefresh tick rfa vdd 0 refresh_pulse_generator
 xwire_rfa rfa 0 decoder_wire
 
 * row under test: two cells, 14 cell loads and the row wire
-xrow low low low low rfa wl wlb rf rfb vdd 0 row_driver
+xrow low low low low low rfa wl wlb rf rfb vdd 0 row_driver
 xcell1 high high wl wlb rf rfb high vdd 0 cell13t
 xcell0 high high wl wlb rf rfb high vdd 0 cell13t
 xload wl wlb rf rfb vdd 0 wordline_load
@@ -55,63 +55,63 @@ xload_wire wl wlb rf rfb 0 wordline_cells cells=15
 .ic v(xcell0.d)=0 v(xcell0.db)={vdd} v(xcell0.a1)={vdd} v(xcell0.a2)={vdd} v(xcell0.x)={vdd-0.4} v(xcell0.n9)=0
 
 * the other 15 rows
-xrow0 low low low low rfa wl0 wlb0 rf0 rfb0 vdd 0 row_driver
+xrow0 low low low low low rfa wl0 wlb0 rf0 rfb0 vdd 0 row_driver
 xload0 wl0 wlb0 rf0 rfb0 vdd 0 wordline_load
 xline0 wl0 wlb0 rf0 rfb0 0 wordline_wire
 xload_wire0 wl0 wlb0 rf0 rfb0 0 wordline_cells cells=15
-xrow1 low low low low rfa wl1 wlb1 rf1 rfb1 vdd 0 row_driver
+xrow1 low low low low low rfa wl1 wlb1 rf1 rfb1 vdd 0 row_driver
 xload1 wl1 wlb1 rf1 rfb1 vdd 0 wordline_load
 xline1 wl1 wlb1 rf1 rfb1 0 wordline_wire
 xload_wire1 wl1 wlb1 rf1 rfb1 0 wordline_cells cells=15
-xrow2 low low low low rfa wl2 wlb2 rf2 rfb2 vdd 0 row_driver
+xrow2 low low low low low rfa wl2 wlb2 rf2 rfb2 vdd 0 row_driver
 xload2 wl2 wlb2 rf2 rfb2 vdd 0 wordline_load
 xline2 wl2 wlb2 rf2 rfb2 0 wordline_wire
 xload_wire2 wl2 wlb2 rf2 rfb2 0 wordline_cells cells=15
-xrow3 low low low low rfa wl3 wlb3 rf3 rfb3 vdd 0 row_driver
+xrow3 low low low low low rfa wl3 wlb3 rf3 rfb3 vdd 0 row_driver
 xload3 wl3 wlb3 rf3 rfb3 vdd 0 wordline_load
 xline3 wl3 wlb3 rf3 rfb3 0 wordline_wire
 xload_wire3 wl3 wlb3 rf3 rfb3 0 wordline_cells cells=15
-xrow4 low low low low rfa wl4 wlb4 rf4 rfb4 vdd 0 row_driver
+xrow4 low low low low low rfa wl4 wlb4 rf4 rfb4 vdd 0 row_driver
 xload4 wl4 wlb4 rf4 rfb4 vdd 0 wordline_load
 xline4 wl4 wlb4 rf4 rfb4 0 wordline_wire
 xload_wire4 wl4 wlb4 rf4 rfb4 0 wordline_cells cells=15
-xrow5 low low low low rfa wl5 wlb5 rf5 rfb5 vdd 0 row_driver
+xrow5 low low low low low rfa wl5 wlb5 rf5 rfb5 vdd 0 row_driver
 xload5 wl5 wlb5 rf5 rfb5 vdd 0 wordline_load
 xline5 wl5 wlb5 rf5 rfb5 0 wordline_wire
 xload_wire5 wl5 wlb5 rf5 rfb5 0 wordline_cells cells=15
-xrow6 low low low low rfa wl6 wlb6 rf6 rfb6 vdd 0 row_driver
+xrow6 low low low low low rfa wl6 wlb6 rf6 rfb6 vdd 0 row_driver
 xload6 wl6 wlb6 rf6 rfb6 vdd 0 wordline_load
 xline6 wl6 wlb6 rf6 rfb6 0 wordline_wire
 xload_wire6 wl6 wlb6 rf6 rfb6 0 wordline_cells cells=15
-xrow7 low low low low rfa wl7 wlb7 rf7 rfb7 vdd 0 row_driver
+xrow7 low low low low low rfa wl7 wlb7 rf7 rfb7 vdd 0 row_driver
 xload7 wl7 wlb7 rf7 rfb7 vdd 0 wordline_load
 xline7 wl7 wlb7 rf7 rfb7 0 wordline_wire
 xload_wire7 wl7 wlb7 rf7 rfb7 0 wordline_cells cells=15
-xrow8 low low low low rfa wl8 wlb8 rf8 rfb8 vdd 0 row_driver
+xrow8 low low low low low rfa wl8 wlb8 rf8 rfb8 vdd 0 row_driver
 xload8 wl8 wlb8 rf8 rfb8 vdd 0 wordline_load
 xline8 wl8 wlb8 rf8 rfb8 0 wordline_wire
 xload_wire8 wl8 wlb8 rf8 rfb8 0 wordline_cells cells=15
-xrow9 low low low low rfa wl9 wlb9 rf9 rfb9 vdd 0 row_driver
+xrow9 low low low low low rfa wl9 wlb9 rf9 rfb9 vdd 0 row_driver
 xload9 wl9 wlb9 rf9 rfb9 vdd 0 wordline_load
 xline9 wl9 wlb9 rf9 rfb9 0 wordline_wire
 xload_wire9 wl9 wlb9 rf9 rfb9 0 wordline_cells cells=15
-xrow10 low low low low rfa wl10 wlb10 rf10 rfb10 vdd 0 row_driver
+xrow10 low low low low low rfa wl10 wlb10 rf10 rfb10 vdd 0 row_driver
 xload10 wl10 wlb10 rf10 rfb10 vdd 0 wordline_load
 xline10 wl10 wlb10 rf10 rfb10 0 wordline_wire
 xload_wire10 wl10 wlb10 rf10 rfb10 0 wordline_cells cells=15
-xrow11 low low low low rfa wl11 wlb11 rf11 rfb11 vdd 0 row_driver
+xrow11 low low low low low rfa wl11 wlb11 rf11 rfb11 vdd 0 row_driver
 xload11 wl11 wlb11 rf11 rfb11 vdd 0 wordline_load
 xline11 wl11 wlb11 rf11 rfb11 0 wordline_wire
 xload_wire11 wl11 wlb11 rf11 rfb11 0 wordline_cells cells=15
-xrow12 low low low low rfa wl12 wlb12 rf12 rfb12 vdd 0 row_driver
+xrow12 low low low low low rfa wl12 wlb12 rf12 rfb12 vdd 0 row_driver
 xload12 wl12 wlb12 rf12 rfb12 vdd 0 wordline_load
 xline12 wl12 wlb12 rf12 rfb12 0 wordline_wire
 xload_wire12 wl12 wlb12 rf12 rfb12 0 wordline_cells cells=15
-xrow13 low low low low rfa wl13 wlb13 rf13 rfb13 vdd 0 row_driver
+xrow13 low low low low low rfa wl13 wlb13 rf13 rfb13 vdd 0 row_driver
 xload13 wl13 wlb13 rf13 rfb13 vdd 0 wordline_load
 xline13 wl13 wlb13 rf13 rfb13 0 wordline_wire
 xload_wire13 wl13 wlb13 rf13 rfb13 0 wordline_cells cells=15
-xrow14 low low low low rfa wl14 wlb14 rf14 rfb14 vdd 0 row_driver
+xrow14 low low low low low rfa wl14 wlb14 rf14 rfb14 vdd 0 row_driver
 xload14 wl14 wlb14 rf14 rfb14 vdd 0 wordline_load
 xline14 wl14 wlb14 rf14 rfb14 0 wordline_wire
 xload_wire14 wl14 wlb14 rf14 rfb14 0 wordline_cells cells=15

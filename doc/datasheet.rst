@@ -69,14 +69,14 @@ be stable 1 ns before the start edge and held until the end of tick 5.
      - precharge off, rs rises, rf pulse on the addressed word
      - precharge off
    * - 2
-     - wl_en rises (wordline clock edge) and falls about 1.1 ns later, the split held on the floating bitlines
-     - wl_en and wen rise, write drivers act, wcb low
+     - wl_arm rises (wordline clock edge), the wordline rises about 1.1 ns later and falls about 0.9 ns after that, the split held on the floating bitlines
+     - wl_arm and wen rise, write drivers act, wcb low, the wordline rises about 1.1 ns later
    * - 3
      - se rises, sense amplifier resolves, dout valid
      - cell written
    * - 4
      - the wordline is already down
-     - wl_en and wen fall
+     - wl_arm, the wordline and wen fall
    * - 5
      - se and rs fall, precharge on
      - precharge on, rs rises, rf pulse on the written word

@@ -788,15 +788,19 @@ rows.
 A kicked line is held only by its capacitor, and an rfa pulse can meet an access of its own row,
 because the timer is asynchronous to the clock. In the drawn cell rf runs beside wl and rfb beside wlb
 (1.29 and 1.26 fF a cell), and a written word swings db under the gates of M5 and M8, so the edges of
-an access would carry a floating kicked line far past the gate rating. While the row's wordline is
-selected, the row driver therefore drives both lines from the rails of the pulse. The row select
-(sel, from M64 and M65) holds n2 low through M59, which takes a kick back through n3, and turns on
-M50 through M60 and M55 through M61, so rf is driven from en and rfb from en_n. The wordline waits
-for this. M62 and M63, in series with the wl and wlb drivers, are held off by hold, a buffer of en_d
-that only the addressed row makes (M66 to M73), until the kick has been taken back. A pulse that
-starts while the wordline is up kicks the row once the wordline has fallen. M74 pulls the M55 gate
-high as soon as en falls, so a pulse that ends with no kick in place cannot lift that gate past vdd
-as en_n rises under it.
+an access would carry a floating kicked line far past the gate rating. The row is therefore armed
+before its wordline rises. The phase buffers raise wl_arm at the wordline clock edge and wl_en, which
+sources the wordline, three delay cells later (sg13g2_dlygate4sd3_1), and both fall together at the
+end of the wordline. In each row a NAND3 of wl_arm, pl and ph (M77 to M82) makes the row select sel
+through M64 and M65. sel holds n2 low through M59, which takes a kick back through n3 and makes no
+new one, and turns on M50 through M60 and M55 through M61, so rf is driven from en and rfb from en_n
+while the row is armed. A kick in place at the clock edge is taken back within the three delay cells,
+so the wordline rises on time and keeps its full width. M62 and M63, in series with the wl and wlb
+drivers, are held off by hold, a buffer of en_d that only the addressed row makes (M66 to M73), until
+the kick has been taken back, as a guard should a kick outlast the delay. A pulse that starts while
+the row is armed kicks it once the wordline has fallen. M74 pulls the M55 gate high as soon as en
+falls, so a pulse that ends with no kick in place cannot lift that gate past vdd as en_n rises under
+it.
 
 The largest voltage between the gate and any terminal of the row driver's devices and of M5 and M8
 is judged at every corner against the 1.65 V rating of the process specification, in lone pulses by
@@ -1828,12 +1832,13 @@ Row decoder
 The decoder (spice/decoder.sp) contains two predecoders and 16 row drivers.
 The low predecoder turns a1 and a0 into pl0 to pl3, the high one turns a3 and a2 into ph0 to ph3, and row r = 4h + l is driven from pl(l) and ph(h).
 Each predecoder has input inverters for the complements and four NAND2 gates with output inverters, so exactly one p line is high for each input code.
-The ten lines that run along the row drivers (pl0 to pl3, ph0 to ph3, wl_en and rfp) carry the decoder_wire load of the wire-load file, which must be included with the decoder.
+The twelve lines that run along the row drivers (pl0 to pl3, ph0 to ph3, wl_arm, wl_en, rfp and rfa) carry the decoder_wire load of the wire-load file, which must be included with the decoder.
 The wordline wires themselves belong to the array rows and are not in the decoder.
 
 A row driver gates wl_en with pl and ph in a NAND3 and drives wl from one inverter whose PMOS source sits on wl_en, so that it has no voltage across it in standby (sizes and the reason are in the leakage section below).
+A second NAND3 gates wl_arm with the same pl and ph into the row select of the refresh logic (Refresh design).
 wlb comes from a small predriver and its own inverter, so it falls about one stage after wl rises.
-A second NAND3 gates rfp with the same pl and ph and makes rf and rfb the same way, so only the accessed word is refreshed.
+A third NAND3 gates rfp with the same pl and ph and makes rf and rfb the same way, so only the accessed word is refreshed.
 wl_en and rfp sit at the top of their NAND3 stacks because they arrive last.
 
 .. list-table:: Row driver ports
@@ -1845,12 +1850,18 @@ wl_en and rfp sit at the top of their NAND3 stacks because they arrive last.
    * - pl, ph
      - in
      - predecoded lines of the low and high address pairs
+   * - wl_arm
+     - in
+     - row select for the refresh logic, high from the wordline clock edge to the end of the wordline
    * - wl_en
      - in
-     - wordline clock
+     - wordline clock and the source of the selected wordline, rising three delay cells after wl_arm
    * - rfp
      - in
      - refresh pulse from the pulse generator
+   * - rfa
+     - in
+     - refresh pulse from the refresh pulse generator, to every row
    * - wl, wlb
      - out
      - wordline and its complement, wl high on the selected row
@@ -3819,6 +3830,20 @@ The refresh path brought these failures, each recorded here with its fix.
 - The strike slice at ff stopped with 'timestep too small' at the refresh that ends an interval,
   in the run that strikes d just after a refresh (CI run of commit 91ff455). The slice now carries
   the same 1e13 ohm shunt, and the run completes.
+- A read whose wordline clock edge came while its row's kick was in place got a late, short
+  wordline, because the row then held its wordline until the kick was taken back while the phase
+  buffers still ended the wordline on time. At ss -40 C, for ticks 2.75 to 5.25 ns before the edge,
+  the wordline rose 1.43 to 1.54 ns after the edge against 0.86 ns, lasted 0.45 to 0.64 ns against
+  1.32 ns and split the bitlines by 8 to 39 mV at least against 253 mV (cellrw_rfa deck of commit
+  a4aa366 without its vntol and itl4 options, nominal). In
+  mismatch 28 of the 35 samples that ran misread at ss -40 C, every miss in a read whose tick came
+  2.75 to 5.25 ns before the edge (`signoff sim signoff/loftra.toml cellrw_rfa --corner ss --at
+  temp=-40` on commit a4aa366). The overlap bench had judged two reads without mismatch and printed
+  no split. The row is now armed by wl_arm at the clock edge and wl_en raises the wordline three delay
+  cells later (Refresh design, above). The first cut let the M50 gate float once the row was
+  disarmed, and an rfa pulse that ended just after a read wordline pulled it to -0.33 V, 1.655 V from
+  vdd at ff (overlap bench, working tree before the commit of the repair). M83 holds that gate low
+  whenever no kick is in place.
 
 Plots
 -----

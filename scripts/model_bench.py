@@ -57,8 +57,8 @@ def rows(tick):
     """Refresh pulse generator, decoder and every row with its wire, 15 load cells and one drawn cell;
     the rows on vrows and the drawn cells on vcells."""
     lines = [f"xrefresh {tick} rfa vrows 0 refresh_pulse_generator", "xrfp_wire rfp 0 decoder_wire",
-             "xwl_en_wire wl_en 0 decoder_wire", "vrows vrows 0 {vdd}", "vcellbl vcellbl 0 {vdd}", "vcells vcells 0 {vdd}"]
-    lines.append("xdecoder a0 a1 a2 a3 wl_en rfp rfa " + " ".join(
+             "xwl_arm_wire wl_arm 0 decoder_wire", "xwl_en_wire wl_en 0 decoder_wire", "vrows vrows 0 {vdd}", "vcellbl vcellbl 0 {vdd}", "vcells vcells 0 {vdd}"]
+    lines.append("xdecoder a0 a1 a2 a3 wl_arm wl_en rfp rfa " + " ".join(
         f"{line}{row}" for line in ("wl", "wlb", "rf", "rfb") for row in range(16)) + " vrows 0 decoder")
     for row in range(16):
         nets = f"wl{row} wlb{row} rf{row} rfb{row}"
@@ -79,7 +79,7 @@ def periphery(env):
     lines += [f".include {ROOT}/build/rtl/sequencer.spice", stimulus,
               "vvdd vdd 0 {vdd}", "vvddl vddl 0 {vddl}", "vtick tick 0 0",
               "xsequencer clk rst_n req we pre_n_q wen_q rs_q wl_en_q se_q busy vddl 0 sequencer",
-              "xphase pre_n_q wen_q rs_q wl_en_q se_q pre_n wen rs wl_en se vdd 0 phase_buffers",
+              "xphase pre_n_q wen_q rs_q wl_en_q se_q pre_n wen rs wl_arm wl_en se vdd 0 phase_buffers",
               "xphase_wire pre_n wen se 0 phase_wire", "cbusy busy 0 5f",
               "xpulse rs rfp vdd 0 pulse_generator"] + rows("tick")
 
@@ -146,7 +146,7 @@ def refresh_pulse(env, tick_width):
     vdd = env.vdd
     lines = ["* model refresh"] + refresh.includes(env) + [".option rshunt=1e13"]
     lines += spice_files("wire_loads.sp", "cell_loads.sp", "decoder.sp")
-    lines += [f"v{name} {name} 0 0" for name in ("a0", "a1", "a2", "a3", "wl_en", "rfp")]
+    lines += [f"v{name} {name} 0 0" for name in ("a0", "a1", "a2", "a3", "wl_arm", "wl_en", "rfp")]
     lines += [f"vtick tick_src 0 pwl(0 0 {TICK_AT:.4e} 0 {TICK_AT + 300e-12:.4e} {vdd} "
               f"{TICK_AT + 300e-12 + tick_width:.4e} {vdd} {TICK_AT + 600e-12 + tick_width:.4e} 0)",
               "vbench vbench 0 {vdd}", "xtick tick tick_src vbench 0 sg13g2_buf_1"] + rows("tick")

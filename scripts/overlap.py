@@ -40,7 +40,8 @@ MAXIMUM_STEP = 200e-12
 # failed at sf
 OPTIONS = ".option noopiter gminfactor=2 rshunt=1e13"
 
-ROW_DRIVER_PORTS = {"pl": "xmacro.xdecoder.pl3", "ph": "xmacro.xdecoder.ph3", "wl_en": "xmacro.wl_en",
+ROW_DRIVER_PORTS = {"pl": "xmacro.xdecoder.pl3", "ph": "xmacro.xdecoder.ph3", "wl_arm": "xmacro.wl_arm",
+                    "wl_en": "xmacro.wl_en",
                     "rfp": "xmacro.rfp", "rfa": "xmacro.rfa", "wl": f"xmacro.wl{ROW}",
                     "wlb": f"xmacro.wlb{ROW}", "rf": f"xmacro.rf{ROW}", "rfb": f"xmacro.rfb{ROW}",
                     "vdd": "vdd", "vss": "0"}

@@ -445,7 +445,7 @@ def slice_deck(cell, stored, schedule, environment, strikes=(), levels=None, mim
     vdd = environment["vdd"]
     lines = [f"* strike slice, {cell} holding {stored}",
              f".include {environment['header']}", f".include {environment['netlist']}", f".include {STDCELLS}",
-             f".include {ROOT}/spice/wire_loads.sp",
+             f".include {ROOT}/spice/wire_loads.sp", f".include {ROOT}/spice/phase_buffers.sp",
              "* the slice at ff stopped with a too small step at the refresh that ends an interval without",
              "* the shunt, 0.13 pA at 1.32 V",
              ".option rshunt=1e13",
@@ -460,10 +460,13 @@ def slice_deck(cell, stored, schedule, environment, strikes=(), levels=None, mim
         lines.append(f"xbuf_{signal} {signal} {signal}_src vdd 0 sg13g2_buf_4")
 
     lines += ["* periphery",
+              "* the macro's wordline phases, held in their write form so that wl_en spans its window",
+              "xwordline vdd wl_en wl_arm wl_line vdd 0 wordline_phases",
+              "xwire_wl_arm wl_arm 0 decoder_wire", "xwire_wl_line wl_line 0 decoder_wire",
               "xpulse rs rfp vdd 0 pulse_generator",
               "xrefresh tick rfa vdd 0 refresh_pulse_generator",
-              "xrow_target plt ph wl_en rfp rfa wl_t wlb_t rf_t rfb_t vdd 0 row_driver",
-              "xrow_near pln ph wl_en rfp rfa wl_n wlb_n rf_n rfb_n vdd 0 row_driver",
+              "xrow_target plt ph wl_arm wl_line rfp rfa wl_t wlb_t rf_t rfb_t vdd 0 row_driver",
+              "xrow_near pln ph wl_arm wl_line rfp rfa wl_n wlb_n rf_n rfb_n vdd 0 row_driver",
               "xprecharge pre bl blb vdd precharge",
               "xwrite din wen bl blb wcb vdd 0 write_driver",
               "xsense se bl blb dout vdd 0 sense_amplifier",

@@ -6,7 +6,7 @@
 
 * sequencer on its own supply, phase buffers on vdd
 xsequencer clk rst_n req we pre_n_q wen_q rs_q wl_en_q se_q busy vddl vss sequencer
-xphase pre_n_q wen_q rs_q wl_en_q se_q pre_n wen rs wl_en se vdd vss phase_buffers
+xphase pre_n_q wen_q rs_q wl_en_q se_q pre_n wen rs wl_arm wl_en se vdd vss phase_buffers
 xphase_wire pre_n wen se vss phase_wire
 
 * refresh pulse and decoder
@@ -15,8 +15,9 @@ xpulse rs rfp vdd vss pulse_generator
 * a refresh of every word on each tick of the refresh timer
 xrefresh tick rfa vdd vss refresh_pulse_generator
 xrfp_wire rfp vss decoder_wire
+xwl_arm_wire wl_arm vss decoder_wire
 xwl_en_wire wl_en vss decoder_wire
-xdecoder a0 a1 a2 a3 wl_en rfp rfa wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
+xdecoder a0 a1 a2 a3 wl_arm wl_en rfp rfa wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 rf0 rf1 rf2
 + rf3 rf4 rf5 rf6 rf7 rf8 rf9 rf10 rf11 rf12 rf13 rf14 rf15 rfb0 rfb1 rfb2 rfb3 rfb4 rfb5 rfb6 rfb7
 + rfb8 rfb9 rfb10 rfb11 rfb12 rfb13 rfb14 rfb15 vdd vss decoder

@@ -7,6 +7,7 @@ E {}
 C {devices/ipin.sym} -300 -200 0 0 {name=p1 lab=pl}
 C {devices/ipin.sym} -300 -170 0 0 {name=p2 lab=ph}
 C {devices/ipin.sym} -300 -140 0 0 {name=p3 lab=wl_en}
+C {devices/ipin.sym} -300 130 0 0 {name=p12 lab=wl_arm}
 C {devices/ipin.sym} -300 -110 0 0 {name=p4 lab=rfp}
 C {devices/ipin.sym} -300 -80 0 0 {name=p5 lab=rfa}
 C {devices/opin.sym} -300 -50 0 0 {name=p6 lab=wl}
@@ -360,15 +361,15 @@ C {devices/lab_pin.sym} 520 2610 0 0 {name=l227 lab=rfb}
 C {devices/lab_pin.sym} 520 2670 0 0 {name=l228 lab=kb}
 T {C2 3.2u x 3.2u: bootstrap of rfb} 460 2690 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2800 0 0 {name=M64 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 2770 0 0 {name=l229 lab=wl_en}
+C {devices/lab_pin.sym} 20 2770 0 0 {name=l229 lab=wl_arm}
 C {devices/lab_pin.sym} 20 2830 0 0 {name=l230 lab=sel}
-C {devices/lab_pin.sym} -20 2800 0 1 {name=l231 lab=wl_n}
+C {devices/lab_pin.sym} -20 2800 0 1 {name=l231 lab=sel_n}
 C {devices/lab_pin.sym} 20 2800 0 0 {name=l232 lab=vdd}
-T {M64 w=0.3u l=0.13u: row select inverter, source on wl_en so it does not leak in standby} -60 2850 0 0 0.15 0.15 {}
+T {M64 w=0.3u l=0.13u: row select inverter, source on wl_arm so it does not leak in standby} -60 2850 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 2800 0 0 {name=M65 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 280 2770 0 0 {name=l233 lab=sel}
 C {devices/lab_pin.sym} 280 2830 0 0 {name=l234 lab=vss}
-C {devices/lab_pin.sym} 240 2800 0 1 {name=l235 lab=wl_n}
+C {devices/lab_pin.sym} 240 2800 0 1 {name=l235 lab=sel_n}
 C {devices/lab_pin.sym} 280 2800 0 0 {name=l236 lab=vss}
 T {M65 w=0.3u l=0.13u: row select inverter} 200 2850 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 2800 0 0 {name=M59 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -376,19 +377,19 @@ C {devices/lab_pin.sym} 540 2770 0 0 {name=l237 lab=n2}
 C {devices/lab_pin.sym} 540 2830 0 0 {name=l238 lab=vss}
 C {devices/lab_pin.sym} 500 2800 0 1 {name=l239 lab=sel}
 C {devices/lab_pin.sym} 540 2800 0 0 {name=l240 lab=vss}
-T {M59 w=0.15u l=0.13u: holds n2 low while the row's wordline is up, so no kick is made then and one in place is undone through n3. Narrow, it only has to beat the long M34} 460 2850 0 0 0.15 0.15 {}
+T {M59 w=0.15u l=0.13u: holds n2 low while the row is armed, so no kick is made then and one in place is undone through n3. Narrow, it only has to beat the long M34} 460 2850 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 2800 0 0 {name=M60 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 800 2770 0 0 {name=l241 lab=g_up}
 C {devices/lab_pin.sym} 800 2830 0 0 {name=l242 lab=vss}
 C {devices/lab_pin.sym} 760 2800 0 1 {name=l243 lab=sel}
 C {devices/lab_pin.sym} 800 2800 0 0 {name=l244 lab=vss}
-T {M60 w=0.5u l=0.13u: M50 gate low while the row's wordline is up, so rf is driven from en and does not float under the wordline edges} 720 2850 0 0 0.15 0.15 {}
+T {M60 w=0.5u l=0.13u: M50 gate low while the row is armed, so rf is driven from en and does not float under the wordline edges} 720 2850 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2960 0 0 {name=M61 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 2930 0 0 {name=l245 lab=vdd}
 C {devices/lab_pin.sym} 20 2990 0 0 {name=l246 lab=g_dn}
-C {devices/lab_pin.sym} -20 2960 0 1 {name=l247 lab=wl_n}
+C {devices/lab_pin.sym} -20 2960 0 1 {name=l247 lab=sel_n}
 C {devices/lab_pin.sym} 20 2960 0 0 {name=l248 lab=vdd}
-T {M61 w=0.3u l=0.13u: M55 gate high while the row's wordline is up, so rfb is driven from en_n and does not float under the wordline edges} -60 3010 0 0 0.15 0.15 {}
+T {M61 w=0.3u l=0.13u: M55 gate high while the row is armed, so rfb is driven from en_n and does not float under the wordline edges} -60 3010 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 2960 0 0 {name=M62 l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 800 2930 0 0 {name=l257 lab=wl_p}
 C {devices/lab_pin.sym} 800 2990 0 0 {name=l258 lab=wl}
@@ -467,3 +468,45 @@ C {devices/lab_pin.sym} 800 3470 0 0 {name=l465 lab=vss}
 C {devices/lab_pin.sym} 760 3440 0 1 {name=l466 lab=wl_n}
 C {devices/lab_pin.sym} 800 3440 0 0 {name=l467 lab=vss}
 T {M76 w=0.15u l=0.13u: holds the node between M9 and M63 low while M9 is off} 720 3490 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3600 0 0 {name=M77 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 3630 0 0 {name=l501 lab=sel_n}
+C {devices/lab_pin.sym} 20 3570 0 0 {name=l502 lab=vdd}
+C {devices/lab_pin.sym} -20 3600 0 1 {name=l503 lab=wl_arm}
+C {devices/lab_pin.sym} 20 3600 0 0 {name=l504 lab=vdd}
+T {M77 w=0.3u l=0.13u: arm nand3 of wl_arm and the row address. The row is armed a wordline's delay ahead of its wordline, so a kick is taken back before wl rises} -60 3650 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 3600 0 0 {name=M78 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 280 3630 0 0 {name=l505 lab=sel_n}
+C {devices/lab_pin.sym} 280 3570 0 0 {name=l506 lab=vdd}
+C {devices/lab_pin.sym} 240 3600 0 1 {name=l507 lab=pl}
+C {devices/lab_pin.sym} 280 3600 0 0 {name=l508 lab=vdd}
+T {M78 w=0.3u l=0.13u: arm nand3} 200 3650 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 3600 0 0 {name=M79 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 540 3630 0 0 {name=l509 lab=sel_n}
+C {devices/lab_pin.sym} 540 3570 0 0 {name=l510 lab=vdd}
+C {devices/lab_pin.sym} 500 3600 0 1 {name=l511 lab=ph}
+C {devices/lab_pin.sym} 540 3600 0 0 {name=l512 lab=vdd}
+T {M79 w=0.3u l=0.13u: arm nand3} 460 3650 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 3600 0 0 {name=M80 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 800 3570 0 0 {name=l513 lab=sel_n}
+C {devices/lab_pin.sym} 800 3630 0 0 {name=l514 lab=sel_s1}
+C {devices/lab_pin.sym} 760 3600 0 1 {name=l515 lab=wl_arm}
+C {devices/lab_pin.sym} 800 3600 0 0 {name=l516 lab=vss}
+T {M80 w=0.6u l=0.13u: arm nand3 stack, wide enough that sel leads the undoing of a kick} 720 3650 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3760 0 0 {name=M81 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 3730 0 0 {name=l517 lab=sel_s1}
+C {devices/lab_pin.sym} 20 3790 0 0 {name=l518 lab=sel_s2}
+C {devices/lab_pin.sym} -20 3760 0 1 {name=l519 lab=pl}
+C {devices/lab_pin.sym} 20 3760 0 0 {name=l520 lab=vss}
+T {M81 w=0.6u l=0.13u: arm nand3 stack} -60 3810 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 3760 0 0 {name=M82 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 280 3730 0 0 {name=l521 lab=sel_s2}
+C {devices/lab_pin.sym} 280 3790 0 0 {name=l522 lab=vss}
+C {devices/lab_pin.sym} 240 3760 0 1 {name=l523 lab=ph}
+C {devices/lab_pin.sym} 280 3760 0 0 {name=l524 lab=vss}
+T {M82 w=0.6u l=0.13u: arm nand3 stack} 200 3810 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 3760 0 0 {name=M83 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 540 3730 0 0 {name=l600 lab=g_up}
+C {devices/lab_pin.sym} 540 3790 0 0 {name=l601 lab=vss}
+C {devices/lab_pin.sym} 500 3760 0 1 {name=l602 lab=n3}
+C {devices/lab_pin.sym} 540 3760 0 0 {name=l603 lab=vss}
+T {M83 w=0.3u l=0.13u: M50 gate held low whenever no kick is in place. Without it the gate floated once the row was disarmed, and a pulse ending under it pulled it to -0.33 V, 1.65 V from vdd at ff} 460 3810 0 0 0.15 0.15 {}
