@@ -2291,7 +2291,10 @@ The row read_split holds the model's split at ss to the 150 mV of the read budge
 read_wordline_short (tests/faults/read_wordline_short.patch) times the read wordline with
 sg13g2_dlygate4sd1_1 cells. In a clone of commit 603c6f4 with the model bench of commit 972b8f6 and the patch applied, the model
 bench at ss gave wordline_ns 0.452, read_charge_fc 0.755 and split_mv 17.5, while the transistor read still
-passed at 6.435 ns without mismatch.
+passed at 6.435 ns without mismatch. With the row armed ahead of its wordline, the patch (two more
+delay cells of the read's end made sg13g2_dlygate4sd1_1) gave wordline_ns 0.717, read_charge_fc
+2.98 and split_mv 67.9 at ss against the 150 mV row (signoff sim signoff/loftra.toml model --corner
+ss on a copy of commit bb613de with the patch applied).
 
 Failures met in the model bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
