@@ -9,7 +9,7 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 
 * tick lead before the wordline clock edge of the first read, and its growth from read to read
-.param lead_first=1.75n lead_step=0.25n
+.param lead_first=2.5n lead_step=0.25n
 
 * accesses 40 ns apart from 10 ns: write word 15, write word 14, then reads of 15 and 14 in turn,
 * so that every read moves dout. Column a holds 1 in word 15 and 0 in word 14, column b the inverse.
@@ -82,7 +82,7 @@ Cdout_b dout_b vss 10f
 
 .control
 set filetype=binary
-tran 20p 1290n 0 200p
+tran 20p 1130n 0 200p
 write cellrw_rfa.raw v(wl_en_source) v(tick) v(rfa) v(se) v(wl15) v(wl14) v(rf15) v(rf14) v(rfb15) v(rfb14) v(dout_a) v(dout_b) v(xcolumn_a.bl) v(xcolumn_a.blb) v(xcolumn_b.bl) v(xcolumn_b.blb) v(xrow15.en_d) v(xrow14.en_d) v(xrow15.hold) v(xrow14.hold)
 rusage all
 .endc

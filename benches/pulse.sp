@@ -142,7 +142,8 @@ xload_wire14 wl14 wlb14 rf14 rfb14 0 wordline_cells cells=15
 .meas tran write_rf_end when v(rf15)='vdd/2' fall=1 td=50.5n
 .meas tran write_rf_margin_ns param='(60n - write_rf_end) * 1e9'
 
-* gate stress of the boosted devices, of M5 and M8 of the cell and of the line loads
+* gate stress of the boosted devices, of M5 and M8 of the cell and of the line loads; M83 sits
+* between n3 and g_up as M52 does, so stress_m52 covers it
 .meas tran stress_m50 max par('max(max(abs(v(xrow15.g_up)-v(rf15)), abs(v(xrow15.g_up)-v(xrow15.en))), abs(v(xrow15.g_up)-v(vdd_row)))') from=0 to=90n
 .meas tran stress_m51 max par('abs(v(xrow15.r)-v(rf15))') from=0 to=90n
 .meas tran stress_m52 max par('max(abs(v(xrow15.n3)-v(rf15)), abs(v(xrow15.n3)-v(xrow15.g_up)))') from=0 to=90n

@@ -805,11 +805,11 @@ it.
 The largest voltage between the gate and any terminal of the row driver's devices and of M5 and M8
 is judged at every corner against the 1.65 V rating of the process specification, in lone pulses by
 the pulse bench (gate_rating_pulse) and with rfa pulses that span the wordline edges of reads and
-writes of word 15 by the overlap bench (gate_rating_overlap). An access that meets a kick in place
-raised its wordline about 0.4 ns later at tt and 0.3 ns later at ff than one that met none, and both
-reads of the overlap bench returned their words at every corner.
+writes of word 15 by the overlap bench (gate_rating_overlap). Every device of the row driver is
+judged in the overlap bench. The pulse bench names M50 to M57, M31 and M32, and M83 shares its gate
+and drain with M52. Both reads of the overlap bench returned their words at every corner.
 
-.. list-table:: Gate stress and row driver, CI run ci-9c59f6e (pulse and overlap benches; drawn cell extracted, periphery schematic)
+.. list-table:: Gate stress and row driver, CI run ci-24a68d6 (pulse and overlap benches; drawn cell extracted, periphery schematic)
    :header-rows: 1
 
    * - figure
@@ -819,41 +819,41 @@ reads of the overlap bench returned their words at every corner.
      - sf
      - fs
    * - lone pulses, largest gate voltage (V)
-     - 1.470
-     - 1.343
-     - 1.569
-     - 1.329
-     - 1.323
+     - 1.471
+     - 1.345
+     - 1.568
+     - 1.330
+     - 1.324
    * - rfa meeting accesses, largest gate voltage (V)
-     - 1.504
-     - 1.278
-     - 1.583
-     - 1.258
-     - 1.278
+     - 1.458
+     - 1.277
+     - 1.554
+     - 1.488
+     - 1.325
    * - device carrying it
      - M61
-     - M74
+     - M41
      - M61
-     - M3
-     - M57
+     - M62, M63
+     - M41
    * - rf peak, rfb lowest in the overlap bench (V)
-     - 1.342 / -0.231
-     - 1.185 / -0.187
-     - 1.472 / -0.213
-     - 1.166 / -0.113
-     - 1.182 / -0.172
+     - 1.291 / -0.231
+     - 1.119 / -0.161
+     - 1.430 / -0.210
+     - 1.162 / -0.103
+     - 1.148 / -0.105
    * - energy of one rfa pulse (pJ)
-     - 5.87
-     - 4.65
-     - 8.01
-     - 4.76
-     - 4.42
+     - 5.90
+     - 4.69
+     - 8.04
+     - 4.79
+     - 4.52
    * - row driver leakage, idle / addressed (nA)
-     - 2.3 / 9.5
-     - 2.5 / 10.6
-     - 10.3 / 21.9
-     - 1.5 / 6.9
-     - 1.6 / 7.6
+     - 2.3 / 9.6
+     - 2.5 / 10.8
+     - 10.4 / 23.1
+     - 1.5 / 7.0
+     - 1.6 / 7.7
 
 The timer's reference node stalls ngspice's gear integration when the trip latch fires. The benches
 that contain the timer run it at first order with a tight charge tolerance and a 1e13 ohm shunt on
@@ -1739,6 +1739,19 @@ the stored 1 was taken as 0 V. `make cellrw-levels` on commit cc290dd gave no er
 
 In these runs the read that an rfa pulse meets left a1 higher than the long hold, whose word had been
 refreshed five times since its write.
+
+Reads that an rfa pulse meets are judged in mismatch by the cellrw_rfa bench (benches/cellrw_rfa.sp,
+scripts/cellrw_rfa.py, row rw_mismatch_refresh). It carries rows 15 and 14 with their row drivers,
+two drawn columns and the load devices of the other 14, the phase buffers, the pulse generator, and
+the refresh pulse generator driven by a tick through a kit buffer. Column a holds 1 in word 15 and 0
+in word 14 and column b the inverse, so every read reads both values. After a write of each word,
+the two words are read in turn, 26 reads in all, and the tick of each read comes 0.25 ns earlier
+against its wordline clock edge than the one before, from 2.5 to 8.75 ns. Before the repair below,
+the kick was in place at the clock edge for ticks 3.25 to 6.75 ns ahead at ss -40 C and 3.25 to
+8.75 ns at ss 85 C, and reads with ticks from 2.75 ns on were cut (nominal runs of the bench). The post script prints the
+errors, the smallest split at se, and the latest and narrowest read wordline. The refresh pulse
+generator drives two row drivers here against 16 in the macro, so rfa rises earlier than in the
+macro, which the sweep covers.
 
 The bitline that is read falls close to vss before se in every run, so cellrw exercises the sense
 amplifier at a full split. The sense amplifier was therefore also characterised alone at ss, 1.08 V, with

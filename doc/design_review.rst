@@ -210,6 +210,6 @@ bench or run that covers it. Status figures are from the schematic with estimate
    * - R22
      - An rfa pulse spanning its own wordline rise left rf and rfb floating kicked: 2.02 V at tt.
      - serious
-     - Lines driven while the wordline is selected; the wordline waits for the kick's undoing.
+     - Lines driven while the row is armed; the wordline is held off while a kick is in place.
      - overlap bench
      - met, 1.583 V at ff (ci-9c59f6e)

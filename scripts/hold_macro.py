@@ -25,8 +25,10 @@ STANDBY_INTERVALS = 2
 FIRST_TICK = 150e-9
 # The shunt alone lets gear's variable order run through a refresh of the whole macro at ff, which
 # stopped with a too small step without it. With the timer's first-order options the critical macro
-# had not held five intervals at tt in 90 minutes.
-HOLD_OPTIONS = ".option rshunt=1e13"
+# had not held five intervals at tt in 90 minutes. With the armed row driver, retention at sf stopped
+# with a too small step at an address buffer 2.4 us after a refresh; a 10 uV voltage tolerance and 50
+# iterations a step ran it through.
+HOLD_OPTIONS = ".option rshunt=1e13 vntol=1e-5 itl4=50"
 # time points forced after each tick rise, past the widest rfa pulse
 TICK_FOLLOW = 15e-9
 # stored value with the larger cell leakage at ff 85 C
