@@ -152,14 +152,20 @@ its word before the wordline rises, and a write refreshes its word after the wor
 sf and fs the rfa pulse reaches only 1.09 to 1.25 V on rf, and the access pulse is not boosted at
 the slow corners, so a word is held at unboosted levels after an access until the next rfa.
 
-An rfa pulse may meet an access of its own word. While that row's wordline is selected, its rf and
-rfb are driven to vdd and ground from the pulse and not boosted, and a boost already in place is
-taken back before the wordline rises, which delays that wordline by about 0.4 ns at tt and 0.3 ns at ff. If the pulse
+An rfa pulse may meet an access of its own word. The addressed row is armed at the wordline clock
+edge, and its wordline rises three delay cells later (1.1 ns at tt, 1.35 ns at ss -40 C). While the
+row is armed, its rf and rfb are driven to vdd and ground from the pulse and not boosted, and a boost
+already in place is taken back before the wordline rises. A read that an rfa pulse meets therefore
+gets the same wordline and split as any other read: with the tick swept in 0.25 ns steps across the
+pulse, in 40 mismatch samples at ss, 1.08 V, the read wordline rose at most 2.26 ns (-40 C) and 2.53 ns (85 C)
+after the clock edge, stayed above vdd/2 for at least 1.19 and 1.35 ns, and split the bitlines by at
+least 164 and 209 mV, with no read error (cellrw_rfa with ticks 1.75 to 9.75 ns ahead, on the
+working tree of commit bb613de before M83 was added; drawn cell extracted, periphery schematic). If the pulse
 outlasts the wordline, the row is boosted once the wordline has fallen. The largest voltage between
-the gate and any terminal of the row driver's devices and of M5 and M8 is at most 1.570 V (ff) in lone pulses
-(pulse bench) and at most 1.583 V (ff) with rfa pulses spanning the wordline edges of reads and writes
-(overlap bench), against the 1.65 V rating of sg13_lv gates, at every corner (CI run ci-9c59f6e, drawn cell extracted,
-periphery schematic).
+the gate and any terminal of the row driver's devices and of M5 and M8 is at most 1.568 V (ff) in
+lone pulses (pulse bench) and at most 1.554 V (ff) with rfa pulses spanning the wordline edges of
+reads and writes (overlap bench), against the 1.65 V rating of sg13_lv gates, at every corner (bench runs of .ci/run on commit 24a68d6, stopped before its end; drawn cell
+extracted, periphery schematic).
 
 While an rfa pulse lasts, the loop of every cell is closed and the cell is a plain latch, so a
 single strike on d or db in that window can flip it. The window is the rfa pulse plus the slowest

@@ -809,7 +809,7 @@ writes of word 15 by the overlap bench (gate_rating_overlap). Every device of th
 judged in the overlap bench. The pulse bench names M50 to M57, M31 and M32, and M83 shares its gate
 and drain with M52. Both reads of the overlap bench returned their words at every corner.
 
-.. list-table:: Gate stress and row driver, CI run ci-24a68d6 (pulse and overlap benches; drawn cell extracted, periphery schematic)
+.. list-table:: Gate stress and row driver, .ci/run on commit 24a68d6, stopped before its end (pulse and overlap benches; drawn cell extracted, periphery schematic)
    :header-rows: 1
 
    * - figure
@@ -3860,6 +3860,11 @@ The refresh path brought these failures, each recorded here with its fix.
   disarmed, and an rfa pulse that ended just after a read wordline pulled it to -0.33 V, 1.655 V from
   vdd at ff (overlap bench, working tree before the commit of the repair). M83 holds that gate low
   whenever no kick is in place.
+- With the armed row driver, retention at sf stopped with 'timestep too small' at an address buffer
+  2.4 us after the sixth refresh (.ci/run on commit 24a68d6, stopped before its end), and 4 of 80
+  cellrw_rfa runs stopped the same way at a phase buffer. The hold decks and cellrw_rfa now run with
+  vntol=1e-5 and itl4=50. The same retention deck then ran through (ngspice by hand; itl4=50 alone
+  stopped at the same point).
 
 Plots
 -----

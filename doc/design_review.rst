@@ -212,4 +212,10 @@ bench or run that covers it. Status figures are from the schematic with estimate
      - serious
      - Lines driven while the row is armed; the wordline is held off while a kick is in place.
      - overlap bench
-     - met, 1.583 V at ff (ci-9c59f6e)
+     - met, 1.554 V at ff (.ci/run on 24a68d6)
+   * - R23
+     - A read met by a kick got a late, cut wordline: 28 of 35 samples misread at ss -40 C.
+     - serious
+     - Row armed at the clock edge; wordline three delay cells later.
+     - cellrw_rfa bench
+     - met, 0 in 80 (bb613de before M83)

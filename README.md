@@ -32,6 +32,7 @@ lines were SIGNOFF PASS for signoff/cell13t.toml and SIGNOFF OPEN for signoff/lo
 |---|---|---|---|---|
 | rw_typical, rw_corners: read and write errors | 0 | 0 at each corner | tt, ss, ff, sf, fs | met |
 | rw_mismatch: cellrw errors, 40 samples | 0 | 0 in 80 runs | ss, -40 and 85 C | met |
+| rw_mismatch_refresh (project): cellrw_rfa errors, reads met by an rfa pulse, tick swept in 0.25 ns steps, 40 samples | 0 | 0 in 80 runs, smallest split 164 mV (working tree of commit bb613de before M83) | ss, -40 and 85 C | met |
 | read_access | at most 10 ns | 6.298 ns at -40 C, 6.296 ns at 85 C | ss | met |
 | retention: errors after five intervals | 0 | 0 at every corner; lowest M10 / M11 overdrive in the last interval 0.37 / 0.44 V (tt), 0.33 / 0.39 (ss), 0.46 / 0.53 (ff), 0.27 / 0.26 (sf), 0.23 / 0.28 V (fs) | every corner | met |
 | standby_leakage | at most 1 uA | 2.083 uA | ff | missed, pending |
@@ -40,7 +41,7 @@ lines were SIGNOFF PASS for signoff/cell13t.toml and SIGNOFF OPEN for signoff/lo
 | supply_power | at most 100 uW | 121.37 uW | tt | missed, pending |
 | timer_start: first tick after the ramp | at most 45 us | 8.1 to 19.1 us | every corner, both ends | met |
 | timer_mismatch: second to fourth tick, 10 samples | at most 200 us | 7 of 10 samples with no fourth tick within 300 us | tt | missed, pending |
-| gate_rating_pulse, gate_rating_overlap (project): largest gate-to-terminal voltage in lone pulses and with rfa meeting reads and writes of its row | at most 1.65 V | 1.570 and 1.583 V (ff, CI run ci-9c59f6e) | every corner | met |
+| gate_rating_pulse, gate_rating_overlap (project): largest gate-to-terminal voltage in lone pulses and with rfa meeting reads and writes of its row | at most 1.65 V | 1.568 and 1.554 V (ff, bench runs of .ci/run on commit 24a68d6, stopped before its end) | every corner | met |
 | overlap_reads (project): reads met by rfa | 0 | 0 | every corner | met |
 | rfp_row_select: rf of an unselected row during rfp | within 0.12 V | 1.7 uV | tt | met |
 | model_access: model read against transistors | at most 15 % | 0.38 to 0.85 % (5.58 to 6.26 ns) | every corner | met |
