@@ -157,10 +157,11 @@ edge, and its wordline rises three delay cells later (1.1 ns at tt, 1.35 ns at s
 row is armed, its rf and rfb are driven to vdd and ground from the pulse and not boosted, and a boost
 already in place is taken back before the wordline rises. A read that an rfa pulse meets therefore
 gets the same wordline and split as any other read: with the tick swept in 0.25 ns steps across the
-pulse, in 40 mismatch samples at ss, 1.08 V, the read wordline rose at most 2.26 ns (-40 C) and 2.53 ns (85 C)
+pulse, in the mismatch samples at ss, 1.08 V whose runs completed, the read wordline rose at most 2.26 ns (-40 C) and 2.53 ns (85 C)
 after the clock edge, stayed above vdd/2 for at least 1.19 and 1.35 ns, and split the bitlines by at
-least 164 and 209 mV, with no read error (cellrw_rfa with ticks 1.75 to 9.75 ns ahead, on the
-working tree of commit bb613de before M83 was added; drawn cell extracted, periphery schematic). If the pulse
+least 164 and 209 mV, with no read error (cellrw_rfa with ticks 1.75 to 9.0 ns ahead, on the
+working tree of commit bb613de before M83 was added; drawn cell extracted, periphery schematic).
+Some of these runs stop with 'timestep too small' at ss -40 C, so the mismatch row stays open. If the pulse
 outlasts the wordline, the row is boosted once the wordline has fallen. The largest voltage between
 the gate and any terminal of the row driver's devices and of M5 and M8 is at most 1.568 V (ff) in
 lone pulses (pulse bench) and at most 1.554 V (ff) with rfa pulses spanning the wordline edges of

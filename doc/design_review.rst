@@ -218,4 +218,4 @@ bench or run that covers it. Status figures are from the schematic with estimate
      - serious
      - Row armed at the clock edge; wordline three delay cells later.
      - cellrw_rfa bench
-     - met, 0 in 80 (bb613de before M83)
+     - 0 errors where runs completed; 3 runs stopped (31508d1); pending

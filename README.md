@@ -32,7 +32,7 @@ lines were SIGNOFF PASS for signoff/cell13t.toml and SIGNOFF OPEN for signoff/lo
 |---|---|---|---|---|
 | rw_typical, rw_corners: read and write errors | 0 | 0 at each corner | tt, ss, ff, sf, fs | met |
 | rw_mismatch: cellrw errors, 40 samples | 0 | 0 in 80 runs | ss, -40 and 85 C | met |
-| rw_mismatch_refresh (project): cellrw_rfa errors, reads met by an rfa pulse, tick swept in 0.25 ns steps, 40 samples | 0 | 0 in 80 runs, smallest split 164 mV (working tree of commit bb613de before M83) | ss, -40 and 85 C | met |
+| rw_mismatch_refresh (project): cellrw_rfa errors, reads met by an rfa pulse, tick swept in 0.25 ns steps, 40 samples | 0 | 0 in every run that completed, smallest split 164 mV (working tree of commit bb613de before M83); in .ci/run on commit 31508d1 three runs at -40 C stopped with 'timestep too small' | ss, -40 and 85 C | not measured in every sample, pending |
 | read_access | at most 10 ns | 6.298 ns at -40 C, 6.296 ns at 85 C | ss | met |
 | retention: errors after five intervals | 0 | 0 at every corner; lowest M10 / M11 overdrive in the last interval 0.37 / 0.44 V (tt), 0.33 / 0.39 (ss), 0.46 / 0.53 (ff), 0.27 / 0.26 (sf), 0.23 / 0.28 V (fs) | every corner | met |
 | standby_leakage | at most 1 uA | 2.083 uA | ff | missed, pending |
