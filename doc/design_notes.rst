@@ -3864,7 +3864,9 @@ The refresh path brought these failures, each recorded here with its fix.
   2.4 us after the sixth refresh (.ci/run on commit 24a68d6, stopped before its end), and 4 of 80
   cellrw_rfa runs stopped the same way at a phase buffer. The hold decks and cellrw_rfa now run with
   vntol=1e-5 and itl4=50. The same retention deck then ran through (ngspice by hand; itl4=50 alone
-  stopped at the same point).
+  stopped at the same point), and retention passed at every corner in .ci/run on commit 31508d1. In
+  that run three cellrw_rfa runs at ss -40 C still stopped the same way (samples 9, 14 and 26), so
+  rw_mismatch_refresh stands on the pending list until its deck runs through in every sample.
 
 Plots
 -----
