@@ -37,7 +37,7 @@ lines were SIGNOFF PASS for signoff/cell13t.toml and SIGNOFF OPEN for signoff/lo
 | retention: errors after five intervals | 0 | 0 at every corner; lowest M10 / M11 overdrive in the last interval 0.37 / 0.44 V (tt), 0.33 / 0.39 (ss), 0.46 / 0.53 (ff), 0.27 / 0.26 (sf), 0.23 / 0.28 V (fs) | every corner | met |
 | standby_leakage | at most 1 uA | 2.083 uA | ff | missed, pending |
 | single_node_60fc | 0 | 2, 5, 2, 5 and 5 upsets in 70 runs at tt, ss, ff, sf and fs, all inside the rfa pulse; slowest recovery 5.40 ns (ss) | every corner | missed, pending |
-| charge_ratio | at least 1.3 | 1.60, the extracted cell's figure (13T 25.6 fC on d then a2 of a stored 0, extracted; DICE 16.0 fC with PMOS at twice the NMOS width, schematic); the 1.6 stretch is not met on the schematic with estimated wire loads, whose 13T cell upset at 22.2 fC in its last complete run, under the 25.6 fC that 1.6 times 16.0 fC asks; 0.41 against a DICE with the 13T cell's MIM on each node, 0.30 against a DICE of equal gate area | ss | met |
+| charge_ratio | at least 1.3 | 1.60, the extracted cell's figure (13T 25.6 fC on d then a2 of a stored 0, extracted; DICE 16.0 fC with PMOS at twice the NMOS width, schematic); the 1.6 stretch is not met on the schematic with estimated wire loads, whose 13T cell upset at 22.2 fC in its last complete run, under the 25.6 fC that 1.6 times 16.0 fC asks; 0.41 against a DICE with the 13T cell's MIM on each node, 0.30 against a DICE of equal gate area; in .ci/run on commit 31508d1 the DICE search stopped with an ngspice error, so the row is not measured there | ss | pending |
 | supply_power | at most 100 uW | 121.37 uW | tt | missed, pending |
 | timer_start: first tick after the ramp | at most 45 us | 8.1 to 19.1 us | every corner, both ends | met |
 | timer_mismatch: second to fourth tick, 10 samples | at most 200 us | 7 of 10 samples with no fourth tick within 300 us | tt | missed, pending |
